@@ -1,0 +1,28 @@
+Armquant safety: the clock stops low (case 1) or VDDL falls before VIN (case 2) while regulating at 1 mA
+.param vdd=3.3 vddl=1.2 code=7 case=1
+.include harness.inc
+.param tap_v={code * 3.0 / 16}
+
+* The clock's last rising edge is at 35.25 us, so it stays low from 35.5 us.
+.param t_stop=35.5u
+.param clk_pulses={case == 1 ? 71 : 0}
+.param t_vddl_fall={case == 2 ? t_stop : 1}
+
+* External tank, preset by the droop of calibration; 1 mA from the start of
+* regulation makes a charging decision likely at the stop.
+resr vout tank 20m
+ctank tank 0 1u
+.ic v(tank)={tap_v + 2.9m} v(vout)={tap_v + 2.9m}
+iload vout 0 pwl(0 100u 30u 100u 30.1u 1m)
+
+.tran 2n 41u
+.meas tran t_stop param='t_stop'
+.meas tran vin_v param='vdd'
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata safety.dat v(vout) v(xana.fire)
+.endc
+.end

@@ -1,0 +1,274 @@
+Armquant trim testbench
+.param vdd=3.3 vddl=1.2 code=7
+.param trim=32 vofs=0 hlup=0 hldn=0
+
+* range select per code, same table as the controller
+.param rgsel={code<=2 ? 1 : code<=5 ? 2 : code<=9 ? 3 : code<=11 ? 2 : code<=13 ? 1 : 0}
+.param bn={code>=8 ? 1 : 0}
+.param vtapdc={code/16*3.0}
+
+.include ../spice/vsacore.spice
+
+* supply
+vvin vin 0 {vdd}
+
+* tap stand-in for ladder and tapmux: Thevenin resistance, Cdec, dummy switch
+vtapsrc tapsrc 0 {vtapdc}
+xrtap tapsrc vtap 0 rppd w=0.5u l=77u
+xcdec vtap 0 cap_cmim w=58u l=58u
+xdumn vtap samp vtap 0 sg13_hv_nmos w=4u l=0.45u
+xdump vtap sampb vtap vin sg13_hv_pmos w=8u l=0.45u
+
+* stiff VOUT, tank with ESR
+vvout voutsrc 0 {vtapdc+vofs}
+rtank voutsrc vout 0.02
+
+* phase timing: CLK rose at 0, reset pulse ends at 15 ns, then evaluate
+vlckn lcknsrc 0 pwl(0 0 15n 0 16n {vdd*bn})
+vlckp lckpsrc 0 pwl(0 {vdd} 15n {vdd} 16n {vdd*bn})
+vsamp sampsrc 0 pwl(0 {vdd} 15n {vdd} 16n 0)
+vsampb sampbsrc 0 pwl(0 0 15n 0 16n {vdd})
+xrlckn lcknsrc lckn 0 rppd w=0.5u l=4u
+xrlckp lckpsrc lckp 0 rppd w=0.5u l=4u
+xrsamp sampsrc samp 0 rppd w=0.5u l=4u
+xrsampb sampbsrc sampb 0 rppd w=0.5u l=4u
+
+* static controls, VIN-level sources through a resistor as stand-ins for lshift
+.param b0={trim-2*floor(trim/2)} b1={floor(trim/2)-2*floor(trim/4)} b2={floor(trim/4)-2*floor(trim/8)}
+.param b3={floor(trim/8)-2*floor(trim/16)} b4={floor(trim/16)-2*floor(trim/32)} b5={floor(trim/32)-2*floor(trim/64)}
+.param r0={rgsel-2*floor(rgsel/2)} r1={floor(rgsel/2)}
+vtr0 tr0s 0 {vdd*b0}
+vtr0b tr0bs 0 {vdd*(1-b0)}
+vtr1 tr1s 0 {vdd*b1}
+vtr1b tr1bs 0 {vdd*(1-b1)}
+vtr2 tr2s 0 {vdd*b2}
+vtr2b tr2bs 0 {vdd*(1-b2)}
+vtr3 tr3s 0 {vdd*b3}
+vtr3b tr3bs 0 {vdd*(1-b3)}
+vtr4 tr4s 0 {vdd*b4}
+vtr4b tr4bs 0 {vdd*(1-b4)}
+vtr5 tr5s 0 {vdd*b5}
+vtr5b tr5bs 0 {vdd*(1-b5)}
+vrg0 rg0s 0 {vdd*r0}
+vrg0b rg0bs 0 {vdd*(1-r0)}
+vrg1 rg1s 0 {vdd*r1}
+vrg1b rg1bs 0 {vdd*(1-r1)}
+vhlu hlus 0 {vdd*hlup}
+vhld hlds 0 {vdd*hldn}
+vseln selns 0 {vdd*bn}
+vselp selps 0 {vdd*(1-bn)}
+vcal cals 0 0
+vcalb calbs 0 {vdd}
+von ons 0 0
+xrtr0 tr0s tr0 0 rppd w=0.5u l=4u
+xrtr0b tr0bs tr0b 0 rppd w=0.5u l=4u
+xrtr1 tr1s tr1 0 rppd w=0.5u l=4u
+xrtr1b tr1bs tr1b 0 rppd w=0.5u l=4u
+xrtr2 tr2s tr2 0 rppd w=0.5u l=4u
+xrtr2b tr2bs tr2b 0 rppd w=0.5u l=4u
+xrtr3 tr3s tr3 0 rppd w=0.5u l=4u
+xrtr3b tr3bs tr3b 0 rppd w=0.5u l=4u
+xrtr4 tr4s tr4 0 rppd w=0.5u l=4u
+xrtr4b tr4bs tr4b 0 rppd w=0.5u l=4u
+xrtr5 tr5s tr5 0 rppd w=0.5u l=4u
+xrtr5b tr5bs tr5b 0 rppd w=0.5u l=4u
+xrrg0 rg0s rg0 0 rppd w=0.5u l=4u
+xrrg0b rg0bs rg0b 0 rppd w=0.5u l=4u
+xrrg1 rg1s rg1 0 rppd w=0.5u l=4u
+xrrg1b rg1bs rg1b 0 rppd w=0.5u l=4u
+xrhlu hlus hlu 0 rppd w=0.5u l=4u
+xrhld hlds hld 0 rppd w=0.5u l=4u
+xrseln selns seln 0 rppd w=0.5u l=4u
+xrselp selps selp 0 rppd w=0.5u l=4u
+xrcal cals cal 0 rppd w=0.5u l=4u
+xrcalb calbs calb 0 rppd w=0.5u l=4u
+xronn ons onn 0 rppd w=0.5u l=4u
+xronp ons onp 0 rppd w=0.5u l=4u
+
+xdut vout vtap cal calb samp sampb lckn lckp onn onp seln selp
++ tr0 tr0b tr1 tr1b tr2 tr2b tr3 tr3b tr4 tr4b tr5 tr5b rg0 rg0b rg1 rg1b hlu hld fire dec vin 0 vsacore
+
+
+* loads: stand-ins for the superbuf input and the dshift input
+cstandin_fire fire 0 20f
+cstandin_dec dec 0 3f
+
+* The trim nodes float by design. A 1 TOhm shunt on every node lets the
+* operating point converge without gmin stepping.
+.options rshunt=1e12
+.save v(dec) v(vin) v(tapsrc)
+
+* Trip-point search: bisection on VOUT, one evaluation per run. Codes visited
+* are 0 and 63 for the range, 31 to 36, and 7, 8, 15, 16, 47 and 48, which
+* cover a carry of every bit and the step of bit 0.
+.control
+set noaskquit
+let vdd_v = 0
+let vtap_v = 0
+let tripv = vector(64) * 0
+let runs = 0
+let iv = 0
+let c = 0
+let rest = 0
+let b = 0
+let hv = 0
+let lv = 0
+let lo = 0
+let hi = 0
+let lo0 = 0
+let hi0 = 0
+let nhalf = 0
+let guess = 0
+let pass = 0
+let k = 0
+let mid = 0
+let vo = 0
+let np = 0
+let d = 0
+let res = 0
+let tp = 0
+let lsb = 0
+let lsbmin = 0
+let is = 0
+let st = 0
+let lsb_mv = 0
+let lsb_min_mv = 0
+let up = 0
+let down = 0
+let range_mv = 0
+let untrimmed_mv = 0
+op
+let vdd_v = v(vin)
+let vtap_v = v(tapsrc)
+destroy all
+compose visit values 32 0 63 31 33 34 35 36 15 16 47 48 7 8
+compose steps values 31 32 33 35 15 47 7
+let nvisit = length(visit)
+while iv < nvisit
+  let c = visit[iv]
+
+  * trim bits and complements
+  let rest = c
+  let b = rest - 2 * floor(rest / 2)
+  let rest = floor(rest / 2)
+  let hv = b * vdd_v
+  let lv = (1 - b) * vdd_v
+  alter vtr0 dc = $&hv
+  alter vtr0b dc = $&lv
+  let b = rest - 2 * floor(rest / 2)
+  let rest = floor(rest / 2)
+  let hv = b * vdd_v
+  let lv = (1 - b) * vdd_v
+  alter vtr1 dc = $&hv
+  alter vtr1b dc = $&lv
+  let b = rest - 2 * floor(rest / 2)
+  let rest = floor(rest / 2)
+  let hv = b * vdd_v
+  let lv = (1 - b) * vdd_v
+  alter vtr2 dc = $&hv
+  alter vtr2b dc = $&lv
+  let b = rest - 2 * floor(rest / 2)
+  let rest = floor(rest / 2)
+  let hv = b * vdd_v
+  let lv = (1 - b) * vdd_v
+  alter vtr3 dc = $&hv
+  alter vtr3b dc = $&lv
+  let b = rest - 2 * floor(rest / 2)
+  let rest = floor(rest / 2)
+  let hv = b * vdd_v
+  let lv = (1 - b) * vdd_v
+  alter vtr4 dc = $&hv
+  alter vtr4b dc = $&lv
+  let b = rest - 2 * floor(rest / 2)
+  let hv = b * vdd_v
+  let lv = (1 - b) * vdd_v
+  alter vtr5 dc = $&hv
+  alter vtr5b dc = $&lv
+
+  * bracket: wide at the centre code, else around the line through the ends
+  if iv = 0
+    let lo = -0.04
+    let hi = 0.04
+    let nhalf = 11
+  else
+    if iv < 3
+      let lo = tripv[32] + (c - 32) * 0.0011 - 0.01
+      let hi = tripv[32] + (c - 32) * 0.0011 + 0.01
+      let nhalf = 9
+    else
+      let guess = tripv[0] + (tripv[63] - tripv[0]) * c / 63
+      let lo = guess - 0.0012
+      let hi = guess + 0.0012
+      let nhalf = 6
+    end
+  end
+  let lo0 = lo
+  let hi0 = hi
+  let pass = 0
+  while pass < 2
+    let k = 0
+    while k < nhalf
+      let mid = (lo + hi) / 2
+      let vo = vtap_v + mid
+      alter vvout dc = $&vo
+      tran 0.5n 30n
+      let np = length(v(dec))
+      let d = v(dec)[np - 1]
+      destroy all
+      let runs = runs + 1
+      if d > vdd_v / 2
+        let lo = mid
+      else
+        let hi = mid
+      end
+      let k = k + 1
+    end
+    let res = (hi0 - lo0) / 2 ^ nhalf
+    if (lo - lo0 < 2 * res) | (hi0 - hi < 2 * res)
+      let lo = lo0 - 0.01
+      let hi = hi0 + 0.01
+      let lo0 = lo
+      let hi0 = hi
+      let nhalf = 10
+      let pass = pass + 1
+    else
+      let pass = 2
+    end
+  end
+  let tripv[c] = (lo + hi) / 2
+  let tp = tripv[c] * 1000
+  echo "code $&c trip $&tp mV after $&runs runs"
+  let iv = iv + 1
+end
+
+* largest and smallest step between visited neighbours
+let lsb = -1
+let lsbmin = 1
+let is = 0
+while is < length(steps)
+  let c = steps[is]
+  let st = tripv[c + 1] - tripv[c]
+  if st > lsb
+    let lsb = st
+  end
+  if st < lsbmin
+    let lsbmin = st
+  end
+  let is = is + 1
+end
+let lsb_mv = lsb * 1000
+let lsb_min_mv = lsbmin * 1000
+let up = tripv[63] - tripv[32]
+let down = tripv[32] - tripv[0]
+let range_mv = up * 1000
+if down < up
+  let range_mv = down * 1000
+end
+let untrimmed_mv = abs(tripv[32]) * 1000
+echo "runs = $&runs"
+echo "lsb_mv = $&lsb_mv"
+echo "lsb_min_mv = $&lsb_min_mv"
+echo "range_mv = $&range_mv"
+echo "untrimmed_mv = $&untrimmed_mv"
+.endc
+.end

@@ -1,0 +1,127 @@
+Design review findings
+======================
+
+The plan was read by reviewers who had no part in it, in two rounds, each
+finding worked as a concrete failing case. The table keeps what was found,
+how the design answers it, and which test or run covers it. Where the run
+has not been made yet, the entry says so and the item stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 6 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Latch kickback lands on vtap, held by Cdec alone, but drains into the
+       tank on the VOUT side. At code 14 vtap sits about 3 mV high when the
+       latch decides, and calibration with both inputs on vtap never sees it.
+     - high
+     - VOUT is sampled onto its own Cfb, equal to Cdec, by a switch that opens
+       as the latch starts to evaluate, with a matched dummy switch on vtap.
+       The cal mux sits ahead of that switch.
+     - offset bench (residual_mv, stiff VOUT) at codes 1 and 14
+   * - R2
+     - The idle PMOS latch fires the switch at codes 8 to 14, because its
+       outputs rest low and its AND2 passes a shared ON.
+     - high
+     - Each latch's AND2 pair takes that latch's own ON, and dec comes from
+       the selected latch only.
+     - regulate bench at code 14, where the PMOS latch is idle
+   * - R3
+     - One trim array cannot hold both LSB and range over a latch's codes,
+       because the input-referred weight follows the pair's overdrive.
+     - high
+     - A 2-bit range select, set per code by the controller's table.
+     - trim bench: lsb_mv and range_mv at codes 1, 7, 8 and 14 at every
+       corner
+   * - R4
+     - Trim units built from whole MIM capacitors load each output with about
+       2 pF, so the latch alone draws 15 uA to 19 uA from VIN and evaluates
+       fifty times slower.
+     - high
+     - An attenuated trim unit of at most 0.3 fF effective, each output node
+       under 150 fF.
+     - regulate (iin_100u_ua), evaluate (delay_ns) and trim benches
+   * - R5
+     - A 6-step successive approximation leaves a residual between 0 and one
+       LSB of one sign.
+     - high
+     - Superseded by R14.
+     - offset bench
+   * - R6
+     - A stopped clock or a lost VDDL leaves a held "fire" decision driving
+       the switch, which charges VOUT towards VIN.
+     - high
+     - ON is gated by an armed flag in the VIN domain that an RC clears when
+       clock edges stop.
+     - safety bench, cases 1 (clock stopped low) and 2 (VDDL falls first)
+   * - R7
+     - Calibration can finish before VIN is present, leaving the trim at one
+       end of its range.
+     - high
+     - Superseded by R15; the clock echo now only detects a lost clock path.
+     - late_vin bench; controller test (lost echo)
+   * - R8
+     - The trim goes stale when VIN or temperature moves after calibration.
+     - medium
+     - Background tracking with hold (R13).
+     - not built yet: the track bench comes with the corner work
+   * - R9
+     - A quantum aimed at 0.8 mV at slow and hot exceeds 5.5 mV at code 14,
+       fast and cold.
+     - medium
+     - Five binary-weighted segments chosen per code, code 14 aimed at about
+       0.68 mV at slow and hot.
+     - quantum bench at every code, ss_hot and ff_cold
+   * - R10
+     - Recovery measured on VOUT or on per-cycle averages never settles at
+       fast and cold.
+     - medium
+     - Recovery is measured on a moving average one 1 mA limit cycle long,
+       timed to its last exit from the 2 mV band.
+     - tests/regulate.test on synthetic sawtooth records with a known
+       recovery
+   * - R11
+     - The CPU plan missed the fault reruns and the slow offset ramps.
+     - medium
+     - The offset trip point is found by an 11-step bisection after
+       calibration, and the tank starts near its regulated level.
+     - CI wall time in the README
+   * - R12
+     - A tracking vote can compare VOUT with vtap instead of the shorted
+       inputs, when cal rises on the edge whose reset pulse lasts only
+       10 ns to 20 ns.
+     - high
+     - Every core-facing output changes on CLK falling edges, the sample
+       switch is closed through CLK low, and a vote flag captured at the
+       rising edge keeps the switch off after a vote.
+     - controller test (outputs change only while CLK is low); the track
+       bench is not built yet
+   * - R13
+     - A tracker without a hold state steps the trim a whole LSB back and
+       forth forever.
+     - high
+     - Votes alternate between the two half-LSB elements, and the trim steps
+       only when both majorities agree.
+     - not built yet: tracking comes with the rest of the logic
+   * - R14
+     - A fixed half-LSB imbalance is trimmed out like any other offset, so
+       the residual still lies between 0 and one LSB.
+     - high
+     - The lower half-LSB element is in only while the search runs and out in
+       regulation, which centres the residual within half an LSB.
+     - controller test (residual within 0.6 LSB over eight offsets); offset
+       bench with the element out
+   * - R15
+     - The clock echo starts calibration at about 1 V of a ramping VIN, long
+       before the tap is reachable.
+     - high
+     - RST_N stays low until VIN has reached 3.0 V and VDDL is in range, as
+       the host's power-good.
+     - late_vin bench: VIN ramps over 50 us, reset is released on arrival,
+       residual offset afterwards

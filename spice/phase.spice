@@ -1,0 +1,145 @@
+* phase: clock level shifter, reset pulse, armed and vote flags, latch and charge enables
+.subckt phase clk cal regen seln selp lckn lckp samp sampb onn onp echo vddl vin vss
+
+* clock level shifter
+* It is the only shifter that switches every cycle, so its pull-ups are short enough to
+* keep the delay near 1 ns and the NMOS wide enough to win from a 1.08 V clock.
+xclkinv clkb clk vddl vss sg13g2_inv_1
+xnla la clk vss vss sg13_hv_nmos w=2u l=0.45u
+xnlb lb clkb vss vss sg13_hv_nmos w=2u l=0.45u
+xpla la lb vin vin sg13_hv_pmos w=0.5u l=0.7u
+xplb lb la vin vin sg13_hv_pmos w=0.5u l=0.7u
+cwire_lb lb vss 1f
+
+* ck follows CLK at VIN level
+xnck ck la vss vss sg13_hv_nmos w=0.5u l=0.45u
+xpck ck la vin vin sg13_hv_pmos w=1u l=0.45u
+xnckb ckb ck vss vss sg13_hv_nmos w=0.5u l=0.45u
+xpckb ckb ck vin vin sg13_hv_pmos w=1u l=0.45u
+cwire_ck ck vss 5f
+cwire_ckb ckb vss 5f
+
+* echo to the controller
+xnecho echo ckb vss vss sg13_hv_nmos w=0.5u l=0.45u
+xpecho echo ckb vin vin sg13_hv_pmos w=1u l=0.45u
+
+* pulse delay, RC from ckb
+* rppd and MIM keep the 10 ns to 20 ns pulse inside its window over corners;
+* R is large and C small to keep the switched charge low.
+xrdel ckb rc vss rppd w=0.5u l=400u
+xcdel rc vss cap_cmim w=5.2u l=5.2u
+xne e rc vss vss sg13_hv_nmos w=0.5u l=1u
+xpe e rc vin vin sg13_hv_pmos w=0.7u l=1u
+xneb eb e vss vss sg13_hv_nmos w=0.5u l=0.45u
+xpeb eb e vin vin sg13_hv_pmos w=1u l=0.45u
+
+* reset pulse, pb low from the CLK rise until e catches up
+xnpb1 pb ck npb vss sg13_hv_nmos w=0.5u l=0.45u
+xnpb2 npb eb vss vss sg13_hv_nmos w=0.5u l=0.45u
+xppb1 pb ck vin vin sg13_hv_pmos w=0.5u l=0.45u
+xppb2 pb eb vin vin sg13_hv_pmos w=0.5u l=0.45u
+
+* sample switch drive, open from e rising until the CLK fall
+* samp opens one inverter delay before the latch clock rises, so the latch decides on a held vfb.
+xnsa1 sa ck nsa vss sg13_hv_nmos w=0.5u l=0.45u
+xnsa2 nsa e vss vss sg13_hv_nmos w=0.5u l=0.45u
+xpsa1 sa ck vin vin sg13_hv_pmos w=0.5u l=0.45u
+xpsa2 sa e vin vin sg13_hv_pmos w=0.5u l=0.45u
+xnsampb sampb sa vss vss sg13_hv_nmos w=0.7u l=0.45u    ; two PMOS 8u gates
+xpsampb sampb sa vin vin sg13_hv_pmos w=1.4u l=0.45u
+xnsamp samp sampb vss vss sg13_hv_nmos w=0.7u l=0.45u   ; two NMOS 4u gates
+xpsamp samp sampb vin vin sg13_hv_pmos w=1.4u l=0.45u
+cwire_samp samp vss 5f
+cwire_sampb sampb vss 5f
+
+* N-latch clock, lckn = pb AND seln
+xnln1 lnb pb nln vss sg13_hv_nmos w=0.5u l=0.45u
+xnln2 nln seln vss vss sg13_hv_nmos w=0.5u l=0.45u
+xpln1 lnb pb vin vin sg13_hv_pmos w=0.5u l=0.45u
+xpln2 lnb seln vin vin sg13_hv_pmos w=0.5u l=0.45u
+xnlckn lckn lnb vss vss sg13_hv_nmos w=1.5u l=0.45u     ; latch clock, up to 100 fF
+xplckn lckn lnb vin vin sg13_hv_pmos w=3u l=0.45u
+cwire_lckn lckn vss 5f
+
+* P-latch clock, lckp = NOT (pb AND selp)
+xnlp1 lp pb nlp vss sg13_hv_nmos w=0.5u l=0.45u
+xnlp2 nlp selp vss vss sg13_hv_nmos w=0.5u l=0.45u
+xplp1 lp pb vin vin sg13_hv_pmos w=0.5u l=0.45u
+xplp2 lp selp vin vin sg13_hv_pmos w=0.5u l=0.45u
+xnlpb lpb lp vss vss sg13_hv_nmos w=0.5u l=0.45u
+xplpb lpb lp vin vin sg13_hv_pmos w=1u l=0.45u
+xnlckp lckp lpb vss vss sg13_hv_nmos w=1.5u l=0.45u     ; latch clock, up to 100 fF
+xplckp lckp lpb vin vin sg13_hv_pmos w=3u l=0.45u
+cwire_lckp lckp vss 5f
+
+* armed flag
+* Node a is recharged in every reset pulse and leaks through 2 MOhm only while CLK is low,
+* so a running clock costs one 250 ns droop per cycle and a clock stuck low clears armed
+* after about 0.7 RC. The switch sits at the top of the string because the string's own
+* capacitance would otherwise pull a down while CLK is high. The detector is long and narrow
+* to limit its crowbar current on the slow edge.
+xpa a pb vin vin sg13_hv_pmos w=1u l=0.45u
+xca a vss cap_cmim w=16u l=16u
+xpadis ra0 ck a vin sg13_hv_pmos w=0.5u l=0.45u
+xra1 ra0 ra1 vss rppd w=0.5u l=485u
+xra2 ra1 ra2 vss rppd w=0.5u l=485u
+xra3 ra2 ra3 vss rppd w=0.5u l=485u
+xra4 ra3 ra4 vss rppd w=0.5u l=485u
+xra5 ra4 ra5 vss rppd w=0.5u l=485u
+xra6 ra5 ra6 vss rppd w=0.5u l=485u
+xra7 ra6 ra7 vss rppd w=0.5u l=485u
+xra8 ra7 vss vss rppd w=0.5u l=485u
+xnab ab a vss vss sg13_hv_nmos w=0.5u l=2u
+xpab ab a vin vin sg13_hv_pmos w=0.5u l=2u
+xnarm armed ab vss vss sg13_hv_nmos w=0.5u l=0.45u
+xparm armed ab vin vin sg13_hv_pmos w=1u l=0.45u
+
+* vote flag, cal captured at the rising edge of ck
+* master, open while ck is low
+xnm1 m ckb cal vss sg13_hv_nmos w=0.5u l=0.45u
+xpm1 m ck cal vin sg13_hv_pmos w=0.5u l=0.45u
+xnmb mb m vss vss sg13_hv_nmos w=0.5u l=0.45u
+xpmb mb m vin vin sg13_hv_pmos w=1u l=0.45u
+xnmf mf mb vss vss sg13_hv_nmos w=0.5u l=0.45u
+xpmf mf mb vin vin sg13_hv_pmos w=0.5u l=0.45u
+xnm2 m ck mf vss sg13_hv_nmos w=0.5u l=0.45u
+xpm2 m ckb mf vin sg13_hv_pmos w=0.5u l=0.45u
+* slave, open while ck is high
+xns1 s ck mb vss sg13_hv_nmos w=0.5u l=0.45u
+xps1 s ckb mb vin sg13_hv_pmos w=0.5u l=0.45u
+xnvote vote s vss vss sg13_hv_nmos w=0.5u l=0.45u
+xpvote vote s vin vin sg13_hv_pmos w=1u l=0.45u
+xnsf sf vote vss vss sg13_hv_nmos w=0.5u l=0.45u
+xpsf sf vote vin vin sg13_hv_pmos w=0.5u l=0.45u
+xns2 s ckb sf vss sg13_hv_nmos w=0.5u l=0.45u
+xps2 s ck sf vin sg13_hv_pmos w=0.5u l=0.45u
+xnvoteb voteb vote vss vss sg13_hv_nmos w=0.5u l=0.45u
+xpvoteb voteb vote vin vin sg13_hv_pmos w=1u l=0.45u
+
+* charge enable common to both latches: CLK low, regen, armed, no vote
+xnc1 cb ckb nc1 vss sg13_hv_nmos w=1u l=0.45u
+xnc2 nc1 regen nc2 vss sg13_hv_nmos w=1u l=0.45u
+xnc3 nc2 armed nc3 vss sg13_hv_nmos w=1u l=0.45u
+xnc4 nc3 voteb vss vss sg13_hv_nmos w=1u l=0.45u
+xpc1 cb ckb vin vin sg13_hv_pmos w=0.5u l=0.45u
+xpc2 cb regen vin vin sg13_hv_pmos w=0.5u l=0.45u
+xpc3 cb armed vin vin sg13_hv_pmos w=0.5u l=0.45u
+xpc4 cb voteb vin vin sg13_hv_pmos w=0.5u l=0.45u
+xncom com cb vss vss sg13_hv_nmos w=0.5u l=0.45u
+xpcom com cb vin vin sg13_hv_pmos w=1u l=0.45u
+
+* onn and onp
+xnon1 onnb com non vss sg13_hv_nmos w=0.5u l=0.45u
+xnon2 non seln vss vss sg13_hv_nmos w=0.5u l=0.45u
+xpon1 onnb com vin vin sg13_hv_pmos w=0.5u l=0.45u
+xpon2 onnb seln vin vin sg13_hv_pmos w=0.5u l=0.45u
+xnonn onn onnb vss vss sg13_hv_nmos w=0.5u l=0.45u
+xponn onn onnb vin vin sg13_hv_pmos w=1u l=0.45u
+xnop1 onpb com nop vss sg13_hv_nmos w=0.5u l=0.45u
+xnop2 nop selp vss vss sg13_hv_nmos w=0.5u l=0.45u
+xpop1 onpb com vin vin sg13_hv_pmos w=0.5u l=0.45u
+xpop2 onpb selp vin vin sg13_hv_pmos w=0.5u l=0.45u
+xnonp onp onpb vss vss sg13_hv_nmos w=0.5u l=0.45u
+xponp onp onpb vin vin sg13_hv_pmos w=1u l=0.45u
+
+.ends phase

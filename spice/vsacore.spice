@@ -1,0 +1,364 @@
+* vsacore: StrongARM pair with output-imbalance trim, cal mux and sample switch
+.subckt vsacore vout vtap cal calb samp sampb lckn lckp onn onp seln selp
++ tr0 tr0b tr1 tr1b tr2 tr2b tr3 tr3b tr4 tr4b tr5 tr5b rg0 rg0b rg1 rg1b hlu hld fire dec vin vss
+
+* cal mux and sample switch
+xmuxon vsel calb vout vss sg13_hv_nmos w=4u l=0.45u ; same as the sample switch, Ron C well under 10 ns
+xmuxop vsel cal vout vin sg13_hv_pmos w=8u l=0.45u ; twice the NMOS for a flat Ron
+xmuxtn vsel cal vtap vss sg13_hv_nmos w=4u l=0.45u ; matches the VOUT leg
+xmuxtp vsel calb vtap vin sg13_hv_pmos w=8u l=0.45u ; matches the VOUT leg
+xsampn vfb samp vsel vss sg13_hv_nmos w=4u l=0.45u ; twin of the dummy switch on vtap
+xsampp vfb sampb vsel vin sg13_hv_pmos w=8u l=0.45u ; twin of the dummy switch on vtap
+xcfb vfb vss cap_cmim w=58u l=58u ; equal to Cdec so the kickback is common mode
+cwire_vfb vfb vss 10f ; wire estimate
+cwire_vsel vsel vss 5f ; wire estimate
+
+* latch N, NMOS input, codes 8 to 14
+xntail nt lckn vss vss sg13_hv_nmos w=4u l=0.45u ; strong tail, fast at ss_cold
+xninf ndf vfb nt vss sg13_hv_nmos w=8u l=0.5u ; 4 um2 for a few mV of offset
+xnint ndt vtap nt vss sg13_hv_nmos w=8u l=0.5u ; 4 um2 for a few mV of offset
+xnxnf nfb ntap ndf vss sg13_hv_nmos w=2u l=0.45u ; small, it sets the output node C
+xnxnt ntap nfb ndt vss sg13_hv_nmos w=2u l=0.45u ; small, it sets the output node C
+xnxpf nfb ntap vin vin sg13_hv_pmos w=2u l=0.45u ; small, it sets the output node C
+xnxpt ntap nfb vin vin sg13_hv_pmos w=2u l=0.45u ; small, it sets the output node C
+xnpreof nfb lckn vin vin sg13_hv_pmos w=1u l=0.45u ; precharge within the 15 ns pulse
+xnpreot ntap lckn vin vin sg13_hv_pmos w=1u l=0.45u ; precharge within the 15 ns pulse
+xnpredf ndf lckn vin vin sg13_hv_pmos w=1u l=0.45u ; precharge within the 15 ns pulse
+xnpredt ndt lckn vin vin sg13_hv_pmos w=1u l=0.45u ; precharge within the 15 ns pulse
+cwire_nof nfb vss 3f ; wire estimate
+cwire_not ntap vss 3f ; wire estimate
+
+* N decision inverters, real on the tap side, dummy on the feedback side
+xnblwinvp nblw ntap vin vin sg13_hv_pmos w=1u l=0.45u ; light load on the latch
+xnblwinvn nblw ntap vss vss sg13_hv_nmos w=0.5u l=0.45u ; light load on the latch
+xnabvinvp nabv nfb vin vin sg13_hv_pmos w=1u l=0.45u ; light load on the latch
+xnabvinvn nabv nfb vss vss sg13_hv_nmos w=0.5u l=0.45u ; light load on the latch
+xnfirebp1 nfireb nblw vin vin sg13_hv_pmos w=1u l=0.45u ; on gate
+xnfirebp2 nfireb onn vin vin sg13_hv_pmos w=1u l=0.45u ; on gate
+xnfirebn1 nfireb nblw nfirebm vss sg13_hv_nmos w=1u l=0.45u ; on gate
+xnfirebn2 nfirebm onn vss vss sg13_hv_nmos w=1u l=0.45u ; on gate
+xnfirep nfire nfireb vin vin sg13_hv_pmos w=2u l=0.45u ; drives the OR
+xnfiren nfire nfireb vss vss sg13_hv_nmos w=1u l=0.45u ; drives the OR
+xndecbp1 ndecb nblw vin vin sg13_hv_pmos w=1u l=0.45u ; dec select
+xndecbp2 ndecb seln vin vin sg13_hv_pmos w=1u l=0.45u ; dec select
+xndecbn1 ndecb nblw ndecbm vss sg13_hv_nmos w=1u l=0.45u ; dec select
+xndecbn2 ndecbm seln vss vss sg13_hv_nmos w=1u l=0.45u ; dec select
+xndumbp1 ndumb nabv vin vin sg13_hv_pmos w=1u l=0.45u ; on gate
+xndumbp2 ndumb onn vin vin sg13_hv_pmos w=1u l=0.45u ; on gate
+xndumbn1 ndumb nabv ndumbm vss sg13_hv_nmos w=1u l=0.45u ; on gate
+xndumbn2 ndumbm onn vss vss sg13_hv_nmos w=1u l=0.45u ; on gate
+xndump ndum ndumb vin vin sg13_hv_pmos w=2u l=0.45u ; drives the OR
+xndumn ndum ndumb vss vss sg13_hv_nmos w=1u l=0.45u ; drives the OR
+xnddecbp1 nddecb nabv vin vin sg13_hv_pmos w=1u l=0.45u ; dec select
+xnddecbp2 nddecb seln vin vin sg13_hv_pmos w=1u l=0.45u ; dec select
+xnddecbn1 nddecb nabv nddecbm vss sg13_hv_nmos w=1u l=0.45u ; dec select
+xnddecbn2 nddecbm seln vss vss sg13_hv_nmos w=1u l=0.45u ; dec select
+
+* latch P, PMOS input, codes 1 to 7
+xptail pt lckp vin vin sg13_hv_pmos w=8u l=0.45u ; strong tail, fast at ss_cold
+xpinf pdf vfb pt vin sg13_hv_pmos w=16u l=0.5u ; 8 um2, hv PMOS match worse
+xpint pdt vtap pt vin sg13_hv_pmos w=16u l=0.5u ; 8 um2, hv PMOS match worse
+xpxpf pfb ptap pdf vin sg13_hv_pmos w=4u l=0.45u ; small, it sets the output node C
+xpxpt ptap pfb pdt vin sg13_hv_pmos w=4u l=0.45u ; small, it sets the output node C
+xpxnf pfb ptap vss vss sg13_hv_nmos w=1u l=0.45u ; small, it sets the output node C
+xpxnt ptap pfb vss vss sg13_hv_nmos w=1u l=0.45u ; small, it sets the output node C
+xppreof pfb lckp vss vss sg13_hv_nmos w=0.5u l=0.45u ; precharge within the 15 ns pulse
+xppreot ptap lckp vss vss sg13_hv_nmos w=0.5u l=0.45u ; precharge within the 15 ns pulse
+xppredf pdf lckp vss vss sg13_hv_nmos w=0.5u l=0.45u ; precharge within the 15 ns pulse
+xppredt pdt lckp vss vss sg13_hv_nmos w=0.5u l=0.45u ; precharge within the 15 ns pulse
+cwire_pof pfb vss 3f ; wire estimate
+cwire_pot ptap vss 3f ; wire estimate
+
+* P decision inverters, real on the tap side, dummy on the feedback side
+xpblwinvp pblw ptap vin vin sg13_hv_pmos w=1u l=0.45u ; light load on the latch
+xpblwinvn pblw ptap vss vss sg13_hv_nmos w=0.5u l=0.45u ; light load on the latch
+xpabvinvp pabv pfb vin vin sg13_hv_pmos w=1u l=0.45u ; light load on the latch
+xpabvinvn pabv pfb vss vss sg13_hv_nmos w=0.5u l=0.45u ; light load on the latch
+xpfirebp1 pfireb pblw vin vin sg13_hv_pmos w=1u l=0.45u ; on gate
+xpfirebp2 pfireb onp vin vin sg13_hv_pmos w=1u l=0.45u ; on gate
+xpfirebn1 pfireb pblw pfirebm vss sg13_hv_nmos w=1u l=0.45u ; on gate
+xpfirebn2 pfirebm onp vss vss sg13_hv_nmos w=1u l=0.45u ; on gate
+xpfirep pfire pfireb vin vin sg13_hv_pmos w=2u l=0.45u ; drives the OR
+xpfiren pfire pfireb vss vss sg13_hv_nmos w=1u l=0.45u ; drives the OR
+xpdecbp1 pdecb pblw vin vin sg13_hv_pmos w=1u l=0.45u ; dec select
+xpdecbp2 pdecb selp vin vin sg13_hv_pmos w=1u l=0.45u ; dec select
+xpdecbn1 pdecb pblw pdecbm vss sg13_hv_nmos w=1u l=0.45u ; dec select
+xpdecbn2 pdecbm selp vss vss sg13_hv_nmos w=1u l=0.45u ; dec select
+xpdumbp1 pdumb pabv vin vin sg13_hv_pmos w=1u l=0.45u ; on gate
+xpdumbp2 pdumb onp vin vin sg13_hv_pmos w=1u l=0.45u ; on gate
+xpdumbn1 pdumb pabv pdumbm vss sg13_hv_nmos w=1u l=0.45u ; on gate
+xpdumbn2 pdumbm onp vss vss sg13_hv_nmos w=1u l=0.45u ; on gate
+xpdump pdum pdumb vin vin sg13_hv_pmos w=2u l=0.45u ; drives the OR
+xpdumn pdum pdumb vss vss sg13_hv_nmos w=1u l=0.45u ; drives the OR
+xpddecbp1 pddecb pabv vin vin sg13_hv_pmos w=1u l=0.45u ; dec select
+xpddecbp2 pddecb selp vin vin sg13_hv_pmos w=1u l=0.45u ; dec select
+xpddecbn1 pddecb pabv pddecbm vss sg13_hv_nmos w=1u l=0.45u ; dec select
+xpddecbn2 pddecbm selp vss vss sg13_hv_nmos w=1u l=0.45u ; dec select
+
+* fire, OR of the two real gates
+xfirebp1 firebm nfire vin vin sg13_hv_pmos w=2u l=0.45u ; NOR2
+xfirebp2 fireb pfire firebm vin sg13_hv_pmos w=2u l=0.45u ; NOR2
+xfirebn1 fireb nfire vss vss sg13_hv_nmos w=0.5u l=0.45u ; NOR2
+xfirebn2 fireb pfire vss vss sg13_hv_nmos w=0.5u l=0.45u ; NOR2
+xfirep fire fireb vin vin sg13_hv_pmos w=2u l=0.45u ; drives the buffer input
+xfiren fire fireb vss vss sg13_hv_nmos w=1u l=0.45u ; drives the buffer input
+xdumbp1 dumbm ndum vin vin sg13_hv_pmos w=2u l=0.45u ; NOR2
+xdumbp2 dumb pdum dumbm vin sg13_hv_pmos w=2u l=0.45u ; NOR2
+xdumbn1 dumb ndum vss vss sg13_hv_nmos w=0.5u l=0.45u ; NOR2
+xdumbn2 dumb pdum vss vss sg13_hv_nmos w=0.5u l=0.45u ; NOR2
+xdump dum dumb vin vin sg13_hv_pmos w=2u l=0.45u ; drives the buffer input
+xdumn dum dumb vss vss sg13_hv_nmos w=1u l=0.45u ; drives the buffer input
+xdumlp dumload dum vin vin sg13_hv_pmos w=1.2u l=0.45u ; replica of the buffer input
+xdumln dumload dum vss vss sg13_hv_nmos w=0.6u l=0.45u ; replica of the buffer input
+
+* dec from the selected latch
+xdecp1 dec ndecb vin vin sg13_hv_pmos w=1u l=0.45u ; dec OR
+xdecp2 dec pdecb vin vin sg13_hv_pmos w=1u l=0.45u ; dec OR
+xdecn1 dec ndecb decm vss sg13_hv_nmos w=1u l=0.45u ; dec OR
+xdecn2 decm pdecb vss vss sg13_hv_nmos w=1u l=0.45u ; dec OR
+xddecp1 ddec nddecb vin vin sg13_hv_pmos w=1u l=0.45u ; dummy dec OR
+xddecp2 ddec pddecb vin vin sg13_hv_pmos w=1u l=0.45u ; dummy dec OR
+xddecn1 ddec nddecb ddecm vss sg13_hv_nmos w=1u l=0.45u ; dummy dec OR
+xddecn2 ddecm pddecb vss vss sg13_hv_nmos w=1u l=0.45u ; dummy dec OR
+xddeclp ddecload ddec vin vin sg13_hv_pmos w=1u l=0.45u ; replica of the dshift input
+xddecln ddecload ddec vss vss sg13_hv_nmos w=0.5u l=0.45u ; replica of the dshift input
+
+* half-LSB selects inverted for the N array
+xhlubp hlub hlu vin vin sg13_hv_pmos w=0.6u l=0.45u ; static
+xhlubn hlub hlu vss vss sg13_hv_nmos w=0.3u l=0.45u ; static
+xhldbp hldb hld vin vin sg13_hv_pmos w=0.6u l=0.45u ; static
+xhldbn hldb hld vss vss sg13_hv_nmos w=0.3u l=0.45u ; static
+
+* N trim array, every cell of one latch has the same total T at X
+* The N cells switch to VIN with PMOS so that a floating X, pushed down
+* by the falling output, never forward-biases a junction.
+* bit 0 twin, always out, balances the fixed load of the other side
+* cell nu0
+xcsnu0 nfb nu0x cap_cmim w=1.140u l=1.140u ; step goes as its square
+xcpnu0 nu0x vin cap_cmim w=3.021u l=3.021u ; brings the cell total to T
+xcbnu0a nu0x nu0ya cap_cmim w=1.140u l=1.140u ; rg0 low adds it to T
+xcbnu0b nu0x nu0yb cap_cmim w=1.431u l=1.431u ; rg1 low adds it to T
+xswnu0 nu0x vin vin vin sg13_hv_pmos w=1u l=0.45u ; Ron T well under the regeneration time
+xswnu0a nu0ya rg0 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
+xswnu0b nu0yb rg1 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
+* cell nd0
+xcsnd0 ntap nd0x cap_cmim w=1.140u l=1.140u ; step goes as its square
+xcpnd0 nd0x vin cap_cmim w=3.021u l=3.021u ; brings the cell total to T
+xcbnd0a nd0x nd0ya cap_cmim w=1.140u l=1.140u ; rg0 low adds it to T
+xcbnd0b nd0x nd0yb cap_cmim w=1.431u l=1.431u ; rg1 low adds it to T
+xswnd0 nd0x tr0 vin vin sg13_hv_pmos w=1u l=0.45u ; Ron T well under the regeneration time
+xswnd0a nd0ya rg0 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
+xswnd0b nd0yb rg1 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
+* cell nu1
+xcsnu1 nfb nu1x cap_cmim w=1.140u l=1.140u ; step goes as its square
+xcpnu1 nu1x vin cap_cmim w=3.021u l=3.021u ; brings the cell total to T
+xcbnu1a nu1x nu1ya cap_cmim w=1.140u l=1.140u ; rg0 low adds it to T
+xcbnu1b nu1x nu1yb cap_cmim w=1.431u l=1.431u ; rg1 low adds it to T
+xswnu1 nu1x tr1b vin vin sg13_hv_pmos w=1u l=0.45u ; Ron T well under the regeneration time
+xswnu1a nu1ya rg0 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
+xswnu1b nu1yb rg1 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
+* cell nd1
+xcsnd1 ntap nd1x cap_cmim w=1.140u l=1.140u ; step goes as its square
+xcpnd1 nd1x vin cap_cmim w=3.021u l=3.021u ; brings the cell total to T
+xcbnd1a nd1x nd1ya cap_cmim w=1.140u l=1.140u ; rg0 low adds it to T
+xcbnd1b nd1x nd1yb cap_cmim w=1.431u l=1.431u ; rg1 low adds it to T
+xswnd1 nd1x tr1 vin vin sg13_hv_pmos w=1u l=0.45u ; Ron T well under the regeneration time
+xswnd1a nd1ya rg0 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
+xswnd1b nd1yb rg1 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
+* cell nu2
+xcsnu2 nfb nu2x cap_cmim w=1.365u l=1.365u ; step goes as its square
+xcpnu2 nu2x vin cap_cmim w=2.923u l=2.923u ; brings the cell total to T
+xcbnu2a nu2x nu2ya cap_cmim w=1.140u l=1.140u ; rg0 low adds it to T
+xcbnu2b nu2x nu2yb cap_cmim w=1.431u l=1.431u ; rg1 low adds it to T
+xswnu2 nu2x tr2b vin vin sg13_hv_pmos w=1u l=0.45u ; Ron T well under the regeneration time
+xswnu2a nu2ya rg0 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
+xswnu2b nu2yb rg1 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
+* cell nd2
+xcsnd2 ntap nd2x cap_cmim w=1.365u l=1.365u ; step goes as its square
+xcpnd2 nd2x vin cap_cmim w=2.923u l=2.923u ; brings the cell total to T
+xcbnd2a nd2x nd2ya cap_cmim w=1.140u l=1.140u ; rg0 low adds it to T
+xcbnd2b nd2x nd2yb cap_cmim w=1.431u l=1.431u ; rg1 low adds it to T
+xswnd2 nd2x tr2 vin vin sg13_hv_pmos w=1u l=0.45u ; Ron T well under the regeneration time
+xswnd2a nd2ya rg0 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
+xswnd2b nd2yb rg1 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
+* cell nu3
+xcsnu3 nfb nu3x cap_cmim w=1.633u l=1.633u ; step goes as its square
+xcpnu3 nu3x vin cap_cmim w=2.780u l=2.780u ; brings the cell total to T
+xcbnu3a nu3x nu3ya cap_cmim w=1.140u l=1.140u ; rg0 low adds it to T
+xcbnu3b nu3x nu3yb cap_cmim w=1.431u l=1.431u ; rg1 low adds it to T
+xswnu3 nu3x tr3b vin vin sg13_hv_pmos w=1u l=0.45u ; Ron T well under the regeneration time
+xswnu3a nu3ya rg0 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
+xswnu3b nu3yb rg1 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
+* cell nd3
+xcsnd3 ntap nd3x cap_cmim w=1.633u l=1.633u ; step goes as its square
+xcpnd3 nd3x vin cap_cmim w=2.780u l=2.780u ; brings the cell total to T
+xcbnd3a nd3x nd3ya cap_cmim w=1.140u l=1.140u ; rg0 low adds it to T
+xcbnd3b nd3x nd3yb cap_cmim w=1.431u l=1.431u ; rg1 low adds it to T
+xswnd3 nd3x tr3 vin vin sg13_hv_pmos w=1u l=0.45u ; Ron T well under the regeneration time
+xswnd3a nd3ya rg0 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
+xswnd3b nd3yb rg1 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
+* cell nu4
+xcsnu4 nfb nu4x cap_cmim w=1.951u l=1.951u ; step goes as its square
+xcpnu4 nu4x vin cap_cmim w=2.565u l=2.565u ; brings the cell total to T
+xcbnu4a nu4x nu4ya cap_cmim w=1.140u l=1.140u ; rg0 low adds it to T
+xcbnu4b nu4x nu4yb cap_cmim w=1.431u l=1.431u ; rg1 low adds it to T
+xswnu4 nu4x tr4b vin vin sg13_hv_pmos w=1u l=0.45u ; Ron T well under the regeneration time
+xswnu4a nu4ya rg0 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
+xswnu4b nu4yb rg1 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
+* cell nd4
+xcsnd4 ntap nd4x cap_cmim w=1.951u l=1.951u ; step goes as its square
+xcpnd4 nd4x vin cap_cmim w=2.565u l=2.565u ; brings the cell total to T
+xcbnd4a nd4x nd4ya cap_cmim w=1.140u l=1.140u ; rg0 low adds it to T
+xcbnd4b nd4x nd4yb cap_cmim w=1.431u l=1.431u ; rg1 low adds it to T
+xswnd4 nd4x tr4 vin vin sg13_hv_pmos w=1u l=0.45u ; Ron T well under the regeneration time
+xswnd4a nd4ya rg0 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
+xswnd4b nd4yb rg1 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
+* cell nu5
+xcsnu5 nfb nu5x cap_cmim w=2.331u l=2.331u ; step goes as its square
+xcpnu5 nu5x vin cap_cmim w=2.225u l=2.225u ; brings the cell total to T
+xcbnu5a nu5x nu5ya cap_cmim w=1.140u l=1.140u ; rg0 low adds it to T
+xcbnu5b nu5x nu5yb cap_cmim w=1.431u l=1.431u ; rg1 low adds it to T
+xswnu5 nu5x tr5b vin vin sg13_hv_pmos w=1u l=0.45u ; Ron T well under the regeneration time
+xswnu5a nu5ya rg0 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
+xswnu5b nu5yb rg1 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
+* cell nd5
+xcsnd5 ntap nd5x cap_cmim w=2.331u l=2.331u ; step goes as its square
+xcpnd5 nd5x vin cap_cmim w=2.225u l=2.225u ; brings the cell total to T
+xcbnd5a nd5x nd5ya cap_cmim w=1.140u l=1.140u ; rg0 low adds it to T
+xcbnd5b nd5x nd5yb cap_cmim w=1.431u l=1.431u ; rg1 low adds it to T
+xswnd5 nd5x tr5 vin vin sg13_hv_pmos w=1u l=0.45u ; Ron T well under the regeneration time
+xswnd5a nd5ya rg0 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
+xswnd5b nd5yb rg1 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
+* cell nhu
+xcsnhu nfb nhux cap_cmim w=1.140u l=1.140u ; step goes as its square
+xcpnhu nhux vin cap_cmim w=3.904u l=3.904u ; brings the cell total to T
+xcbnhua nhux nhuya cap_cmim w=1.426u l=1.426u ; rg0 low adds it to T
+xcbnhub nhux nhuyb cap_cmim w=1.787u l=1.787u ; rg1 low adds it to T
+xswnhu nhux hlub vin vin sg13_hv_pmos w=1u l=0.45u ; Ron T well under the regeneration time
+xswnhua nhuya rg0 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
+xswnhub nhuyb rg1 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
+* cell nhd
+xcsnhd ntap nhdx cap_cmim w=1.140u l=1.140u ; step goes as its square
+xcpnhd nhdx vin cap_cmim w=3.904u l=3.904u ; brings the cell total to T
+xcbnhda nhdx nhdya cap_cmim w=1.426u l=1.426u ; rg0 low adds it to T
+xcbnhdb nhdx nhdyb cap_cmim w=1.787u l=1.787u ; rg1 low adds it to T
+xswnhd nhdx hldb vin vin sg13_hv_pmos w=1u l=0.45u ; Ron T well under the regeneration time
+xswnhda nhdya rg0 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
+xswnhdb nhdyb rg1 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
+
+* P trim array, every cell of one latch has the same total T at X
+* bit 0 twin, always out, balances the fixed load of the other side
+* cell pu0
+xcspu0 ptap pu0x cap_cmim w=1.140u l=1.140u ; step goes as its square
+xcppu0 pu0x vss cap_cmim w=4.100u l=4.100u ; brings the cell total to T
+xcbpu0a pu0x pu0ya cap_cmim w=3.109u l=3.109u ; rg0 low adds it to T
+xcbpu0b pu0x pu0yb cap_cmim w=5.00u l=6.15u ; rg1 low adds it to T
+xswpu0 pu0x vss vss vss sg13_hv_nmos w=1u l=0.45u ; Ron T well under the regeneration time
+xswpu0a pu0ya rg0b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
+xswpu0b pu0yb rg1b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
+* cell pd0
+xcspd0 pfb pd0x cap_cmim w=1.140u l=1.140u ; step goes as its square
+xcppd0 pd0x vss cap_cmim w=4.100u l=4.100u ; brings the cell total to T
+xcbpd0a pd0x pd0ya cap_cmim w=3.109u l=3.109u ; rg0 low adds it to T
+xcbpd0b pd0x pd0yb cap_cmim w=5.00u l=6.15u ; rg1 low adds it to T
+xswpd0 pd0x tr0b vss vss sg13_hv_nmos w=1u l=0.45u ; Ron T well under the regeneration time
+xswpd0a pd0ya rg0b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
+xswpd0b pd0yb rg1b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
+* cell pu1
+xcspu1 ptap pu1x cap_cmim w=1.140u l=1.140u ; step goes as its square
+xcppu1 pu1x vss cap_cmim w=4.100u l=4.100u ; brings the cell total to T
+xcbpu1a pu1x pu1ya cap_cmim w=3.109u l=3.109u ; rg0 low adds it to T
+xcbpu1b pu1x pu1yb cap_cmim w=5.00u l=6.15u ; rg1 low adds it to T
+xswpu1 pu1x tr1 vss vss sg13_hv_nmos w=1u l=0.45u ; Ron T well under the regeneration time
+xswpu1a pu1ya rg0b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
+xswpu1b pu1yb rg1b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
+* cell pd1
+xcspd1 pfb pd1x cap_cmim w=1.140u l=1.140u ; step goes as its square
+xcppd1 pd1x vss cap_cmim w=4.100u l=4.100u ; brings the cell total to T
+xcbpd1a pd1x pd1ya cap_cmim w=3.109u l=3.109u ; rg0 low adds it to T
+xcbpd1b pd1x pd1yb cap_cmim w=5.00u l=6.15u ; rg1 low adds it to T
+xswpd1 pd1x tr1b vss vss sg13_hv_nmos w=1u l=0.45u ; Ron T well under the regeneration time
+xswpd1a pd1ya rg0b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
+xswpd1b pd1yb rg1b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
+* cell pu2
+xcspu2 ptap pu2x cap_cmim w=1.365u l=1.365u ; step goes as its square
+xcppu2 pu2x vss cap_cmim w=4.028u l=4.028u ; brings the cell total to T
+xcbpu2a pu2x pu2ya cap_cmim w=3.109u l=3.109u ; rg0 low adds it to T
+xcbpu2b pu2x pu2yb cap_cmim w=5.00u l=6.15u ; rg1 low adds it to T
+xswpu2 pu2x tr2 vss vss sg13_hv_nmos w=1u l=0.45u ; Ron T well under the regeneration time
+xswpu2a pu2ya rg0b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
+xswpu2b pu2yb rg1b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
+* cell pd2
+xcspd2 pfb pd2x cap_cmim w=1.365u l=1.365u ; step goes as its square
+xcppd2 pd2x vss cap_cmim w=4.028u l=4.028u ; brings the cell total to T
+xcbpd2a pd2x pd2ya cap_cmim w=3.109u l=3.109u ; rg0 low adds it to T
+xcbpd2b pd2x pd2yb cap_cmim w=5.00u l=6.15u ; rg1 low adds it to T
+xswpd2 pd2x tr2b vss vss sg13_hv_nmos w=1u l=0.45u ; Ron T well under the regeneration time
+xswpd2a pd2ya rg0b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
+xswpd2b pd2yb rg1b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
+* cell pu3
+xcspu3 ptap pu3x cap_cmim w=1.633u l=1.633u ; step goes as its square
+xcppu3 pu3x vss cap_cmim w=3.925u l=3.925u ; brings the cell total to T
+xcbpu3a pu3x pu3ya cap_cmim w=3.109u l=3.109u ; rg0 low adds it to T
+xcbpu3b pu3x pu3yb cap_cmim w=5.00u l=6.15u ; rg1 low adds it to T
+xswpu3 pu3x tr3 vss vss sg13_hv_nmos w=1u l=0.45u ; Ron T well under the regeneration time
+xswpu3a pu3ya rg0b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
+xswpu3b pu3yb rg1b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
+* cell pd3
+xcspd3 pfb pd3x cap_cmim w=1.633u l=1.633u ; step goes as its square
+xcppd3 pd3x vss cap_cmim w=3.925u l=3.925u ; brings the cell total to T
+xcbpd3a pd3x pd3ya cap_cmim w=3.109u l=3.109u ; rg0 low adds it to T
+xcbpd3b pd3x pd3yb cap_cmim w=5.00u l=6.15u ; rg1 low adds it to T
+xswpd3 pd3x tr3b vss vss sg13_hv_nmos w=1u l=0.45u ; Ron T well under the regeneration time
+xswpd3a pd3ya rg0b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
+xswpd3b pd3yb rg1b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
+* cell pu4
+xcspu4 ptap pu4x cap_cmim w=1.951u l=1.951u ; step goes as its square
+xcppu4 pu4x vss cap_cmim w=3.775u l=3.775u ; brings the cell total to T
+xcbpu4a pu4x pu4ya cap_cmim w=3.109u l=3.109u ; rg0 low adds it to T
+xcbpu4b pu4x pu4yb cap_cmim w=5.00u l=6.15u ; rg1 low adds it to T
+xswpu4 pu4x tr4 vss vss sg13_hv_nmos w=1u l=0.45u ; Ron T well under the regeneration time
+xswpu4a pu4ya rg0b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
+xswpu4b pu4yb rg1b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
+* cell pd4
+xcspd4 pfb pd4x cap_cmim w=1.951u l=1.951u ; step goes as its square
+xcppd4 pd4x vss cap_cmim w=3.775u l=3.775u ; brings the cell total to T
+xcbpd4a pd4x pd4ya cap_cmim w=3.109u l=3.109u ; rg0 low adds it to T
+xcbpd4b pd4x pd4yb cap_cmim w=5.00u l=6.15u ; rg1 low adds it to T
+xswpd4 pd4x tr4b vss vss sg13_hv_nmos w=1u l=0.45u ; Ron T well under the regeneration time
+xswpd4a pd4ya rg0b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
+xswpd4b pd4yb rg1b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
+* cell pu5
+xcspu5 ptap pu5x cap_cmim w=2.331u l=2.331u ; step goes as its square
+xcppu5 pu5x vss cap_cmim w=3.551u l=3.551u ; brings the cell total to T
+xcbpu5a pu5x pu5ya cap_cmim w=3.109u l=3.109u ; rg0 low adds it to T
+xcbpu5b pu5x pu5yb cap_cmim w=5.00u l=6.15u ; rg1 low adds it to T
+xswpu5 pu5x tr5 vss vss sg13_hv_nmos w=1u l=0.45u ; Ron T well under the regeneration time
+xswpu5a pu5ya rg0b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
+xswpu5b pu5yb rg1b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
+* cell pd5
+xcspd5 pfb pd5x cap_cmim w=2.331u l=2.331u ; step goes as its square
+xcppd5 pd5x vss cap_cmim w=3.551u l=3.551u ; brings the cell total to T
+xcbpd5a pd5x pd5ya cap_cmim w=3.109u l=3.109u ; rg0 low adds it to T
+xcbpd5b pd5x pd5yb cap_cmim w=5.00u l=6.15u ; rg1 low adds it to T
+xswpd5 pd5x tr5b vss vss sg13_hv_nmos w=1u l=0.45u ; Ron T well under the regeneration time
+xswpd5a pd5ya rg0b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
+xswpd5b pd5yb rg1b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
+* cell phu
+xcsphu ptap phux cap_cmim w=1.140u l=1.140u ; step goes as its square
+xcpphu phux vss cap_cmim w=5.00u l=5.91u ; brings the cell total to T
+xcbphua phux phuya cap_cmim w=4.029u l=4.029u ; rg0 low adds it to T
+xcbphub phux phuyb cap_cmim w=5.00u l=10.28u ; rg1 low adds it to T
+xswphu phux hlu vss vss sg13_hv_nmos w=1u l=0.45u ; Ron T well under the regeneration time
+xswphua phuya rg0b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
+xswphub phuyb rg1b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
+* cell phd
+xcsphd pfb phdx cap_cmim w=1.140u l=1.140u ; step goes as its square
+xcpphd phdx vss cap_cmim w=5.00u l=5.91u ; brings the cell total to T
+xcbphda phdx phdya cap_cmim w=4.029u l=4.029u ; rg0 low adds it to T
+xcbphdb phdx phdyb cap_cmim w=5.00u l=10.28u ; rg1 low adds it to T
+xswphd phdx hld vss vss sg13_hv_nmos w=1u l=0.45u ; Ron T well under the regeneration time
+xswphda phdya rg0b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
+xswphdb phdyb rg1b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
+
+.ends vsacore

@@ -1,0 +1,173 @@
+// Directed, self-checking sequences for armquant_ctrl with a behavioural latch.
+
+`timescale 1ns / 1ps
+
+module ctrl_tb;
+
+    localparam real LsbMv = 1.0;
+    localparam real HalfMv = 0.55;
+    localparam real PeriodNs = 500.0;
+
+    logic       clk = 1'b0;
+    logic       rst_n = 1'b0;
+    logic [3:0] code = 4'd7;
+    logic       dec = 1'b0;
+    logic       echo = 1'b0;
+    logic       echo_on = 1'b1;
+    logic [3:0] tap;
+    logic [5:0] trim;
+    logic [1:0] rng;
+    logic [4:0] seg;
+    logic       cal, hlu, hld, seln, selp, reg_en;
+
+    real offset_mv = 0.0;
+    real vout_mv = 0.0;
+    int  failures = 0;
+    int  checks = 0;
+
+    armquant_ctrl dut (.*);
+
+    always #(PeriodNs / 2) clk = !clk;
+
+    // Clock echo: the level-shifted clock, a few ns late
+    always @(clk) if (echo_on) echo <= #5 clk;
+
+    // Behavioural latch: decides at each rising edge whether its input lies
+    // below the trip point. With cal high both inputs are the tap.
+    function automatic real trip_mv();
+        return offset_mv + (real'(trim) - 31.5) * LsbMv + (hlu ? HalfMv : 0.0) - (hld ? HalfMv : 0.0);
+    endfunction
+
+    always @(posedge clk) dec <= #20 ((cal ? 0.0 : vout_mv) < trip_mv());
+
+    // Every output must change while CLK is low.
+    logic [24:0] outputs;
+    assign outputs = {tap, trim, rng, seg, cal, hlu, hld, seln, selp, reg_en};
+    always @(outputs) if (clk === 1'b1 && rst_n === 1'b1) fail("an output changed while CLK was high");
+
+    task automatic fail(input string what);
+        failures++;
+        $display("FAIL at %0t ns: %s", $time, what);
+    endtask
+
+    task automatic check(input logic ok, input string what);
+        checks++;
+        if (!ok) fail(what);
+    endtask
+
+    task automatic cycles(input int n);
+        repeat (n) @(posedge clk);
+    endtask
+
+    // Cycles from now until reg_en rises, or -1 after the limit
+    task automatic wait_regulation(input int limit, output int taken);
+        taken = -1;
+        for (int i = 1; i <= limit; i++) begin
+            @(posedge clk);
+            if (reg_en) begin
+                taken = i;
+                return;
+            end
+        end
+    endtask
+
+    task automatic reset_release();
+        rst_n = 1'b0;
+        cycles(3);
+        @(posedge clk);
+        #100 rst_n = 1'b1;
+    endtask
+
+    int taken;
+    real offsets[8] = '{-28.0, -9.3, -0.2, 0.0, 0.3, 4.7, 17.9, 28.0};
+    logic [3:0] off_codes[2] = '{4'd0, 4'd15};
+
+    initial begin
+        // Reset: every output known and the rail off
+        #1;
+        cycles(2);
+        check(!$isunknown(outputs), "an output is unknown in reset");
+        check(!reg_en && !cal && !seln && !selp, "reset leaves the rail or a latch on");
+
+        // Calibration centres the residual within half an LSB at both ends of the range
+        foreach (offsets[i]) begin
+            offset_mv = offsets[i];
+            reset_release();
+            wait_regulation(80, taken);
+            check(taken > 0 && taken <= 64, $sformatf("offset %.1f mV: regulation after %0d cycles", offset_mv, taken));
+            check(trip_mv() >= -0.6 * LsbMv && trip_mv() <= 0.6 * LsbMv,
+                  $sformatf("offset %.1f mV: residual %.2f mV with trim %0d", offset_mv, trip_mv(), trim));
+            check(!cal && !hld && !hlu, "a calibration control is still on in regulation");
+        end
+
+        // Latch select, range and tap follow the code
+        offset_mv = 3.0;
+        code = 4'd14;
+        reset_release();
+        wait_regulation(80, taken);
+        check(seln && !selp && tap == 4'd14, "code 14 does not select the NMOS latch and tap 14");
+        code = 4'd1;
+        wait_regulation(80, taken);
+        cycles(70);
+        check(!seln && selp && tap == 4'd1 && reg_en, "code 1 does not select the PMOS latch and tap 1");
+
+        // Codes 0 and 15 turn the rail off
+        foreach (off_codes[i]) begin
+            code = off_codes[i];
+            cycles(6);
+            check(!reg_en && !seln && !selp && !cal, $sformatf("code %0d leaves the rail on", code));
+            cycles(80);
+            check(!reg_en, $sformatf("code %0d starts regulation", code));
+        end
+
+        // A code change during calibration restarts it
+        code = 4'd5;
+        reset_release();
+        cycles(35);
+        check(cal && !reg_en, "calibration is not running 35 cycles after reset");
+        code = 4'd9;
+        wait_regulation(80, taken);
+        check(taken > 50 && tap == 4'd9 && seln, $sformatf("a code change during calibration did not restart it (%0d cycles)", taken));
+        check(trip_mv() >= -0.6 * LsbMv && trip_mv() <= 0.6 * LsbMv, "residual after a restarted calibration");
+
+        // A code glitch shorter than two samples is ignored
+        cycles(5);
+        @(posedge clk);
+        #100 code = 4'd3;
+        @(posedge clk);
+        #100 code = 4'd9;
+        cycles(4);
+        check(reg_en && tap == 4'd9, "a one-sample code glitch was taken");
+
+        // A lost echo drops reg_en, and calibration restarts when it returns
+        echo_on = 1'b0;
+        @(posedge clk);
+        #10 echo = 1'b0;
+        cycles(4);
+        check(!reg_en, "reg_en stays high without the clock echo");
+        echo_on = 1'b1;
+        wait_regulation(80, taken);
+        check(taken > 0 && trip_mv() >= -0.6 * LsbMv && trip_mv() <= 0.6 * LsbMv, "no recalibration after the echo returned");
+
+        // A reset during calibration turns everything off at once
+        code = 4'd12;
+        cycles(20);
+        #30 rst_n = 1'b0;
+        #1 check(!reg_en && !cal && !seln && !selp && !$isunknown(outputs), "reset during calibration");
+        cycles(3);
+        #100 rst_n = 1'b1;
+        wait_regulation(80, taken);
+        check(taken > 0 && taken <= 64, "calibration after a reset during calibration");
+
+        $display("%0d passed, %0d failed", checks - failures, failures);
+        $finish;
+    end
+
+    initial begin
+        #5ms;
+        $display("FAIL: time-out");
+        $display("0 passed, 1 failed");
+        $finish;
+    end
+
+endmodule
