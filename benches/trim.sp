@@ -8,6 +8,9 @@ Armquant trim testbench
 .param vtapdc={code/16*3.0}
 
 .include ../spice/vsacore.spice
+.include ../spice/lshift.spice
+.include ../spice/superbuf.spice
+.include ../spice/dshift.spice
 
 * supply
 vvin vin 0 {vdd}
@@ -33,55 +36,51 @@ xrlckp lckpsrc lckp 0 rppd w=0.5u l=4u
 xrsamp sampsrc samp 0 rppd w=0.5u l=4u
 xrsampb sampbsrc sampb 0 rppd w=0.5u l=4u
 
-* static controls, VIN-level sources through a resistor as stand-ins for lshift
+* static controls from VDDL-level sources through level shifters
+vvddl vddl 0 {vddl}
 .param b0={trim-2*floor(trim/2)} b1={floor(trim/2)-2*floor(trim/4)} b2={floor(trim/4)-2*floor(trim/8)}
 .param b3={floor(trim/8)-2*floor(trim/16)} b4={floor(trim/16)-2*floor(trim/32)} b5={floor(trim/32)-2*floor(trim/64)}
 .param r0={rgsel-2*floor(rgsel/2)} r1={floor(rgsel/2)}
-vtr0 tr0s 0 {vdd*b0}
-vtr0b tr0bs 0 {vdd*(1-b0)}
-vtr1 tr1s 0 {vdd*b1}
-vtr1b tr1bs 0 {vdd*(1-b1)}
-vtr2 tr2s 0 {vdd*b2}
-vtr2b tr2bs 0 {vdd*(1-b2)}
-vtr3 tr3s 0 {vdd*b3}
-vtr3b tr3bs 0 {vdd*(1-b3)}
-vtr4 tr4s 0 {vdd*b4}
-vtr4b tr4bs 0 {vdd*(1-b4)}
-vtr5 tr5s 0 {vdd*b5}
-vtr5b tr5bs 0 {vdd*(1-b5)}
-vrg0 rg0s 0 {vdd*r0}
-vrg0b rg0bs 0 {vdd*(1-r0)}
-vrg1 rg1s 0 {vdd*r1}
-vrg1b rg1bs 0 {vdd*(1-r1)}
-vhlu hlus 0 {vdd*hlup}
-vhld hlds 0 {vdd*hldn}
-vseln selns 0 {vdd*bn}
-vselp selps 0 {vdd*(1-bn)}
-vcal cals 0 0
-vcalb calbs 0 {vdd}
+vtr0 tr0s 0 {vddl*b0}
+vtr1 tr1s 0 {vddl*b1}
+vtr2 tr2s 0 {vddl*b2}
+vtr3 tr3s 0 {vddl*b3}
+vtr4 tr4s 0 {vddl*b4}
+vtr5 tr5s 0 {vddl*b5}
+vrg0 rg0s 0 {vddl*r0}
+vrg1 rg1s 0 {vddl*r1}
+vhlu hlus 0 {vddl*hlup}
+vhld hlds 0 {vddl*hldn}
+vsel sels 0 {vddl*bn}
+vcal cals 0 {vddl*0}
+
+xrtr0 tr0s tr0in 0 rppd w=0.5u l=4u
+xlstr0 tr0in tr0 tr0b vddl vin 0 lshift
+xrtr1 tr1s tr1in 0 rppd w=0.5u l=4u
+xlstr1 tr1in tr1 tr1b vddl vin 0 lshift
+xrtr2 tr2s tr2in 0 rppd w=0.5u l=4u
+xlstr2 tr2in tr2 tr2b vddl vin 0 lshift
+xrtr3 tr3s tr3in 0 rppd w=0.5u l=4u
+xlstr3 tr3in tr3 tr3b vddl vin 0 lshift
+xrtr4 tr4s tr4in 0 rppd w=0.5u l=4u
+xlstr4 tr4in tr4 tr4b vddl vin 0 lshift
+xrtr5 tr5s tr5in 0 rppd w=0.5u l=4u
+xlstr5 tr5in tr5 tr5b vddl vin 0 lshift
+xrrg0 rg0s rg0in 0 rppd w=0.5u l=4u
+xlsrg0 rg0in rg0 rg0b vddl vin 0 lshift
+xrrg1 rg1s rg1in 0 rppd w=0.5u l=4u
+xlsrg1 rg1in rg1 rg1b vddl vin 0 lshift
+xrhlu hlus hluin 0 rppd w=0.5u l=4u
+xlshlu hluin hlu hluunused vddl vin 0 lshift
+xrhld hlds hldin 0 rppd w=0.5u l=4u
+xlshld hldin hld hldunused vddl vin 0 lshift
+xrsel sels selin 0 rppd w=0.5u l=4u
+xlssel selin seln selp vddl vin 0 lshift
+xrcal cals calin 0 rppd w=0.5u l=4u
+xlscal calin cal calb vddl vin 0 lshift
+
+* ON stays low through the evaluate window
 von ons 0 0
-xrtr0 tr0s tr0 0 rppd w=0.5u l=4u
-xrtr0b tr0bs tr0b 0 rppd w=0.5u l=4u
-xrtr1 tr1s tr1 0 rppd w=0.5u l=4u
-xrtr1b tr1bs tr1b 0 rppd w=0.5u l=4u
-xrtr2 tr2s tr2 0 rppd w=0.5u l=4u
-xrtr2b tr2bs tr2b 0 rppd w=0.5u l=4u
-xrtr3 tr3s tr3 0 rppd w=0.5u l=4u
-xrtr3b tr3bs tr3b 0 rppd w=0.5u l=4u
-xrtr4 tr4s tr4 0 rppd w=0.5u l=4u
-xrtr4b tr4bs tr4b 0 rppd w=0.5u l=4u
-xrtr5 tr5s tr5 0 rppd w=0.5u l=4u
-xrtr5b tr5bs tr5b 0 rppd w=0.5u l=4u
-xrrg0 rg0s rg0 0 rppd w=0.5u l=4u
-xrrg0b rg0bs rg0b 0 rppd w=0.5u l=4u
-xrrg1 rg1s rg1 0 rppd w=0.5u l=4u
-xrrg1b rg1bs rg1b 0 rppd w=0.5u l=4u
-xrhlu hlus hlu 0 rppd w=0.5u l=4u
-xrhld hlds hld 0 rppd w=0.5u l=4u
-xrseln selns seln 0 rppd w=0.5u l=4u
-xrselp selps selp 0 rppd w=0.5u l=4u
-xrcal cals cal 0 rppd w=0.5u l=4u
-xrcalb calbs calb 0 rppd w=0.5u l=4u
 xronn ons onn 0 rppd w=0.5u l=4u
 xronp ons onp 0 rppd w=0.5u l=4u
 
@@ -89,14 +88,16 @@ xdut vout vtap cal calb samp sampb lckn lckp onn onp seln selp
 + tr0 tr0b tr1 tr1b tr2 tr2b tr3 tr3b tr4 tr4b tr5 tr5b rg0 rg0b rg1 rg1b hlu hld fire dec vin 0 vsacore
 
 
-* loads: stand-ins for the superbuf input and the dshift input
-cstandin_fire fire 0 20f
-cstandin_dec dec 0 3f
+* loads: superbuf on fire and dshift on dec
+xbuf fire gate vin 0 superbuf
+cstandin_gates gate 0 60f ; stand-in for the pswitch NAND2 inputs
+xdecshift dec decl vddl 0 dshift
+cstandin_ctrl decl 0 3f ; stand-in for the controller input
 
 * The trim nodes float by design. A 1 TOhm shunt on every node lets the
 * operating point converge without gmin stepping.
 .options rshunt=1e12
-.save v(dec) v(vin) v(tapsrc)
+.save v(dec) v(vin) v(vddl) v(tapsrc)
 
 * Trip-point search: bisection on VOUT, one evaluation per run. Codes visited
 * are 0 and 63 for the range, 31 to 36, and 7, 8, 15, 16, 47 and 48, which
@@ -104,6 +105,7 @@ cstandin_dec dec 0 3f
 .control
 set noaskquit
 let vdd_v = 0
+let vddl_v = 0
 let vtap_v = 0
 let tripv = vector(64) * 0
 let runs = 0
@@ -112,7 +114,6 @@ let c = 0
 let rest = 0
 let b = 0
 let hv = 0
-let lv = 0
 let lo = 0
 let hi = 0
 let lo0 = 0
@@ -139,6 +140,7 @@ let range_mv = 0
 let untrimmed_mv = 0
 op
 let vdd_v = v(vin)
+let vddl_v = v(vddl)
 let vtap_v = v(tapsrc)
 destroy all
 compose visit values 32 0 63 31 33 34 35 36 15 16 47 48 7 8
@@ -147,43 +149,31 @@ let nvisit = length(visit)
 while iv < nvisit
   let c = visit[iv]
 
-  * trim bits and complements
+  * trim bits
   let rest = c
   let b = rest - 2 * floor(rest / 2)
   let rest = floor(rest / 2)
-  let hv = b * vdd_v
-  let lv = (1 - b) * vdd_v
+  let hv = b * vddl_v
   alter vtr0 dc = $&hv
-  alter vtr0b dc = $&lv
   let b = rest - 2 * floor(rest / 2)
   let rest = floor(rest / 2)
-  let hv = b * vdd_v
-  let lv = (1 - b) * vdd_v
+  let hv = b * vddl_v
   alter vtr1 dc = $&hv
-  alter vtr1b dc = $&lv
   let b = rest - 2 * floor(rest / 2)
   let rest = floor(rest / 2)
-  let hv = b * vdd_v
-  let lv = (1 - b) * vdd_v
+  let hv = b * vddl_v
   alter vtr2 dc = $&hv
-  alter vtr2b dc = $&lv
   let b = rest - 2 * floor(rest / 2)
   let rest = floor(rest / 2)
-  let hv = b * vdd_v
-  let lv = (1 - b) * vdd_v
+  let hv = b * vddl_v
   alter vtr3 dc = $&hv
-  alter vtr3b dc = $&lv
   let b = rest - 2 * floor(rest / 2)
   let rest = floor(rest / 2)
-  let hv = b * vdd_v
-  let lv = (1 - b) * vdd_v
+  let hv = b * vddl_v
   alter vtr4 dc = $&hv
-  alter vtr4b dc = $&lv
   let b = rest - 2 * floor(rest / 2)
-  let hv = b * vdd_v
-  let lv = (1 - b) * vdd_v
+  let hv = b * vddl_v
   alter vtr5 dc = $&hv
-  alter vtr5b dc = $&lv
 
   * bracket: wide at the centre code, else around the line through the ends
   if iv = 0

@@ -75,11 +75,13 @@ cwire_lckp lckp vss 5f
 * armed flag
 * Node a is recharged in every reset pulse and leaks through 2 MOhm only while CLK is low,
 * so a running clock costs one 250 ns droop per cycle and a clock stuck low clears armed
-* after about 0.7 RC. The switch sits at the top of the string because the string's own
-* capacitance would otherwise pull a down while CLK is high. The detector is long and narrow
-* to limit its crowbar current on the slow edge.
+* after about 0.7 RC. The switch is a transmission gate at the top of the string. At the bottom,
+* the string's own capacitance pulls a down while CLK is high, and a lone PMOS at the top stops
+* conducting near 1.3 V at ss and cold. The detector is long to limit its crowbar current on the
+* slow edge, with its threshold near VIN/2.
 xpa a pb vin vin sg13_hv_pmos w=1u l=0.45u
-xca a vss cap_cmim w=16u l=16u
+xca a vss cap_cmim w=18.5u l=18.5u
+xnadis ra0 ckb a vss sg13_hv_nmos w=0.5u l=0.45u
 xpadis ra0 ck a vin sg13_hv_pmos w=0.5u l=0.45u
 xra1 ra0 ra1 vss rppd w=0.5u l=485u
 xra2 ra1 ra2 vss rppd w=0.5u l=485u
@@ -90,7 +92,7 @@ xra6 ra5 ra6 vss rppd w=0.5u l=485u
 xra7 ra6 ra7 vss rppd w=0.5u l=485u
 xra8 ra7 vss vss rppd w=0.5u l=485u
 xnab ab a vss vss sg13_hv_nmos w=0.5u l=2u
-xpab ab a vin vin sg13_hv_pmos w=0.5u l=2u
+xpab ab a vin vin sg13_hv_pmos w=1.2u l=2u
 xnarm armed ab vss vss sg13_hv_nmos w=0.5u l=0.45u
 xparm armed ab vin vin sg13_hv_pmos w=1u l=0.45u
 

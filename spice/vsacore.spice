@@ -108,8 +108,8 @@ xdumbn1 dumb ndum vss vss sg13_hv_nmos w=0.5u l=0.45u ; NOR2
 xdumbn2 dumb pdum vss vss sg13_hv_nmos w=0.5u l=0.45u ; NOR2
 xdump dum dumb vin vin sg13_hv_pmos w=2u l=0.45u ; drives the buffer input
 xdumn dum dumb vss vss sg13_hv_nmos w=1u l=0.45u ; drives the buffer input
-xdumlp dumload dum vin vin sg13_hv_pmos w=1.2u l=0.45u ; replica of the buffer input
-xdumln dumload dum vss vss sg13_hv_nmos w=0.6u l=0.45u ; replica of the buffer input
+xdumlp dumload dum vin vin sg13_hv_pmos w=0.6u l=0.45u ; replica of the superbuf input stage
+xdumln dumload dum vss vss sg13_hv_nmos w=0.3u l=0.45u ; replica of the superbuf input stage
 
 * dec from the selected latch
 xdecp1 dec ndecb vin vin sg13_hv_pmos w=1u l=0.45u ; dec OR
@@ -120,8 +120,8 @@ xddecp1 ddec nddecb vin vin sg13_hv_pmos w=1u l=0.45u ; dummy dec OR
 xddecp2 ddec pddecb vin vin sg13_hv_pmos w=1u l=0.45u ; dummy dec OR
 xddecn1 ddec nddecb ddecm vss sg13_hv_nmos w=1u l=0.45u ; dummy dec OR
 xddecn2 ddecm pddecb vss vss sg13_hv_nmos w=1u l=0.45u ; dummy dec OR
-xddeclp ddecload ddec vin vin sg13_hv_pmos w=1u l=0.45u ; replica of the dshift input
-xddecln ddecload ddec vss vss sg13_hv_nmos w=0.5u l=0.45u ; replica of the dshift input
+xddeclp ddecload ddec vin vin sg13_hv_pmos w=2u l=0.45u ; replica of the dshift input
+xddecln ddecload ddec vss vss sg13_hv_nmos w=1u l=0.45u ; replica of the dshift input
 
 * half-LSB selects inverted for the N array
 xhlubp hlub hlu vin vin sg13_hv_pmos w=0.6u l=0.45u ; static
