@@ -1,17 +1,22 @@
-* Bisection of the trip point after calibration. The including deck sets
-* t_search, the first read time (200 ns after a rising edge, CLK high), and
-* t_release, the time of reset release. One decision a cycle is read, and
-* VOUT is moved while CLK is high so that it settles through the closed
-* sample switch before the next evaluation.
+* Bisection of the trip point, started as soon as calibration hands over to
+* regulation. The including deck sets t_release (reset release) and t_limit
+* (the end of the run if calibration never finishes). One decision a cycle
+* is read 200 ns after each rising edge, and VOUT is moved while CLK is high
+* so that it settles through the closed sample switch before the next
+* evaluation.
 let low = -0.016
 let high = 0.016
-let stop_at = t_search
+stop when v(regen) > 0.6
+tran 50n $&t_limit
+let last = length(time) - 1
+let t_handover = time[last]
+let stop_at = ceil((t_handover - 0.45e-6) / 0.5e-6) * 0.5e-6 + 0.45e-6
+delete all
 stop when time > $&stop_at
-let t_stop = t_search + 6e-6
-tran 2n $&t_stop
+resume
 let tap = v(stiff)[0]
 let step = 0
-while step < 11
+while step < 9
   let trial = (low + high) / 2
   let level = tap + trial
   alter vstiff dc = $&level
@@ -27,10 +32,7 @@ while step < 11
   end
   let step = step + 1
 end
-delete all
-resume
 let last = length(time) - 1
 let residual_mv = abs(tap + (low + high) / 2 - v(xana.vtap)[last]) * 1000
-meas tran t_regulation when v(regen)=0.5 rise=1
-let cal_cycles = (t_regulation - t_release) / 0.5e-6
+let cal_cycles = (t_handover - t_release) / 0.5e-6
 print residual_mv cal_cycles

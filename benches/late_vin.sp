@@ -10,7 +10,7 @@ rstiff_source stiff vout 1
 
 .control
 let t_release = 52e-6
-let t_search = 84.45e-6
+let t_limit = 91e-6
 .include bisect.inc
 .endc
 .end

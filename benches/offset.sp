@@ -10,7 +10,7 @@ rstiff_source stiff vout 1
 
 .control
 let t_release = 1e-6
-let t_search = 33.45e-6
+let t_limit = 40e-6
 .include bisect.inc
 .endc
 .end

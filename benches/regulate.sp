@@ -8,8 +8,8 @@ Armquant regulate: calibration, 100 uA, step to 1 mA, recovery
 * quantum expected at each supply (quantum bench, all codes).
 .param q_est={vdd > 3.5 ? 4.0m : (vdd > 3.2 ? 2.1m : 1.5m)}
 .param t_regulate=30u
-.param t_step={t_regulate + 1.3 * q_est / 50u * 0.5u + 4u}
-.param t_end={t_step + 14u} tail_s=8u
+.param t_step={t_regulate + 1.15 * q_est / 50u * 0.5u + 2u}
+.param t_end={t_step + 10u} tail_s=6u
 
 * External tank, preset by the droop of calibration at 100 uA, so that the
 * rail comes down to the trip point just as regulation starts.
@@ -20,7 +20,7 @@ ctank tank 0 1u
 * Load
 iload vout 0 pwl(0 100u {t_step} 100u {t_step + 100n} 1m)
 
-.tran 2n {t_end}
+.tran 50n {t_end}
 .meas tran tap_v param='tap_v'
 .meas tran t_regulate param='t_regulate'
 .meas tran t_step param='t_step'

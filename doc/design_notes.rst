@@ -17,3 +17,74 @@ Segment table off centre
    code 1 off centre in its window (0.83 mV at ss_hot, 2.15 mV at ff_cold).
    The table now comes from a transient sweep of all 31 unit counts per code
    at both corners, each code taking the geometric middle of its window.
+
+Comparator core
+---------------
+
+Slow operating point
+   The operating point of vsacore took about a minute, and that of the whole
+   circuit failed with NaN, because the trim cells' inner nodes see only
+   capacitors and off switches at DC. Every simulation now runs with
+   ``rshunt=1e12``, which gives each node 1 pA/V to ground and converges in
+   a fraction of a second. The shunt discharges Cfb with a time constant of
+   seconds, far beyond the 250 ns hold.
+
+Trip point off by tens of millivolts
+   With the trim centred, the trip point sat at -16 mV at code 14 and -50 mV
+   at code 1, because the bit-0 cell's fixed load was on one output only. An
+   always-out twin cell on the other output brought it under 1.2 mV.
+
+No MSB step on the NMOS latch
+   At code 8 the MSB moved the trip point by almost nothing, because the
+   0.3 um trim switches had an Ron T product close to the regeneration time
+   and the large cells never reached the output. 1 um switches fixed it.
+
+A net named not
+   ``not`` is a keyword of ngspice's expressions, so ``v(not)`` read 0 in the
+   benches. The latch nodes are now nfb, ntap, pfb and ptap.
+
+Vectors lost in the trim search
+   Vectors made in ``.control`` after an analysis were lost on
+   ``destroy all``, so the search forgot its results. They are now declared
+   before the first analysis.
+
+Clock, level shifters and reference
+-----------------------------------
+
+Level shifter power-up with VDDL absent
+   The latch's low node floated near 1.8 V, and the output inverter driven
+   from it sat at mid-rail. outb is now taken from out, and the latch sizes
+   are skewed so that its x node comes up high and out low.
+
+Crowbar in the pulse delay
+   The inverter on the slow RC ramp of the reset-pulse delay drew about 1 pC
+   per edge. It was resized (0.5/1 um NMOS, 0.7/1 um PMOS) and the delay
+   rppd lengthened to 400 um.
+
+Armed string capacitance
+   The 2 MOhm rppd string of the armed timer carries about 175 fF of its own,
+   and with its switch at the bottom it pulled the timing node from VIN to
+   about 0.8 VIN during CLK high. The switch is now at the top of the string.
+
+Armed flag stuck at slow and cold
+   A lone PMOS recharging the armed node stopped conducting near 1.3 V at
+   ss_cold, so armed never cleared and a stopped clock would have left the
+   switch on. It is now a transmission gate, with a larger timing capacitor
+   and a wider detector PMOS.
+
+Measures in a control block
+   Netlist ``.meas`` lines that reuse other measures failed when the
+   analysis ran from ``.control``, and their results were not yet there
+   inside the block. The phase and ladder benches measure in ``.control``
+   and read the code and VIN from probe nodes.
+
+Whole circuit
+-------------
+
+Time steps of the whole circuit
+   The first whole-circuit runs took about 60 s of CPU per simulated
+   microsecond. ngspice lowers trtol from 7 to 1 whenever XSPICE devices are
+   present, and the transient's step argument of 2 ns capped every step
+   between clock edges. ``set xtrtol=7`` and a 50 ns step argument brought it
+   to about 32 s/us (tt, 3 us of the regulate deck, measured with
+   ``rusage``); the edges still take about 130 time points each.
