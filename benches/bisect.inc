@@ -7,7 +7,7 @@
 let low = -0.016
 let high = 0.016
 stop when v(regen) > 0.6
-tran 50n $&t_limit
+tran 10n $&t_limit
 let last = length(time) - 1
 let t_handover = time[last]
 let stop_at = ceil((t_handover - 0.45e-6) / 0.5e-6) * 0.5e-6 + 0.45e-6

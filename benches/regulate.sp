@@ -20,7 +20,7 @@ ctank tank 0 1u
 * Load
 iload vout 0 pwl(0 100u {t_step} 100u {t_step + 100n} 1m)
 
-.tran 50n {t_end}
+.tran 10n {t_end}
 .meas tran tap_v param='tap_v'
 .meas tran t_regulate param='t_regulate'
 .meas tran t_step param='t_step'

@@ -15,7 +15,7 @@ ctank tank 0 1u
 .ic v(tank)={tap_v + 2.9m} v(vout)={tap_v + 2.9m}
 iload vout 0 pwl(0 100u 30u 100u 30.1u 1m)
 
-.tran 50n 41u
+.tran 10n 41u
 .meas tran t_stop param='t_stop'
 .meas tran vin_v param='vdd'
 
