@@ -109,15 +109,5 @@ proc regulate::figures {table log} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 2} {
-        puts stderr "usage: tclsh regulate.tcl TABLE LOG"
-        exit 2
-    }
-    if {[catch {regulate::figures [wave::read [lindex $argv 0]] [lindex $argv 1]} result]} {
-        puts stderr "error: $result"
-        exit 1
-    }
-    dict for {name value} $result {
-        puts [format "%s = %.6g" $name $value]
-    }
+    wave::main [info script] regulate::figures
 }

@@ -161,3 +161,19 @@ proc wave::crossings {times values level} {
     }
     return $found
 }
+
+# Command line of a post script: TABLE LOG in, one "name = value" line a figure out
+proc wave::main {script figures} {
+    global argv
+    if {[llength $argv] != 2} {
+        puts stderr "usage: tclsh [file tail $script] TABLE LOG"
+        exit 2
+    }
+    if {[catch {$figures [wave::read [lindex $argv 0]] [lindex $argv 1]} result]} {
+        puts stderr "error: $result"
+        exit 1
+    }
+    dict for {name value} $result {
+        puts [format "%s = %.6g" $name $value]
+    }
+}
