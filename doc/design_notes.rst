@@ -88,3 +88,14 @@ Time steps of the whole circuit
    between clock edges. ``set xtrtol=7`` and a 50 ns step argument brought it
    to about 32 s/us (tt, 3 us of the regulate deck, measured with
    ``rusage``); the edges still take about 130 time points each.
+
+Whole-circuit transient stops (open)
+   Every whole-circuit run so far has stopped with 'timestep too small',
+   always at a CLK rising edge or about 13 ns after it, where the reset pulse
+   ends and the active latch starts to evaluate. It happened at codes 1, 7
+   and 14, in calibration and in regulation, with step arguments of 50 ns and
+   10 ns, with gmin 1e-10, reltol 3e-4, looser abstol and chgtol, and with
+   the trap method. A 10 ns step moved the first stop at code 7 from 15.8 us
+   to 23.8 us but did not remove it. The cause is not found yet; the
+   XSPICE bridges to the controller and a latch balanced on shorted inputs
+   during calibration are the two suspects.

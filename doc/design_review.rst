@@ -5,7 +5,10 @@ The plan was read by reviewers who had no part in it, in two rounds, each
 finding worked as a concrete failing case. The table keeps what was found,
 how the design answers it, and which test or run covers it. Where the run
 has not been made yet, the entry says so and the item stands in
-``signoff/pending``.
+``signoff/pending``. None of the whole-circuit benches (regulate, offset,
+safety, late_vin) has produced a figure yet, because their transients stop
+with 'timestep too small'; the findings that rest on them are designed in but
+not yet shown by simulation.
 
 .. list-table::
    :header-rows: 1
@@ -123,5 +126,5 @@ has not been made yet, the entry says so and the item stands in
      - high
      - RST_N stays low until VIN has reached 3.0 V and VDDL is in range, as
        the host's power-good.
-     - late_vin bench: VIN ramps over 50 us, reset is released on arrival,
-       residual offset afterwards
+     - late_vin bench at code 14, typical: VIN ramps over 50 us, reset is
+       released on arrival, residual offset afterwards
