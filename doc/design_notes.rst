@@ -2,6 +2,9 @@ Design notes
 ============
 
 Failures met while building the circuit, each with its cause and the fix.
+The figures here come from the block benches and from plain ngspice runs at
+the typical corner unless a corner is named; none of them is a sign-off
+figure.
 
 Charge switch and buffer
 ------------------------
