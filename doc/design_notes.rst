@@ -99,6 +99,9 @@ Whole-circuit transient stops (open)
    and 14, in calibration and in regulation, with step arguments of 50 ns and
    10 ns, with gmin 1e-10, reltol 3e-4, looser abstol and chgtol, and with
    the trap method. A 10 ns step moved the first stop at code 7 from 15.8 us
-   to 23.8 us but did not remove it. The cause is not found yet; the
-   XSPICE bridges to the controller and a latch balanced on shorted inputs
-   during calibration are the two suspects.
+   to 23.8 us but did not remove it. A run with a 2 ns step and ngspice's
+   own trtol of 1 for XSPICE circuits (no ``xtrtol``) went past 23.8 us
+   without a stop, until its 50-minute limit, but at about 60 CPU s per
+   simulated microsecond it cannot finish a regulate run inside the CI time.
+   The cause is not found yet; the XSPICE bridges to the controller and a
+   latch balanced on shorted inputs during calibration are the two suspects.

@@ -41,7 +41,7 @@ Every figure below is from the schematic (hand-written transistor netlists with 
 | Controller reset test, unknown outputs | 0 | 0 | make logic-reset | RTL |
 | Calibration length in the controller's directed test | at most 64 cycles | 55 cycles from reset release | make test-logic | RTL |
 
-The offset, the whole-circuit regulation rows, the safety cases and the late-supply case have benches that print their figures, but none has produced a figure yet. Every whole-circuit run so far has stopped with 'timestep too small' at a clock edge or at the end of the reset pulse, at times from 3 us to 45 us, whatever the step limit, gmin, reltol, abstol or integration method tried. Finding that cause is the next piece of work.
+The offset, the whole-circuit regulation rows, the safety cases and the late-supply case have benches that print their figures, but none has produced a figure yet. Every whole-circuit run so far has stopped with 'timestep too small' at a clock edge or at the end of the reset pulse, at times from 3 us to 45 us, with step arguments of 50 ns and 10 ns and with every gmin, reltol, abstol and integration method tried. Only a 2 ns step with ngspice's default trtol of 1 got past the first stop, and that run reached its 50-minute limit before the end. Finding the cause is the next piece of work.
 
 The rows that are not met, and every part that is not built yet, are listed in `signoff/pending`, which CI prints.
 
