@@ -33,6 +33,11 @@ while step < 9
   let step = step + 1
 end
 let last = length(time) - 1
-let residual_mv = abs(tap + (low + high) / 2 - v(xana.vtap)[last]) * 1000
 let cal_cycles = (t_handover - t_release) / 0.5e-6
-print residual_mv cal_cycles
+print cal_cycles
+* Without a handover there is no trip point to report, so residual_mv is
+* left unprinted and the row fails.
+if t_handover < t_limit
+  let residual_mv = abs(tap + (low + high) / 2 - v(xana.vtap)[last]) * 1000
+  print residual_mv
+end
