@@ -15,22 +15,20 @@ Armquant latch evaluation testbench
 * supply
 vvin vin 0 {vdd}
 
-* tap stand-in for ladder and tapmux: Thevenin resistance, Cdec, dummy switch
+* tap stand-in for ladder and tapmux: Thevenin resistance and the tree's wire
 vtapsrc tapsrc 0 {vtapdc}
-xrtap tapsrc vtap 0 rppd w=0.5u l=77u
-xcdec vtap 0 cap_cmim w=58u l=58u
-xdumn vtap samp vtap 0 sg13_hv_nmos w=4u l=0.45u
-xdump vtap sampb vtap vin sg13_hv_pmos w=8u l=0.45u
+xrtap tapsrc vtree 0 rppd w=0.5u l=77u
+cwire_vtree vtree 0 20f
 
 * stiff VOUT, tank with ESR
 vvout voutsrc 0 {vtapdc+vofs}
 rtank voutsrc vout 0.02
 
-* phase timing: CLK rose at 0, reset pulse ends at 15 ns, then evaluate
+* phase timing: CLK rose at 0, both sample switches open at 2 ns, reset pulse ends at 15 ns, then evaluate
 vlckn lcknsrc 0 pwl(0 0 15n 0 16n {vdd*bn})
 vlckp lckpsrc 0 pwl(0 {vdd} 15n {vdd} 16n {vdd*bn})
-vsamp sampsrc 0 pwl(0 {vdd} 15n {vdd} 16n 0)
-vsampb sampbsrc 0 pwl(0 0 15n 0 16n {vdd})
+vsamp sampsrc 0 pwl(0 {vdd} 1n {vdd} 2n 0)
+vsampb sampbsrc 0 pwl(0 0 1n 0 2n {vdd})
 xrlckn lcknsrc lckn 0 rppd w=0.5u l=4u
 xrlckp lckpsrc lckp 0 rppd w=0.5u l=4u
 xrsamp sampsrc samp 0 rppd w=0.5u l=4u
@@ -84,7 +82,7 @@ von ons 0 0
 xronn ons onn 0 rppd w=0.5u l=4u
 xronp ons onp 0 rppd w=0.5u l=4u
 
-xdut vout vtap cal calb samp sampb lckn lckp onn onp seln selp
+xdut vout vtree cal calb samp sampb lckn lckp onn onp seln selp
 + tr0 tr0b tr1 tr1b tr2 tr2b tr3 tr3b tr4 tr4b tr5 tr5b rg0 rg0b rg1 rg1b hlu hld fire dec vin 0 vsacore
 
 

@@ -1,4 +1,10 @@
-* Whole-circuit harness: supplies, reference, clock, reset, code, controller and analog top
+* Whole-circuit harness: supplies, reference, clock, reset, code and controller
+
+* Whole-circuit solver settings, after the sign-off header so they win
+* PSP103 has no voltage limiting, and a long first step into a CLK edge lets
+* the Newton iterates of thin nets run away to NaN. trtol 1 keeps the edge
+* steps short, and reltol 1e-3 is what pays for it (design notes, Whole circuit).
+.option reltol=1e-3 trtol=1
 
 * Timing defaults; a deck's own later .param lines win
 .param t_rst=2u vin_start={vdd} t_vin=1n t_vin_ramp=1n
@@ -48,37 +54,12 @@ ain [clk rst_n code3 code2 code1 code0 dec_l echo_l] [d_clk d_rst_n d_code3 d_co
 actrl [d_clk d_rst_n d_code3 d_code2 d_code1 d_code0 d_dec d_echo]
 + [d_tap3 d_tap2 d_tap1 d_tap0 d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_rng1 d_rng0
 + d_seg4 d_seg3 d_seg2 d_seg1 d_seg0 d_cal d_hlu d_hld d_seln d_selp d_regen] ctrl_logic
+* No output buffers: each level shifter's input stage is already a kit inverter.
 aout [d_tap3 d_tap2 d_tap1 d_tap0 d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_rng1 d_rng0
 + d_seg4 d_seg3 d_seg2 d_seg1 d_seg0 d_cal d_hlu d_hld d_seln d_selp d_regen]
-+ [o_tap3 o_tap2 o_tap1 o_tap0 o_trim5 o_trim4 o_trim3 o_trim2 o_trim1 o_trim0 o_rng1 o_rng0
-+ o_seg4 o_seg3 o_seg2 o_seg1 o_seg0 o_cal o_hlu o_hld o_seln o_selp o_regen] from_logic
++ [tap3 tap2 tap1 tap0 trim5 trim4 trim3 trim2 trim1 trim0 rng1 rng0
++ seg4 seg3 seg2 seg1 seg0 cal hlu hld seln selp regen] from_logic
 
-* Output buffers of the controller, kit cells on VDDL
-xob_tap3 tap3 o_tap3 vddl 0 sg13g2_buf_1
-xob_tap2 tap2 o_tap2 vddl 0 sg13g2_buf_1
-xob_tap1 tap1 o_tap1 vddl 0 sg13g2_buf_1
-xob_tap0 tap0 o_tap0 vddl 0 sg13g2_buf_1
-xob_trim5 trim5 o_trim5 vddl 0 sg13g2_buf_1
-xob_trim4 trim4 o_trim4 vddl 0 sg13g2_buf_1
-xob_trim3 trim3 o_trim3 vddl 0 sg13g2_buf_1
-xob_trim2 trim2 o_trim2 vddl 0 sg13g2_buf_1
-xob_trim1 trim1 o_trim1 vddl 0 sg13g2_buf_1
-xob_trim0 trim0 o_trim0 vddl 0 sg13g2_buf_1
-xob_rng1 rng1 o_rng1 vddl 0 sg13g2_buf_1
-xob_rng0 rng0 o_rng0 vddl 0 sg13g2_buf_1
-xob_seg4 seg4 o_seg4 vddl 0 sg13g2_buf_1
-xob_seg3 seg3 o_seg3 vddl 0 sg13g2_buf_1
-xob_seg2 seg2 o_seg2 vddl 0 sg13g2_buf_1
-xob_seg1 seg1 o_seg1 vddl 0 sg13g2_buf_1
-xob_seg0 seg0 o_seg0 vddl 0 sg13g2_buf_1
-xob_cal cal o_cal vddl 0 sg13g2_buf_1
-xob_hlu hlu o_hlu vddl 0 sg13g2_buf_1
-xob_hld hld o_hld vddl 0 sg13g2_buf_1
-xob_seln seln o_seln vddl 0 sg13g2_buf_1
-xob_selp selp o_selp vddl 0 sg13g2_buf_1
-xob_regen regen o_regen vddl 0 sg13g2_buf_1
-
-* Analog top
-xana vref vout vin vins vddl 0 clk tap0 tap1 tap2 tap3 trim0 trim1 trim2 trim3 trim4 trim5
-+ rng0 rng1 seg0 seg1 seg2 seg3 seg4 cal hlu hld seln selp regen dec_l echo_l armquant_ana
+* Analog tops, instantiated by each deck
+.include ../spice/armquant_sense.spice
 .include ../spice/armquant_ana.spice

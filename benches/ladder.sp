@@ -1,4 +1,4 @@
-ladder: tap settling after a full-scale code change
+ladder: held tap settling after a full-scale code change
 .param vdd=3.3 vddl=1.2 code=7
 
 * code 1 until 1 us, code 14 until 17 us, then the code parameter
@@ -12,7 +12,7 @@ vref ref_src 0 3.0
 rref ref_src vref 10
 
 xladder vref t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 0 ladder
-xmux 0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 s0 s0b s1 s1b s2 s2b s3 s3b samp sampb vtap vin 0 tapmux
+xmux 0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 s0 s0b s1 s1b s2 s2b s3 s3b vtree vin 0 tapmux
 
 * select bits through kit buffers and level shifters
 .param bit0='floor(code/1) - 2*floor(code/2)'
@@ -36,31 +36,67 @@ rsel3 sel3_src sel3_r 1k
 xbuf3 sel3_in sel3_r vddl 0 sg13g2_buf_1
 xls3 sel3_in s3 s3b vddl vin 0 lshift
 
-* dummy sample switch held closed, as during calibration settling
-vsamp samp_src 0 {vddl}
+* sample switches closed while CLK is low, 2 MHz
+* Codes change at a CLK fall, as the controller changes them, which is where the switches close.
+vsamp samp_src 0 pulse(0 {vddl} 0 2n 2n 248n 500n)
 rsamp samp_src samp_r 1k
 xbufs samp_in samp_r vddl 0 sg13g2_buf_1
 xlss samp_in samp sampb vddl vin 0 lshift
 
-* vsacore's vtap input, stand-in for the latch input gates and the cal mux
-cstandin_vtap vtap 0 30f
+* comparator core in calibration, latches idle
+* cal is high while the tap settles, so vtree charges Cfb through the mux as well as Cdec.
+vhigh high_src 0 {vdd}
+vlow low_src 0 0
+xrhigh high_src high 0 rppd w=0.5u l=4u
+xrlow low_src low 0 rppd w=0.5u l=4u
+vvout vout_src 0 1.5
+rtank vout_src vout 0.02
+xcore vout vtree high low samp sampb low high low low low low
++ low high low high low high low high low high low high low high low high low low fire dec vin 0 vsacore
+cstandin_fire fire 0 10f ; superbuf input
+cstandin_dec dec 0 5f ; dshift input
+
+* wire estimates at the bench's own nets
+cwire_vtree vtree 0 20f
+cwire_samp samp 0 5f
+cwire_sampb sampb 0 5f
 
 * code as a node voltage, for the measures below
 vcode code_probe 0 {code}
 rcode code_probe 0 1meg
 
 .tran 10n {t_stop}
-.save v(vtap) v(s0) v(s3) i(vref) v(code_probe)
+.save v(xcore.vtap) v(xcore.vfb) v(vtree) v(samp) i(vref) v(code_probe)
 
 * times as in t_step, t_back and t_stop
+* Cdec moves only while the switches are closed, so settling is judged on the held
+* value, read 50 ns before each switch closes.
 .control
+let held = vector(34) * 0
+let k = 0
+let tk = 0
+let settle_us = 0
 run
-meas tran v14 find v(vtap) at=16.9u
-meas tran vend find v(vtap) at=32.9u
+meas tran v14 find v(xcore.vtap) at=16.95u
+meas tran vend find v(xcore.vtap) at=32.95u
 meas tran iref avg i(vref) from=16u to=17u
-let band = v14 - 1e-4
-meas tran t_in when v(vtap)=$&band cross=last from=1u to=17u
-let settle_us = (t_in - 1e-6)*1e6
+while k < 34
+  let tk = 0.45e-6 + k * 0.5e-6
+  meas tran hk find v(xcore.vtap) at=$&tk
+  let held[k] = hk
+  let k = k + 1
+end
+
+* last held value outside the band after the step to code 14, then the cycle after it
+let k = 2
+let last = 1
+while k < 34
+  if abs(held[k] - v14) > 1e-4
+    let last = k
+  end
+  let k = k + 1
+end
+let settle_us = (0.25e-6 + (last + 1) * 0.5e-6 - 1e-6) * 1e6
 let tap_err_mv = abs(v14 - 14/16*3.0)*1e3
 let tap_err_code_mv = abs(vend - v(code_probe)[0]/16*3.0)*1e3
 let iref_ua = abs(iref)*1e6

@@ -2,15 +2,29 @@ Armquant late VIN: VIN ramps from 0 V, reset is released on arrival, then calibr
 .param vdd=3.3 vddl=1.2 code=14
 .include harness.inc
 .param vin_start=0 t_vin=1u t_vin_ramp=50u t_rst=52u
-
-* VOUT held by a stiff source at the tap
 .param tap_v={code * 3.0 / 16}
+
+* Calibration takes up to 64 cycles (32 us) after reset release
+.param wait_cal={t_rst + 40u}
+
+.csparam code={code}
+.csparam vin_half={vdd / 2}
+.csparam t_release={t_rst}
+.csparam wait_cal={wait_cal}
+
+* Sense path only, loaded as in the offset bench
+xsense vref vout vin vddl 0 clk tap0 tap1 tap2 tap3 trim0 trim1 trim2 trim3 trim4 trim5
++ rng0 rng1 cal hlu hld seln selp regen dec_l echo_l fire armquant_sense
+xbuf fire gate vin 0 superbuf
+cgate_load gate 0 40f
+
+* VOUT held at the tap through the tank's ESR
 vstiff stiff 0 dc {tap_v}
-rstiff_source stiff vout 1
+resr stiff vout 20m
+
+.save v(vout) v(vin) v(xsense.dec) v(xsense.regen_h)
 
 .control
-let t_release = 52e-6
-let t_limit = 91e-6
 .include bisect.inc
 .endc
 .end

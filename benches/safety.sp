@@ -8,12 +8,18 @@ Armquant safety: the clock stops low (case 1) or VDDL falls before VIN (case 2) 
 .param clk_pulses={case == 1 ? 71 : 0}
 .param t_vddl_fall={case == 2 ? t_stop : 1}
 
+* Analog top
+xana vref vout vin vins vddl 0 clk tap0 tap1 tap2 tap3 trim0 trim1 trim2 trim3 trim4 trim5
++ rng0 rng1 seg0 seg1 seg2 seg3 seg4 cal hlu hld seln selp regen dec_l echo_l armquant_ana
+
 * External tank, preset by the droop of calibration; 1 mA from the start of
 * regulation makes a charging decision likely at the stop.
 resr vout tank 20m
 ctank tank 0 1u
 .ic v(tank)={tap_v + 2.9m} v(vout)={tap_v + 2.9m}
 iload vout 0 pwl(0 100u 30u 100u 30.1u 1m)
+
+.save v(vout) v(xana.fire)
 
 .tran 10n 41u
 .meas tran t_stop param='t_stop'

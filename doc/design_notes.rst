@@ -92,16 +92,39 @@ Time steps of the whole circuit
    to about 32 s/us (tt, 3 us of the regulate deck, measured with
    ``rusage``); the edges still take about 130 time points each.
 
-Whole-circuit transient stops (open)
-   Every whole-circuit run so far has stopped with 'timestep too small',
-   always at a CLK rising edge or about 13 ns after it, where the reset pulse
-   ends and the active latch starts to evaluate. It happened at codes 1, 7
-   and 14, in calibration and in regulation, with step arguments of 50 ns and
-   10 ns, with gmin 1e-10, reltol 3e-4, looser abstol and chgtol, and with
-   the trap method. A 10 ns step moved the first stop at code 7 from 15.8 us
-   to 23.8 us but did not remove it. A run with a 2 ns step and ngspice's
-   own trtol of 1 for XSPICE circuits (no ``xtrtol``) went past 23.8 us
-   without a stop, until its 50-minute limit, but at about 60 CPU s per
-   simulated microsecond it cannot finish a regulate run inside the CI time.
-   The cause is not found yet; the XSPICE bridges to the controller and a
-   latch balanced on shorted inputs during calibration are the two suspects.
+Whole-circuit transient stops
+   Every whole-circuit run with gear, reltol 1e-3 and ``set xtrtol=7``
+   stopped with 'timestep too small', 0.6 ns into a CLK rising edge or
+   12.5 ns after it where the reset pulse ends. The cause is Newton
+   overshoot, not one device at a bad bias. The kit's PSP103 has no voltage
+   limiting, so on the first step into a CLK edge the first iterate swings
+   nets that carry only device capacitance by hundreds of volts (ck near
+   385 V and pb near -820 V in the phase reproducer). Now and then an
+   iterate reaches 1e8 V or more, where the junction current of the model
+   comes back as NaN (first seen in xphase.xppb1 and xnlb, in a copy of the
+   model compiled with reports added). ngspice evaluates OSDI devices at the
+   previous iterate and keeps no predicted point, so after the failed step
+   every retry starts from the NaN vector, down to a step of 1e-20 s. VIN
+   was only named because it is the first node of that vector. The small
+   deck ``tests/cases/phase_stop.sp`` reproduces it (``ngspice -n -b -D
+   tmax=47n phase_stop.sp`` in that folder).
+
+   Anything that shrinks the first iterate's overshoot helps: smaller steps
+   at the edges (trtol), capacitance on thin nets, a smaller reltol. Counted
+   on that deck with gear and reltol 1e-3, step arguments of 47, 50, 53 and
+   56 ns and 40 edges a run:
+
+   ============================  ==========  ==========  ==================
+   Setting                       Blocks as   With wire   Time points of a
+                                 they were   estimates   finished run
+   ============================  ==========  ==========  ==================
+   trtol 7                       4 of 4      1 of 4      4550 to 4570
+   trtol 3                       1 of 4      0 of 4      7130 to 7490
+   trtol 2                       1 of 4      0 of 4      8290 to 8440
+   trtol 1                       0 of 4      0 of 4      10520 to 10620
+   trap, trtol 7                 1 of 4      0 of 4      3330 to 3520
+   reltol 1e-4, trtol 7          0 of 4                  12010
+   ============================  ==========  ==========  ==================
+
+   The whole circuit therefore runs with gear, reltol 1e-3 and trtol 1,
+   and every net of every block now carries a wire estimate.

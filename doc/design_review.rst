@@ -1,8 +1,9 @@
 Design review findings
 ======================
 
-The plan was read by reviewers who had no part in it, in two rounds, each
-finding worked as a concrete failing case. The table keeps what was found,
+The plan was read by reviewers who had no part in it, in two rounds, and the
+first circuit was read again block by block in a third. Each finding was
+worked as a concrete failing case. The table keeps what was found,
 how the design answers it, and which test or run covers it. Where the run
 has not been made yet, the entry says so and the item stands in
 ``signoff/pending``. None of the whole-circuit benches (regulate, offset,

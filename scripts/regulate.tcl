@@ -35,15 +35,6 @@ proc regulate::events {times fire from to level} {
     return $found
 }
 
-# Average of vout over the whole limit cycles between the first and the last
-# charge event of a window; at least one whole limit cycle is needed.
-proc regulate::cycle_average {times vout events what} {
-    if {[llength $events] < 2} {
-        error "regulate: fewer than two charge events $what, so no whole limit cycle"
-    }
-    return [wave::average $times $vout [lindex $events 0] [lindex $events end]]
-}
-
 # Median spacing of the events, the limit cycle's length
 proc regulate::limit_cycle {events} {
     set gaps {}
@@ -55,8 +46,15 @@ proc regulate::limit_cycle {events} {
 }
 
 # Time after the step at which the moving average, one limit cycle long,
-# last leaves the band of +-band about the settled average (0 if it never does)
+# last leaves the band of +-band about the settled average (0 if it never
+# does). A record that ends outside the band reads its whole length.
 proc regulate::recovery {times vout step settled length band} {
+    if {$length <= 0} {
+        error "regulate: limit cycle of $length s"
+    }
+    if {$step + $length > [lindex $times end]} {
+        error "regulate: the record ends within one limit cycle of the step"
+    }
     set running [wave::integral $times $vout]
     set last_out ""
     foreach t $times {
@@ -74,37 +72,76 @@ proc regulate::recovery {times vout step settled length band} {
     return [expr {$last_out - $step}]
 }
 
-# All figures. settle is the time allowed after regulation starts before the
-# 100 uA window opens; tail is the settled 1 mA window at the end.
+# Column of the selected ladder tap, named by the code the deck printed
+proc regulate::tap_column {table code} {
+    if {$code != round($code) || $code < 1 || $code > 14} {
+        error "regulate: code $code has no ladder tap"
+    }
+    return [wave::column $table [format "v(xana.xsense.t%d)" [expr {round($code)}]]]
+}
+
+# Average error of vout over [from, to], in mV, against the tap node averaged
+# over the same window and against the ideal tap code x 3/16
+proc regulate::errors {times vout tap code from to} {
+    set rail [wave::average $times $vout $from $to]
+    set node [wave::average $times $tap $from $to]
+    set ideal [expr {$code * 3.0 / 16}]
+    return [list [expr {abs($rail - $node) * 1e3}] [expr {abs($rail - $ideal) * 1e3}]]
+}
+
+# All figures. The 100 uA window is the limit cycle between the last two
+# charge events before the step, since earlier ones may be the rail catching
+# up from its preset. The settled 1 mA window holds the whole limit cycles
+# from t_tail to the end.
 proc regulate::figures {table log} {
-    set given [regulate::printed $log {tap_v t_regulate t_step t_end tail_s vin_v}]
+    set given [regulate::printed $log {code vin_v t_regulate t_step t_tail t_end}]
     dict with given {}
+
+    if {!($t_regulate < $t_step && $t_step < $t_tail && $t_tail < $t_end)} {
+        error "regulate: times out of order: regulation $t_regulate, step $t_step, tail $t_tail, end $t_end"
+    }
     set times [wave::column $table time]
+    if {$t_end > [lindex $times end] * (1 + 1e-6)} {
+        error "regulate: the table ends before $t_end"
+    }
     set vout [wave::column $table v(vout)]
     set fire [wave::column $table v(xana.fire)]
+    set tap [regulate::tap_column $table $code]
     set level [expr {$vin_v / 2.0}]
 
     set low_events [regulate::events $times $fire $t_regulate $t_step $level]
-    set low_average [regulate::cycle_average $times $vout $low_events "at 100 uA"]
-    set from [lindex $low_events 0]
+    if {[llength $low_events] < 2} {
+        error "regulate: fewer than two charge events at 100 uA, so no whole limit cycle"
+    }
+    set from [lindex $low_events end-1]
     set to [lindex $low_events end]
+    set low_cycle [expr {$to - $from}]
+    lassign [regulate::errors $times $vout $tap $code $from $to] error_low error_low_ideal
     set iin [wave::average $times [wave::column $table i(vsense_core)] $from $to]
     set iddl [wave::average $times [wave::column $table i(vsense_vddl)] $from $to]
 
-    set tail_events [regulate::events $times $fire [expr {$t_end - $tail_s}] $t_end $level]
-    set high_average [regulate::cycle_average $times $vout $tail_events "at 1 mA"]
-    lassign [wave::extremes $times $vout [lindex $tail_events 0] $t_end] low high
+    set tail_events [regulate::events $times $fire $t_tail $t_end $level]
+    if {[llength $tail_events] < 3} {
+        error "regulate: fewer than three charge events at 1 mA after $t_tail, so no two whole limit cycles"
+    }
+    set from [lindex $tail_events 0]
+    set to [lindex $tail_events end]
+    set settled [wave::average $times $vout $from $to]
+    lassign [regulate::errors $times $vout $tap $code $from $to] error_high error_high_ideal
+    lassign [wave::extremes $times $vout $from $to] low high
     set length [regulate::limit_cycle $tail_events]
-    set recovered [regulate::recovery $times $vout $t_step $high_average $length 2e-3]
+    set recovered [regulate::recovery $times $vout $t_step $settled $length 2e-3]
 
     return [dict create \
-        error_100u_mv [expr {abs($low_average - $tap_v) * 1e3}] \
-        error_1m_mv [expr {abs($high_average - $tap_v) * 1e3}] \
+        error_100u_mv $error_low \
+        error_100u_ideal_mv $error_low_ideal \
+        error_1m_mv $error_high \
+        error_1m_ideal_mv $error_high_ideal \
         ripple_1m_mv [expr {($high - $low) * 1e3}] \
         recovery_us [expr {$recovered * 1e6}] \
         iin_100u_ua [expr {abs($iin) * 1e6}] \
         iddl_100u_ua [expr {abs($iddl) * 1e6}] \
-        limit_cycles_100u [expr {[llength $low_events] - 1}] \
+        limit_cycle_100u_us [expr {$low_cycle * 1e6}] \
         limit_cycle_1m_us [expr {$length * 1e6}]]
 }
 

@@ -10,4 +10,7 @@ xp1 mid in vddl vddl sg13_hv_pmos w=2u l=0.45u
 xn2 out mid vss vss sg13_hv_nmos w=1u l=0.45u
 xp2 out mid vddl vddl sg13_hv_pmos w=2u l=0.45u
 
+* wire estimate
+cwire_mid mid vss 1f
+
 .ends dshift

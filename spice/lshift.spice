@@ -20,4 +20,9 @@ xpout out x vin vin sg13_hv_pmos w=2u l=0.45u
 xnoutb outb out vss vss sg13_hv_nmos w=1u l=0.45u
 xpoutb outb out vin vin sg13_hv_pmos w=2u l=0.45u
 
+* wire estimates
+cwire_inb inb vss 1f
+cwire_x x vss 1f
+cwire_y y vss 1f
+
 .ends lshift

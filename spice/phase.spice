@@ -10,6 +10,8 @@ xnlb lb clkb vss vss sg13_hv_nmos w=2u l=0.45u
 xpla la lb vin vin sg13_hv_pmos w=0.5u l=0.7u
 xplb lb la vin vin sg13_hv_pmos w=0.5u l=0.7u
 cwire_lb lb vss 1f
+cwire_clkb clkb vss 1f
+cwire_la la vss 1f
 
 * ck follows CLK at VIN level
 xnck ck la vss vss sg13_hv_nmos w=0.5u l=0.45u
@@ -32,21 +34,37 @@ xne e rc vss vss sg13_hv_nmos w=0.5u l=1u
 xpe e rc vin vin sg13_hv_pmos w=0.7u l=1u
 xneb eb e vss vss sg13_hv_nmos w=0.5u l=0.45u
 xpeb eb e vin vin sg13_hv_pmos w=1u l=0.45u
+cwire_rc rc vss 0.5f
+cwire_e e vss 2f
+cwire_eb eb vss 1f
 
 * reset pulse, pb low from the CLK rise until e catches up
-xnpb1 pb ck npb vss sg13_hv_nmos w=0.5u l=0.45u
-xnpb2 npb eb vss vss sg13_hv_nmos w=0.5u l=0.45u
-xppb1 pb ck vin vin sg13_hv_pmos w=0.5u l=0.45u
-xppb2 pb eb vin vin sg13_hv_pmos w=0.5u l=0.45u
+* latch clocks start four inverter delays after ck, so both sample switches
+* are open before the reset kick reaches the held inputs
+xnd1 ckd1 ck vss vss sg13_hv_nmos w=0.5u l=0.45u
+xpd1 ckd1 ck vin vin sg13_hv_pmos w=1u l=0.45u
+xnd2 ckd2 ckd1 vss vss sg13_hv_nmos w=0.5u l=0.45u
+xpd2 ckd2 ckd1 vin vin sg13_hv_pmos w=1u l=0.45u
+xnd3 ckd3 ckd2 vss vss sg13_hv_nmos w=0.5u l=0.45u
+xpd3 ckd3 ckd2 vin vin sg13_hv_pmos w=1u l=0.45u
+xnd4 ckd ckd3 vss vss sg13_hv_nmos w=0.5u l=0.45u
+xpd4 ckd ckd3 vin vin sg13_hv_pmos w=1u l=0.45u
+cwire_ckd1 ckd1 vss 2f
+cwire_ckd2 ckd2 vss 2f
+cwire_ckd3 ckd3 vss 2f
+cwire_ckd ckd vss 2f
 
-* sample switch drive, open from e rising until the CLK fall
-* samp opens one inverter delay before the latch clock rises, so the latch decides on a held vfb.
-xnsa1 sa ck nsa vss sg13_hv_nmos w=0.5u l=0.45u
-xnsa2 nsa e vss vss sg13_hv_nmos w=0.5u l=0.45u
-xpsa1 sa ck vin vin sg13_hv_pmos w=0.5u l=0.45u
-xpsa2 sa e vin vin sg13_hv_pmos w=0.5u l=0.45u
-xnsampb sampb sa vss vss sg13_hv_nmos w=0.7u l=0.45u    ; two PMOS 8u gates
-xpsampb sampb sa vin vin sg13_hv_pmos w=1.4u l=0.45u
+xnpb1 pb ckd npb vss sg13_hv_nmos w=0.5u l=0.45u
+xnpb2 npb eb vss vss sg13_hv_nmos w=0.5u l=0.45u
+xppb1 pb ckd vin vin sg13_hv_pmos w=0.5u l=0.45u
+xppb2 pb eb vin vin sg13_hv_pmos w=0.5u l=0.45u
+cwire_pb pb vss 3f
+cwire_npb npb vss 0.5f
+
+* sample switch drive, open while CLK is high
+* Taken from the shifter's first node, so both switches are open before the delayed latch clocks move.
+xnsampb sampb la vss vss sg13_hv_nmos w=0.7u l=0.45u    ; two PMOS 8u gates
+xpsampb sampb la vin vin sg13_hv_pmos w=1.4u l=0.45u
 xnsamp samp sampb vss vss sg13_hv_nmos w=0.7u l=0.45u   ; two NMOS 4u gates
 xpsamp samp sampb vin vin sg13_hv_pmos w=1.4u l=0.45u
 cwire_samp samp vss 5f
@@ -57,6 +75,8 @@ xnln1 lnb pb nln vss sg13_hv_nmos w=0.5u l=0.45u
 xnln2 nln seln vss vss sg13_hv_nmos w=0.5u l=0.45u
 xpln1 lnb pb vin vin sg13_hv_pmos w=0.5u l=0.45u
 xpln2 lnb seln vin vin sg13_hv_pmos w=0.5u l=0.45u
+cwire_lnb lnb vss 1f
+cwire_nln nln vss 0.5f
 xnlckn lckn lnb vss vss sg13_hv_nmos w=1.5u l=0.45u     ; latch clock, up to 100 fF
 xplckn lckn lnb vin vin sg13_hv_pmos w=3u l=0.45u
 cwire_lckn lckn vss 5f
@@ -68,6 +88,9 @@ xplp1 lp pb vin vin sg13_hv_pmos w=0.5u l=0.45u
 xplp2 lp selp vin vin sg13_hv_pmos w=0.5u l=0.45u
 xnlpb lpb lp vss vss sg13_hv_nmos w=0.5u l=0.45u
 xplpb lpb lp vin vin sg13_hv_pmos w=1u l=0.45u
+cwire_lp lp vss 1f
+cwire_nlp nlp vss 0.5f
+cwire_lpb lpb vss 1f
 xnlckp lckp lpb vss vss sg13_hv_nmos w=1.5u l=0.45u     ; latch clock, up to 100 fF
 xplckp lckp lpb vin vin sg13_hv_pmos w=3u l=0.45u
 cwire_lckp lckp vss 5f
@@ -95,6 +118,17 @@ xnab ab a vss vss sg13_hv_nmos w=0.5u l=2u
 xpab ab a vin vin sg13_hv_pmos w=1.2u l=2u
 xnarm armed ab vss vss sg13_hv_nmos w=0.5u l=0.45u
 xparm armed ab vin vin sg13_hv_pmos w=1u l=0.45u
+cwire_a a vss 1f
+cwire_ra0 ra0 vss 0.5f
+cwire_ra1 ra1 vss 0.5f
+cwire_ra2 ra2 vss 0.5f
+cwire_ra3 ra3 vss 0.5f
+cwire_ra4 ra4 vss 0.5f
+cwire_ra5 ra5 vss 0.5f
+cwire_ra6 ra6 vss 0.5f
+cwire_ra7 ra7 vss 0.5f
+cwire_ab ab vss 1f
+cwire_armed armed vss 2f
 
 * vote flag, cal captured at the rising edge of ck
 * master, open while ck is low
@@ -117,6 +151,13 @@ xns2 s ckb sf vss sg13_hv_nmos w=0.5u l=0.45u
 xps2 s ck sf vin sg13_hv_pmos w=0.5u l=0.45u
 xnvoteb voteb vote vss vss sg13_hv_nmos w=0.5u l=0.45u
 xpvoteb voteb vote vin vin sg13_hv_pmos w=1u l=0.45u
+cwire_m m vss 0.5f
+cwire_mb mb vss 1f
+cwire_mf mf vss 0.5f
+cwire_s s vss 0.5f
+cwire_vote vote vss 1f
+cwire_sf sf vss 0.5f
+cwire_voteb voteb vss 1f
 
 * charge enable common to both latches: CLK low, regen, armed, no vote
 xnc1 cb ckb nc1 vss sg13_hv_nmos w=1u l=0.45u
@@ -129,6 +170,11 @@ xpc3 cb armed vin vin sg13_hv_pmos w=0.5u l=0.45u
 xpc4 cb voteb vin vin sg13_hv_pmos w=0.5u l=0.45u
 xncom com cb vss vss sg13_hv_nmos w=0.5u l=0.45u
 xpcom com cb vin vin sg13_hv_pmos w=1u l=0.45u
+cwire_cb cb vss 1f
+cwire_nc1 nc1 vss 0.5f
+cwire_nc2 nc2 vss 0.5f
+cwire_nc3 nc3 vss 0.5f
+cwire_com com vss 2f
 
 * onn and onp
 xnon1 onnb com non vss sg13_hv_nmos w=0.5u l=0.45u
@@ -143,5 +189,9 @@ xpop1 onpb com vin vin sg13_hv_pmos w=0.5u l=0.45u
 xpop2 onpb selp vin vin sg13_hv_pmos w=0.5u l=0.45u
 xnonp onp onpb vss vss sg13_hv_nmos w=0.5u l=0.45u
 xponp onp onpb vin vin sg13_hv_pmos w=1u l=0.45u
+cwire_onnb onnb vss 1f
+cwire_non non vss 0.5f
+cwire_onpb onpb vss 1f
+cwire_nop nop vss 0.5f
 
 .ends phase

@@ -37,4 +37,14 @@ xm4 vout g4 vins vins sg13_hv_pmos w=48u l=0.45u ng=16
 
 cwire_fire fire vss 10f    $ wire estimate, fire bus along the array
 cwire_vout vout vss 20f    $ wire estimate
+cwire_g0 g0 vss 2f
+cwire_g1 g1 vss 2f
+cwire_g2 g2 vss 2f
+cwire_g3 g3 vss 2f
+cwire_g4 g4 vss 2f
+cwire_na0 na0 vss 0.5f
+cwire_na1 na1 vss 0.5f
+cwire_na2 na2 vss 0.5f
+cwire_na3 na3 vss 0.5f
+cwire_na4 na4 vss 0.5f
 .ends pswitch

@@ -1,17 +1,34 @@
-* vsacore: StrongARM pair with output-imbalance trim, cal mux and sample switch
-.subckt vsacore vout vtap cal calb samp sampb lckn lckp onn onp seln selp
+* vsacore: StrongARM pair with output-imbalance trim, cal mux and sample switches
+.subckt vsacore vout vtree cal calb samp sampb lckn lckp onn onp seln selp
 + tr0 tr0b tr1 tr1b tr2 tr2b tr3 tr3b tr4 tr4b tr5 tr5b rg0 rg0b rg1 rg1b hlu hld fire dec vin vss
 
-* cal mux and sample switch
+* cal mux, VOUT or vtree onto vsel
 xmuxon vsel calb vout vss sg13_hv_nmos w=4u l=0.45u ; same as the sample switch, Ron C well under 10 ns
 xmuxop vsel cal vout vin sg13_hv_pmos w=8u l=0.45u ; twice the NMOS for a flat Ron
-xmuxtn vsel cal vtap vss sg13_hv_nmos w=4u l=0.45u ; matches the VOUT leg
-xmuxtp vsel calb vtap vin sg13_hv_pmos w=8u l=0.45u ; matches the VOUT leg
-xsampn vfb samp vsel vss sg13_hv_nmos w=4u l=0.45u ; twin of the dummy switch on vtap
-xsampp vfb sampb vsel vin sg13_hv_pmos w=8u l=0.45u ; twin of the dummy switch on vtap
-xcfb vfb vss cap_cmim w=58u l=58u ; equal to Cdec so the kickback is common mode
-cwire_vfb vfb vss 10f ; wire estimate
-cwire_vsel vsel vss 5f ; wire estimate
+xmuxtn vsel cal vtree vss sg13_hv_nmos w=4u l=0.45u ; matches the VOUT leg
+xmuxtp vsel calb vtree vin sg13_hv_pmos w=8u l=0.45u ; matches the VOUT leg
+
+* tap leg, always on, matches the mux leg in front of the Cfb switch
+* Without it the two sample switches see different source impedances when they open,
+* and the held difference moves by about 0.4 mV more between calibration and regulation.
+xtlegn vtsel vin vtree vss sg13_hv_nmos w=4u l=0.45u ; same as the mux leg
+xtlegp vtsel vss vtree vin sg13_hv_pmos w=8u l=0.45u ; same as the mux leg
+
+* sample switches, one onto each held capacitor
+* The tap side takes vtree after the mux has tapped it, so each held node gets the
+* channel charge of its own switch in calibration and in regulation alike.
+xsampn vfb samp vsel vss sg13_hv_nmos w=4u l=0.45u ; Ron Cfb about 10 ns
+xsampp vfb sampb vsel vin sg13_hv_pmos w=8u l=0.45u ; twice the NMOS for a flat Ron
+xsamptn vtap samp vtsel vss sg13_hv_nmos w=4u l=0.45u ; twin of the Cfb switch
+xsamptp vtap sampb vtsel vin sg13_hv_pmos w=8u l=0.45u ; twin of the Cfb switch
+
+* held capacitors
+xcfb vfb vss cap_cmim w=58u l=58u ; 5 pF, kick of a few mV
+xcdec vtap vss cap_cmim w=58u l=58u ; equal to Cfb so the kickback is common mode
+cwire_vsel vsel vss 5f
+cwire_vtsel vtsel vss 5f
+cwire_vfb vfb vss 10f
+cwire_vtap vtap vss 10f
 
 * latch N, NMOS input, codes 8 to 14
 xntail nt lckn vss vss sg13_hv_nmos w=4u l=0.45u ; strong tail, fast at ss_cold
@@ -360,5 +377,140 @@ xcbphdb phdx phdyb cap_cmim w=5.00u l=10.28u ; rg1 low adds it to T
 xswphd phdx hld vss vss sg13_hv_nmos w=1u l=0.45u ; Ron T well under the regeneration time
 xswphda phdya rg0b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
 xswphdb phdyb rg1b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
+
+* wire estimates, latch tails and input drains
+cwire_nt nt vss 1f
+cwire_ndf ndf vss 1f
+cwire_ndt ndt vss 1f
+cwire_pt pt vss 1f
+cwire_pdf pdf vss 1f
+cwire_pdt pdt vss 1f
+
+* wire estimates, decision gates
+cwire_nblw nblw vss 1f
+cwire_nabv nabv vss 1f
+cwire_pblw pblw vss 1f
+cwire_pabv pabv vss 1f
+cwire_nfireb nfireb vss 0.5f
+cwire_nfirebm nfirebm vss 0.5f
+cwire_ndecb ndecb vss 0.5f
+cwire_ndecbm ndecbm vss 0.5f
+cwire_ndumb ndumb vss 0.5f
+cwire_ndumbm ndumbm vss 0.5f
+cwire_nddecb nddecb vss 0.5f
+cwire_nddecbm nddecbm vss 0.5f
+cwire_pfireb pfireb vss 0.5f
+cwire_pfirebm pfirebm vss 0.5f
+cwire_pdecb pdecb vss 0.5f
+cwire_pdecbm pdecbm vss 0.5f
+cwire_pdumb pdumb vss 0.5f
+cwire_pdumbm pdumbm vss 0.5f
+cwire_pddecb pddecb vss 0.5f
+cwire_pddecbm pddecbm vss 0.5f
+cwire_nfire nfire vss 2f
+cwire_ndum ndum vss 2f
+cwire_pfire pfire vss 2f
+cwire_pdum pdum vss 2f
+cwire_firebm firebm vss 0.5f
+cwire_dumbm dumbm vss 0.5f
+cwire_decm decm vss 0.5f
+cwire_ddecm ddecm vss 0.5f
+cwire_dumload dumload vss 0.5f
+cwire_ddecload ddecload vss 0.5f
+cwire_fireb fireb vss 1f
+cwire_dumb dumb vss 1f
+cwire_dum dum vss 2f
+cwire_ddec ddec vss 2f
+
+* wire estimates, half-LSB selects along the N array
+cwire_hlub hlub vss 2f
+cwire_hldb hldb vss 2f
+
+* wire estimates, trim cell inner nodes
+* Every cell gets the same, so the cell totals at X stay equal within a latch.
+cwire_nu0x nu0x vss 0.5f
+cwire_nu0ya nu0ya vss 0.5f
+cwire_nu0yb nu0yb vss 0.5f
+cwire_nd0x nd0x vss 0.5f
+cwire_nd0ya nd0ya vss 0.5f
+cwire_nd0yb nd0yb vss 0.5f
+cwire_nu1x nu1x vss 0.5f
+cwire_nu1ya nu1ya vss 0.5f
+cwire_nu1yb nu1yb vss 0.5f
+cwire_nd1x nd1x vss 0.5f
+cwire_nd1ya nd1ya vss 0.5f
+cwire_nd1yb nd1yb vss 0.5f
+cwire_nu2x nu2x vss 0.5f
+cwire_nu2ya nu2ya vss 0.5f
+cwire_nu2yb nu2yb vss 0.5f
+cwire_nd2x nd2x vss 0.5f
+cwire_nd2ya nd2ya vss 0.5f
+cwire_nd2yb nd2yb vss 0.5f
+cwire_nu3x nu3x vss 0.5f
+cwire_nu3ya nu3ya vss 0.5f
+cwire_nu3yb nu3yb vss 0.5f
+cwire_nd3x nd3x vss 0.5f
+cwire_nd3ya nd3ya vss 0.5f
+cwire_nd3yb nd3yb vss 0.5f
+cwire_nu4x nu4x vss 0.5f
+cwire_nu4ya nu4ya vss 0.5f
+cwire_nu4yb nu4yb vss 0.5f
+cwire_nd4x nd4x vss 0.5f
+cwire_nd4ya nd4ya vss 0.5f
+cwire_nd4yb nd4yb vss 0.5f
+cwire_nu5x nu5x vss 0.5f
+cwire_nu5ya nu5ya vss 0.5f
+cwire_nu5yb nu5yb vss 0.5f
+cwire_nd5x nd5x vss 0.5f
+cwire_nd5ya nd5ya vss 0.5f
+cwire_nd5yb nd5yb vss 0.5f
+cwire_nhux nhux vss 0.5f
+cwire_nhuya nhuya vss 0.5f
+cwire_nhuyb nhuyb vss 0.5f
+cwire_nhdx nhdx vss 0.5f
+cwire_nhdya nhdya vss 0.5f
+cwire_nhdyb nhdyb vss 0.5f
+cwire_pu0x pu0x vss 0.5f
+cwire_pu0ya pu0ya vss 0.5f
+cwire_pu0yb pu0yb vss 0.5f
+cwire_pd0x pd0x vss 0.5f
+cwire_pd0ya pd0ya vss 0.5f
+cwire_pd0yb pd0yb vss 0.5f
+cwire_pu1x pu1x vss 0.5f
+cwire_pu1ya pu1ya vss 0.5f
+cwire_pu1yb pu1yb vss 0.5f
+cwire_pd1x pd1x vss 0.5f
+cwire_pd1ya pd1ya vss 0.5f
+cwire_pd1yb pd1yb vss 0.5f
+cwire_pu2x pu2x vss 0.5f
+cwire_pu2ya pu2ya vss 0.5f
+cwire_pu2yb pu2yb vss 0.5f
+cwire_pd2x pd2x vss 0.5f
+cwire_pd2ya pd2ya vss 0.5f
+cwire_pd2yb pd2yb vss 0.5f
+cwire_pu3x pu3x vss 0.5f
+cwire_pu3ya pu3ya vss 0.5f
+cwire_pu3yb pu3yb vss 0.5f
+cwire_pd3x pd3x vss 0.5f
+cwire_pd3ya pd3ya vss 0.5f
+cwire_pd3yb pd3yb vss 0.5f
+cwire_pu4x pu4x vss 0.5f
+cwire_pu4ya pu4ya vss 0.5f
+cwire_pu4yb pu4yb vss 0.5f
+cwire_pd4x pd4x vss 0.5f
+cwire_pd4ya pd4ya vss 0.5f
+cwire_pd4yb pd4yb vss 0.5f
+cwire_pu5x pu5x vss 0.5f
+cwire_pu5ya pu5ya vss 0.5f
+cwire_pu5yb pu5yb vss 0.5f
+cwire_pd5x pd5x vss 0.5f
+cwire_pd5ya pd5ya vss 0.5f
+cwire_pd5yb pd5yb vss 0.5f
+cwire_phux phux vss 0.5f
+cwire_phuya phuya vss 0.5f
+cwire_phuyb phuyb vss 0.5f
+cwire_phdx phdx vss 0.5f
+cwire_phdya phdya vss 0.5f
+cwire_phdyb phdyb vss 0.5f
 
 .ends vsacore
