@@ -90,7 +90,9 @@ rcode code_probe 0 1meg
 + v(xsense.xcore.nfb) v(xsense.xcore.ntap) v(xsense.xcore.pfb) v(xsense.xcore.ptap) v(vin) v(vddl)
 
 * Four cycles per mode. The held difference is read where the active latch's outputs
-* are 0.5 V apart after the fourth CLK rising edge, and 2 ns before that edge.
+* are 20 mV apart after the fourth CLK rising edge, and 2 ns before that edge.
+* Read later, it carries the regeneration's own differential kick (about 0.2 mV at
+* 0.5 V apart), whose sign follows the decision and so can flip between the two modes.
 .control
 let vt = 0
 let vddl_v = 0
@@ -117,7 +119,7 @@ else
   let sep = abs(v(xsense.xcore.pfb) - v(xsense.xcore.ptap))
 end
 let diff = v(xsense.xcore.vtap) - v(xsense.xcore.vfb)
-meas tran t_cal when sep=0.5 rise=1 from=1.752e-6
+meas tran t_cal when sep=0.02 rise=1 from=1.752e-6
 meas tran d_cal find diff at=t_cal
 meas tran d_cal_track find diff at=1.748e-6
 let cal_diff_mv = d_cal * 1000
@@ -134,7 +136,7 @@ else
   let sep = abs(v(xsense.xcore.pfb) - v(xsense.xcore.ptap))
 end
 let diff = v(xsense.xcore.vtap) - v(xsense.xcore.vfb)
-meas tran t_reg when sep=0.5 rise=1 from=1.752e-6
+meas tran t_reg when sep=0.02 rise=1 from=1.752e-6
 meas tran d_reg find diff at=t_reg
 meas tran d_reg_track find diff at=1.748e-6
 let reg_diff_mv = d_reg * 1000

@@ -47,8 +47,8 @@ cstandin_p_lckn p_lckn 0 75f
 cstandin_p_lckp p_lckp 0 75f
 cstandin_p_onn p_onn 0 10f
 cstandin_p_onp p_onp 0 10f
-cstandin_p_samp p_samp 0 20f
-cstandin_p_sampb p_sampb 0 35f
+cstandin_p_samp p_samp 0 10f
+cstandin_p_sampb p_sampb 0 18f
 cstandin_p_echo p_echo 0 10f
 
 * stand-ins for the latch clocks and the AND2 inputs in vsacore
@@ -59,17 +59,17 @@ cstandin_onp onp 0 10f
 
 * the two sample switches, real size, channels at mid-scale
 vmid mid 0 1.5
-xsw1n mid samp mid 0 sg13_hv_nmos w=4u l=0.45u
-xsw1p mid sampb mid vin sg13_hv_pmos w=8u l=0.45u
-xsw2n mid samp mid 0 sg13_hv_nmos w=4u l=0.45u
-xsw2p mid sampb mid vin sg13_hv_pmos w=8u l=0.45u
+xsw1n mid samp mid 0 sg13_hv_nmos w=2u l=0.45u
+xsw1p mid sampb mid vin sg13_hv_pmos w=4u l=0.45u
+xsw2n mid samp mid 0 sg13_hv_nmos w=2u l=0.45u
+xsw2p mid sampb mid vin sg13_hv_pmos w=4u l=0.45u
 
 * echo back to VDDL
 xdsecho echo echo_l vddl 0 dshift
 xinvecho echo_lb echo_l vddl 0 sg13g2_inv_1
 
 .tran 1n 7u
-.save v(p_lckn) v(p_lckp) v(p_onn) v(p_onp) v(clk) v(lckn) v(lckp) v(samp) v(sampb) v(onn) v(onp) v(echo) v(echo_l) v(xphase.pb) v(xphase.armed) v(xphase.a) v(xphase.vote) i(vphase) v(vin)
+.save v(p_lckn) v(p_lckp) v(p_samp) v(p_sampb) v(p_onn) v(p_onp) v(clk) v(lckn) v(lckp) v(samp) v(sampb) v(onn) v(onp) v(echo) v(echo_l) v(xphase.pb) v(xphase.armed) v(xphase.a) v(xphase.vote) i(vphase) v(vin)
 
 * CLK rises at 0.1 us + k x 0.5 us and falls 0.25 us later
 .control
@@ -90,13 +90,18 @@ meas tran clk_fall when v(clk)=$&cl fall=3
 meas tran lckn_fall when v(lckn)=$&vh fall=1 from=1.05u
 meas tran lckn_rise when v(lckn)=$&vh rise=1 from=1.05u
 meas tran samp_fall when v(samp)=$&vh fall=1 from=1.05u
+meas tran sampb_rise when v(sampb)=$&vh rise=1 from=1.05u
+meas tran p_samp_fall when v(p_samp)=$&vh fall=1 from=1.05u
+meas tran p_sampb_rise when v(p_sampb)=$&vh rise=1 from=1.05u
 meas tran samp_rise when v(samp)=$&vh rise=1 from=1.2u
 meas tran onn_fall when v(onn)=$&vh fall=1 from=1.05u
 meas tran onn_rise when v(onn)=$&vh rise=1 from=1.2u
 meas tran echo_rise when v(echo_l)=$&cl rise=1 from=1.05u
 let lckn_fall_ns = (lckn_fall - clk_rise)*1e9
 let lckn_rise_ns = (lckn_rise - clk_rise)*1e9
-let samp_open_ns = (samp_fall - clk_rise)*1e9
+let samp_open = (samp_fall + sampb_rise + abs(samp_fall - sampb_rise))/2
+let p_samp_open = (p_samp_fall + p_sampb_rise + abs(p_samp_fall - p_sampb_rise))/2
+let samp_open_ns = (samp_open - clk_rise)*1e9
 let samp_close_ns = (samp_rise - clk_fall)*1e9
 let onn_off_ns = (onn_fall - clk_rise)*1e9
 let onn_on_ns = (onn_rise - clk_fall)*1e9
@@ -111,6 +116,12 @@ meas tran lckp_rise when v(p_lckp)=$&vh rise=1 from=1.05u
 meas tran lckp_fall when v(p_lckp)=$&vh fall=1 from=1.05u
 let lckp_rise_ns = (lckp_rise - clk_rise)*1e9
 let lckp_fall_ns = (lckp_fall - clk_rise)*1e9
+
+* both sample switches open before either latch clock moves
+let lead_n = lckn_fall - samp_open
+let lead_p = lckp_rise - p_samp_open
+let samp_lead_ns = (lead_n + lead_p - abs(lead_n - lead_p))/2*1e9
+
 meas tran onp_eval3 max v(p_onp) from=$&lckp_fall to=$&clk_fall
 let t4c = lckp_fall + 0.5u
 meas tran onp_eval4 max v(p_onp) from=$&t4c to=$&t4b
@@ -148,6 +159,7 @@ echo "lckn_fall_ns = $&lckn_fall_ns"
 echo "lckn_rise_ns = $&lckn_rise_ns"
 echo "samp_open_ns = $&samp_open_ns"
 echo "samp_close_ns = $&samp_close_ns"
+echo "samp_lead_ns = $&samp_lead_ns"
 echo "onn_off_ns = $&onn_off_ns"
 echo "onn_on_ns = $&onn_on_ns"
 echo "echo_ns = $&echo_ns"

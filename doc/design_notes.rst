@@ -51,6 +51,59 @@ Vectors lost in the trim search
    ``destroy all``, so the search forgot its results. They are now declared
    before the first analysis.
 
+Reset kick on closed sample switches
+   In the first circuit only VOUT was sampled, and the switch opened at the
+   end of the reset pulse. The reset kick pulled vtap down by about 14 mV at
+   code 1, and it recovered through the tap tree while vfb recovered from
+   the stiff VOUT, so regulation saw a tap about 12 mV low that calibration
+   never saw. Both inputs are now sampled onto equal held capacitors. With
+   the switches still opening at the end of the reset pulse, the kick bench
+   read 11.3 mV (code 1) and 5.4 mV (code 14) between regulation and
+   calibration. The switch drive now comes from the clock level shifter's
+   first node and the latch clocks start four inverter delays later, so the
+   switches are open before the reset moves, which brought it to 0.58 mV and
+   0.46 mV at tt (read where the outputs were 0.5 V apart).
+
+Unequal source impedance at switch opening
+   In regulation the Cfb switch opens against the stiff VOUT and the Cdec
+   switch against the tap tree, so each puts a different share of its
+   channel charge on its held node. A matched transmission gate, always on,
+   in front of the Cdec switch copies the cal mux's leg on the VOUT side.
+   It took the difference at code 14 from 0.87 mV to 0.49 mV and the
+   calibration difference to nearly zero.
+
+Calibration switches opening into a soft vtree
+   In calibration both sample switches dump their channel charge into vtree,
+   which bounced by 20 mV to 36 mV while the switches were still closing,
+   whereas in regulation the feedback switch opens against the stiff VOUT.
+   A 1 pF cap_cmim on vtree inside vsacore cuts the bounce to a few
+   millivolts and took the kick difference at code 1 from about 0.30 mV to
+   0.06 mV. Halving both sample switches (2/4 um) halves their charge and the
+   dip vtap must recover from through the tree, which took code 14 from
+   0.18 mV to 0.14 mV at tt. Half-size dummy switches on each held node were
+   tried and dropped, since their charge is the same in both modes and
+   cancels out of the difference.
+
+Kick read point
+   The kick bench first read the held difference where the latch outputs
+   were 0.5 V apart. By then the regeneration itself kicks the inputs
+   differentially by about 0.2 mV, with a sign that follows the decision, so
+   it can count twice when the two modes decide opposite ways. The held
+   difference is flat from the end of the reset until the outputs part, so
+   the bench now reads it where they are 20 mV apart.
+
+Tap settling with two held capacitors
+   In calibration the tap tree charges both Cfb and Cdec, and only while
+   CLK is low. With the first tree the tap took 6.75 us to settle to 0.1 mV
+   at tt against 6 us. Tree gates three times wider bring it to 4.75 us.
+
+Trim range after wire estimates
+   Half a femtofarad on every trim-cell node lowered the LSB by about 9 % at
+   code 7, and the range at codes 7 and 8 fell to 29.0 mV and 29.4 mV at tt,
+   short of 30 mV. Every step capacitor grew by 3 %, with its cell's fixed
+   capacitor smaller by the same amount so that the cell total holds, which
+   gives 30.6 mV at code 7 with an LSB of at most 1.16 mV.
+
 Clock, level shifters and reference
 -----------------------------------
 
@@ -91,6 +144,14 @@ Time steps of the whole circuit
    between clock edges. ``set xtrtol=7`` and a 50 ns step argument brought it
    to about 32 s/us (tt, 3 us of the regulate deck, measured with
    ``rusage``); the edges still take about 130 time points each.
+
+Comparison read as a redirect
+   In ngspice's control language ``>`` inside ``let`` redirects the output,
+   so ``let x = a > b`` wrote a file named ``b`` and set x to a. The first
+   bisection used it, and offset runs cut off before the handover still
+   printed residuals of about 15 mV. The scripts now compare only inside
+   ``if`` and ``while`` conditions,
+   and the stand-in tests of the control files catch it.
 
 Whole-circuit transient stops
    Every whole-circuit run with gear, reltol 1e-3 and ``set xtrtol=7``

@@ -6,10 +6,9 @@ first circuit was read again block by block in a third. Each finding was
 worked as a concrete failing case. The table keeps what was found,
 how the design answers it, and which test or run covers it. Where the run
 has not been made yet, the entry says so and the item stands in
-``signoff/pending``. None of the whole-circuit benches (regulate, offset,
-safety, late_vin) has produced a figure yet, because their transients stop
-with 'timestep too small'; the findings that rest on them are designed in but
-not yet shown by simulation.
+``signoff/pending``. R20, the range of the NMOS latch's trim over the
+corners, is taken up with the corner work and stands in the pending list
+under trim_lsb and trim_range.
 
 .. list-table::
    :header-rows: 1
@@ -129,3 +128,55 @@ not yet shown by simulation.
        the host's power-good.
      - late_vin bench at code 14, typical: VIN ramps over 50 us, reset is
        released on arrival, residual offset afterwards
+   * - R16
+     - The sample switch is still closed when the latch reset starts. At
+       code 1 the reset kick pulls both inputs down by about 14 mV. vtap
+       recovers through the tap tree and is still 12 mV low at the decision,
+       while vfb is back at the stiff VOUT within nanoseconds, so regulation
+       compares VOUT with a tap about 10 mV low that calibration never sees.
+     - high
+     - Both inputs are sampled. The switch onto Cfb and a twin switch from
+       the tree output onto Cdec open at the CLK rising edge, and the latch
+       clocks start four inverter delays later.
+     - kick bench (kick_difference row: regulation against calibration, at
+       most 0.3 mV at codes 1 and 14); regulate error rows
+   * - R17
+     - The shorted dummy switch on vtap puts all its channel charge there,
+       while the real switch splits its charge between vfb and its source,
+       which is the tank in regulation. About 2 mV at code 1 and 2.8 mV of
+       the other sign at code 14 are left after calibration.
+     - high
+     - The twin series switch replaces the dummy, behind an always-on
+       transmission gate that matches the cal mux leg, and the cal mux takes
+       the tap from the tree output. Cdec moved into vsacore.
+     - kick bench; offset row at codes 1 and 14
+   * - R18
+     - The offset bench read the trip point against vtap at one instant while
+       vtap was still recovering, through a 1 ohm source that the switch
+       moved, and the regulate script measured against the ideal tap, about
+       0.8 mV from the ladder's tap 14.
+     - high
+     - Both benches measure against the selected ladder node, averaged over
+       the window, print the ideal-tap figure beside it, and hold VOUT
+       through 20 mOhm.
+     - tests/regulate.test and tests/bench_control.test; offset and regulate
+       rows
+   * - R19
+     - The regulate windows were fixed in time, so a limit cycle could fall
+       outside them and recovery could never read more than 10 us.
+     - high
+     - The regulate bench follows the loop: to the second charge event at
+       100 uA, then the load step, then 20 us and three more charge events.
+     - tests/regulate.test (a synthetic 25 us recovery reads 25 us);
+       regulate rows
+   * - R21
+     - Every whole-circuit run stopped with 'timestep too small', and the
+       one setting known to finish cost about 55 CPU s per simulated us.
+     - high
+     - The stop was traced to Newton overshoot on thin nets at CLK edges,
+       where the kit's PSP103 returns NaN. Every block net carries a wire
+       estimate and the whole circuit runs with gear, reltol 1e-3 and
+       trtol 1. The offset bench holds the sense path without the switch,
+       and the controller's output buffers left the harness.
+     - tests/cases/phase_stop.sp with the counts in the design notes; the
+       whole-circuit runs and the CI wall time in the README

@@ -63,9 +63,9 @@ cwire_npb npb vss 0.5f
 
 * sample switch drive, open while CLK is high
 * Taken from the shifter's first node, so both switches are open before the delayed latch clocks move.
-xnsampb sampb la vss vss sg13_hv_nmos w=0.7u l=0.45u    ; two PMOS 8u gates
+xnsampb sampb la vss vss sg13_hv_nmos w=0.7u l=0.45u    ; two PMOS 4u gates
 xpsampb sampb la vin vin sg13_hv_pmos w=1.4u l=0.45u
-xnsamp samp sampb vss vss sg13_hv_nmos w=0.7u l=0.45u   ; two NMOS 4u gates
+xnsamp samp sampb vss vss sg13_hv_nmos w=0.7u l=0.45u   ; two NMOS 2u gates
 xpsamp samp sampb vin vin sg13_hv_pmos w=1.4u l=0.45u
 cwire_samp samp vss 5f
 cwire_sampb sampb vss 5f

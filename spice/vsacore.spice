@@ -17,10 +17,16 @@ xtlegp vtsel vss vtree vin sg13_hv_pmos w=8u l=0.45u ; same as the mux leg
 * sample switches, one onto each held capacitor
 * The tap side takes vtree after the mux has tapped it, so each held node gets the
 * channel charge of its own switch in calibration and in regulation alike.
-xsampn vfb samp vsel vss sg13_hv_nmos w=4u l=0.45u ; Ron Cfb about 10 ns
-xsampp vfb sampb vsel vin sg13_hv_pmos w=8u l=0.45u ; twice the NMOS for a flat Ron
-xsamptn vtap samp vtsel vss sg13_hv_nmos w=4u l=0.45u ; twin of the Cfb switch
-xsamptp vtap sampb vtsel vin sg13_hv_pmos w=8u l=0.45u ; twin of the Cfb switch
+xsampn vfb samp vsel vss sg13_hv_nmos w=2u l=0.45u ; half the channel charge of a 4 um switch, Ron Cfb about 20 ns
+xsampp vfb sampb vsel vin sg13_hv_pmos w=4u l=0.45u ; twice the NMOS for a flat Ron
+xsamptn vtap samp vtsel vss sg13_hv_nmos w=2u l=0.45u ; twin of the Cfb switch
+xsamptp vtap sampb vtsel vin sg13_hv_pmos w=4u l=0.45u ; twin of the Cfb switch
+
+* vtree reservoir
+* The switches open against a stiff VOUT in regulation but against vtree in calibration.
+* A bare vtree bounces by tens of mV with their charge while they are still closing, so
+* 1 pF holds it to a few mV and both modes see a stiff source.
+xcvtree vtree vss cap_cmim w=26u l=26u ; 1 pF, a fifth of Cdec
 
 * held capacitors
 xcfb vfb vss cap_cmim w=58u l=58u ; 5 pF, kick of a few mV
@@ -151,112 +157,112 @@ xhldbn hldb hld vss vss sg13_hv_nmos w=0.3u l=0.45u ; static
 * by the falling output, never forward-biases a junction.
 * bit 0 twin, always out, balances the fixed load of the other side
 * cell nu0
-xcsnu0 nfb nu0x cap_cmim w=1.140u l=1.140u ; step goes as its square
-xcpnu0 nu0x vin cap_cmim w=3.021u l=3.021u ; brings the cell total to T
+xcsnu0 nfb nu0x cap_cmim w=1.158u l=1.158u ; step goes as its square
+xcpnu0 nu0x vin cap_cmim w=3.014u l=3.014u ; brings the cell total to T
 xcbnu0a nu0x nu0ya cap_cmim w=1.140u l=1.140u ; rg0 low adds it to T
 xcbnu0b nu0x nu0yb cap_cmim w=1.431u l=1.431u ; rg1 low adds it to T
 xswnu0 nu0x vin vin vin sg13_hv_pmos w=1u l=0.45u ; Ron T well under the regeneration time
 xswnu0a nu0ya rg0 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
 xswnu0b nu0yb rg1 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
 * cell nd0
-xcsnd0 ntap nd0x cap_cmim w=1.140u l=1.140u ; step goes as its square
-xcpnd0 nd0x vin cap_cmim w=3.021u l=3.021u ; brings the cell total to T
+xcsnd0 ntap nd0x cap_cmim w=1.158u l=1.158u ; step goes as its square
+xcpnd0 nd0x vin cap_cmim w=3.014u l=3.014u ; brings the cell total to T
 xcbnd0a nd0x nd0ya cap_cmim w=1.140u l=1.140u ; rg0 low adds it to T
 xcbnd0b nd0x nd0yb cap_cmim w=1.431u l=1.431u ; rg1 low adds it to T
 xswnd0 nd0x tr0 vin vin sg13_hv_pmos w=1u l=0.45u ; Ron T well under the regeneration time
 xswnd0a nd0ya rg0 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
 xswnd0b nd0yb rg1 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
 * cell nu1
-xcsnu1 nfb nu1x cap_cmim w=1.140u l=1.140u ; step goes as its square
-xcpnu1 nu1x vin cap_cmim w=3.021u l=3.021u ; brings the cell total to T
+xcsnu1 nfb nu1x cap_cmim w=1.158u l=1.158u ; step goes as its square
+xcpnu1 nu1x vin cap_cmim w=3.014u l=3.014u ; brings the cell total to T
 xcbnu1a nu1x nu1ya cap_cmim w=1.140u l=1.140u ; rg0 low adds it to T
 xcbnu1b nu1x nu1yb cap_cmim w=1.431u l=1.431u ; rg1 low adds it to T
 xswnu1 nu1x tr1b vin vin sg13_hv_pmos w=1u l=0.45u ; Ron T well under the regeneration time
 xswnu1a nu1ya rg0 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
 xswnu1b nu1yb rg1 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
 * cell nd1
-xcsnd1 ntap nd1x cap_cmim w=1.140u l=1.140u ; step goes as its square
-xcpnd1 nd1x vin cap_cmim w=3.021u l=3.021u ; brings the cell total to T
+xcsnd1 ntap nd1x cap_cmim w=1.158u l=1.158u ; step goes as its square
+xcpnd1 nd1x vin cap_cmim w=3.014u l=3.014u ; brings the cell total to T
 xcbnd1a nd1x nd1ya cap_cmim w=1.140u l=1.140u ; rg0 low adds it to T
 xcbnd1b nd1x nd1yb cap_cmim w=1.431u l=1.431u ; rg1 low adds it to T
 xswnd1 nd1x tr1 vin vin sg13_hv_pmos w=1u l=0.45u ; Ron T well under the regeneration time
 xswnd1a nd1ya rg0 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
 xswnd1b nd1yb rg1 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
 * cell nu2
-xcsnu2 nfb nu2x cap_cmim w=1.365u l=1.365u ; step goes as its square
-xcpnu2 nu2x vin cap_cmim w=2.923u l=2.923u ; brings the cell total to T
+xcsnu2 nfb nu2x cap_cmim w=1.386u l=1.386u ; step goes as its square
+xcpnu2 nu2x vin cap_cmim w=2.913u l=2.913u ; brings the cell total to T
 xcbnu2a nu2x nu2ya cap_cmim w=1.140u l=1.140u ; rg0 low adds it to T
 xcbnu2b nu2x nu2yb cap_cmim w=1.431u l=1.431u ; rg1 low adds it to T
 xswnu2 nu2x tr2b vin vin sg13_hv_pmos w=1u l=0.45u ; Ron T well under the regeneration time
 xswnu2a nu2ya rg0 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
 xswnu2b nu2yb rg1 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
 * cell nd2
-xcsnd2 ntap nd2x cap_cmim w=1.365u l=1.365u ; step goes as its square
-xcpnd2 nd2x vin cap_cmim w=2.923u l=2.923u ; brings the cell total to T
+xcsnd2 ntap nd2x cap_cmim w=1.386u l=1.386u ; step goes as its square
+xcpnd2 nd2x vin cap_cmim w=2.913u l=2.913u ; brings the cell total to T
 xcbnd2a nd2x nd2ya cap_cmim w=1.140u l=1.140u ; rg0 low adds it to T
 xcbnd2b nd2x nd2yb cap_cmim w=1.431u l=1.431u ; rg1 low adds it to T
 xswnd2 nd2x tr2 vin vin sg13_hv_pmos w=1u l=0.45u ; Ron T well under the regeneration time
 xswnd2a nd2ya rg0 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
 xswnd2b nd2yb rg1 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
 * cell nu3
-xcsnu3 nfb nu3x cap_cmim w=1.633u l=1.633u ; step goes as its square
-xcpnu3 nu3x vin cap_cmim w=2.780u l=2.780u ; brings the cell total to T
+xcsnu3 nfb nu3x cap_cmim w=1.658u l=1.658u ; step goes as its square
+xcpnu3 nu3x vin cap_cmim w=2.765u l=2.765u ; brings the cell total to T
 xcbnu3a nu3x nu3ya cap_cmim w=1.140u l=1.140u ; rg0 low adds it to T
 xcbnu3b nu3x nu3yb cap_cmim w=1.431u l=1.431u ; rg1 low adds it to T
 xswnu3 nu3x tr3b vin vin sg13_hv_pmos w=1u l=0.45u ; Ron T well under the regeneration time
 xswnu3a nu3ya rg0 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
 xswnu3b nu3yb rg1 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
 * cell nd3
-xcsnd3 ntap nd3x cap_cmim w=1.633u l=1.633u ; step goes as its square
-xcpnd3 nd3x vin cap_cmim w=2.780u l=2.780u ; brings the cell total to T
+xcsnd3 ntap nd3x cap_cmim w=1.658u l=1.658u ; step goes as its square
+xcpnd3 nd3x vin cap_cmim w=2.765u l=2.765u ; brings the cell total to T
 xcbnd3a nd3x nd3ya cap_cmim w=1.140u l=1.140u ; rg0 low adds it to T
 xcbnd3b nd3x nd3yb cap_cmim w=1.431u l=1.431u ; rg1 low adds it to T
 xswnd3 nd3x tr3 vin vin sg13_hv_pmos w=1u l=0.45u ; Ron T well under the regeneration time
 xswnd3a nd3ya rg0 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
 xswnd3b nd3yb rg1 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
 * cell nu4
-xcsnu4 nfb nu4x cap_cmim w=1.951u l=1.951u ; step goes as its square
-xcpnu4 nu4x vin cap_cmim w=2.565u l=2.565u ; brings the cell total to T
+xcsnu4 nfb nu4x cap_cmim w=1.981u l=1.981u ; step goes as its square
+xcpnu4 nu4x vin cap_cmim w=2.542u l=2.542u ; brings the cell total to T
 xcbnu4a nu4x nu4ya cap_cmim w=1.140u l=1.140u ; rg0 low adds it to T
 xcbnu4b nu4x nu4yb cap_cmim w=1.431u l=1.431u ; rg1 low adds it to T
 xswnu4 nu4x tr4b vin vin sg13_hv_pmos w=1u l=0.45u ; Ron T well under the regeneration time
 xswnu4a nu4ya rg0 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
 xswnu4b nu4yb rg1 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
 * cell nd4
-xcsnd4 ntap nd4x cap_cmim w=1.951u l=1.951u ; step goes as its square
-xcpnd4 nd4x vin cap_cmim w=2.565u l=2.565u ; brings the cell total to T
+xcsnd4 ntap nd4x cap_cmim w=1.981u l=1.981u ; step goes as its square
+xcpnd4 nd4x vin cap_cmim w=2.542u l=2.542u ; brings the cell total to T
 xcbnd4a nd4x nd4ya cap_cmim w=1.140u l=1.140u ; rg0 low adds it to T
 xcbnd4b nd4x nd4yb cap_cmim w=1.431u l=1.431u ; rg1 low adds it to T
 xswnd4 nd4x tr4 vin vin sg13_hv_pmos w=1u l=0.45u ; Ron T well under the regeneration time
 xswnd4a nd4ya rg0 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
 xswnd4b nd4yb rg1 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
 * cell nu5
-xcsnu5 nfb nu5x cap_cmim w=2.331u l=2.331u ; step goes as its square
-xcpnu5 nu5x vin cap_cmim w=2.225u l=2.225u ; brings the cell total to T
+xcsnu5 nfb nu5x cap_cmim w=2.366u l=2.366u ; step goes as its square
+xcpnu5 nu5x vin cap_cmim w=2.187u l=2.187u ; brings the cell total to T
 xcbnu5a nu5x nu5ya cap_cmim w=1.140u l=1.140u ; rg0 low adds it to T
 xcbnu5b nu5x nu5yb cap_cmim w=1.431u l=1.431u ; rg1 low adds it to T
 xswnu5 nu5x tr5b vin vin sg13_hv_pmos w=1u l=0.45u ; Ron T well under the regeneration time
 xswnu5a nu5ya rg0 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
 xswnu5b nu5yb rg1 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
 * cell nd5
-xcsnd5 ntap nd5x cap_cmim w=2.331u l=2.331u ; step goes as its square
-xcpnd5 nd5x vin cap_cmim w=2.225u l=2.225u ; brings the cell total to T
+xcsnd5 ntap nd5x cap_cmim w=2.366u l=2.366u ; step goes as its square
+xcpnd5 nd5x vin cap_cmim w=2.187u l=2.187u ; brings the cell total to T
 xcbnd5a nd5x nd5ya cap_cmim w=1.140u l=1.140u ; rg0 low adds it to T
 xcbnd5b nd5x nd5yb cap_cmim w=1.431u l=1.431u ; rg1 low adds it to T
 xswnd5 nd5x tr5 vin vin sg13_hv_pmos w=1u l=0.45u ; Ron T well under the regeneration time
 xswnd5a nd5ya rg0 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
 xswnd5b nd5yb rg1 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
 * cell nhu
-xcsnhu nfb nhux cap_cmim w=1.140u l=1.140u ; step goes as its square
-xcpnhu nhux vin cap_cmim w=3.904u l=3.904u ; brings the cell total to T
+xcsnhu nfb nhux cap_cmim w=1.158u l=1.158u ; step goes as its square
+xcpnhu nhux vin cap_cmim w=3.899u l=3.899u ; brings the cell total to T
 xcbnhua nhux nhuya cap_cmim w=1.426u l=1.426u ; rg0 low adds it to T
 xcbnhub nhux nhuyb cap_cmim w=1.787u l=1.787u ; rg1 low adds it to T
 xswnhu nhux hlub vin vin sg13_hv_pmos w=1u l=0.45u ; Ron T well under the regeneration time
 xswnhua nhuya rg0 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
 xswnhub nhuyb rg1 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
 * cell nhd
-xcsnhd ntap nhdx cap_cmim w=1.140u l=1.140u ; step goes as its square
-xcpnhd nhdx vin cap_cmim w=3.904u l=3.904u ; brings the cell total to T
+xcsnhd ntap nhdx cap_cmim w=1.158u l=1.158u ; step goes as its square
+xcpnhd nhdx vin cap_cmim w=3.899u l=3.899u ; brings the cell total to T
 xcbnhda nhdx nhdya cap_cmim w=1.426u l=1.426u ; rg0 low adds it to T
 xcbnhdb nhdx nhdyb cap_cmim w=1.787u l=1.787u ; rg1 low adds it to T
 xswnhd nhdx hldb vin vin sg13_hv_pmos w=1u l=0.45u ; Ron T well under the regeneration time
@@ -266,112 +272,112 @@ xswnhdb nhdyb rg1 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
 * P trim array, every cell of one latch has the same total T at X
 * bit 0 twin, always out, balances the fixed load of the other side
 * cell pu0
-xcspu0 ptap pu0x cap_cmim w=1.140u l=1.140u ; step goes as its square
-xcppu0 pu0x vss cap_cmim w=4.100u l=4.100u ; brings the cell total to T
+xcspu0 ptap pu0x cap_cmim w=1.158u l=1.158u ; step goes as its square
+xcppu0 pu0x vss cap_cmim w=4.095u l=4.095u ; brings the cell total to T
 xcbpu0a pu0x pu0ya cap_cmim w=3.109u l=3.109u ; rg0 low adds it to T
 xcbpu0b pu0x pu0yb cap_cmim w=5.00u l=6.15u ; rg1 low adds it to T
 xswpu0 pu0x vss vss vss sg13_hv_nmos w=1u l=0.45u ; Ron T well under the regeneration time
 xswpu0a pu0ya rg0b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
 xswpu0b pu0yb rg1b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
 * cell pd0
-xcspd0 pfb pd0x cap_cmim w=1.140u l=1.140u ; step goes as its square
-xcppd0 pd0x vss cap_cmim w=4.100u l=4.100u ; brings the cell total to T
+xcspd0 pfb pd0x cap_cmim w=1.158u l=1.158u ; step goes as its square
+xcppd0 pd0x vss cap_cmim w=4.095u l=4.095u ; brings the cell total to T
 xcbpd0a pd0x pd0ya cap_cmim w=3.109u l=3.109u ; rg0 low adds it to T
 xcbpd0b pd0x pd0yb cap_cmim w=5.00u l=6.15u ; rg1 low adds it to T
 xswpd0 pd0x tr0b vss vss sg13_hv_nmos w=1u l=0.45u ; Ron T well under the regeneration time
 xswpd0a pd0ya rg0b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
 xswpd0b pd0yb rg1b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
 * cell pu1
-xcspu1 ptap pu1x cap_cmim w=1.140u l=1.140u ; step goes as its square
-xcppu1 pu1x vss cap_cmim w=4.100u l=4.100u ; brings the cell total to T
+xcspu1 ptap pu1x cap_cmim w=1.158u l=1.158u ; step goes as its square
+xcppu1 pu1x vss cap_cmim w=4.095u l=4.095u ; brings the cell total to T
 xcbpu1a pu1x pu1ya cap_cmim w=3.109u l=3.109u ; rg0 low adds it to T
 xcbpu1b pu1x pu1yb cap_cmim w=5.00u l=6.15u ; rg1 low adds it to T
 xswpu1 pu1x tr1 vss vss sg13_hv_nmos w=1u l=0.45u ; Ron T well under the regeneration time
 xswpu1a pu1ya rg0b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
 xswpu1b pu1yb rg1b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
 * cell pd1
-xcspd1 pfb pd1x cap_cmim w=1.140u l=1.140u ; step goes as its square
-xcppd1 pd1x vss cap_cmim w=4.100u l=4.100u ; brings the cell total to T
+xcspd1 pfb pd1x cap_cmim w=1.158u l=1.158u ; step goes as its square
+xcppd1 pd1x vss cap_cmim w=4.095u l=4.095u ; brings the cell total to T
 xcbpd1a pd1x pd1ya cap_cmim w=3.109u l=3.109u ; rg0 low adds it to T
 xcbpd1b pd1x pd1yb cap_cmim w=5.00u l=6.15u ; rg1 low adds it to T
 xswpd1 pd1x tr1b vss vss sg13_hv_nmos w=1u l=0.45u ; Ron T well under the regeneration time
 xswpd1a pd1ya rg0b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
 xswpd1b pd1yb rg1b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
 * cell pu2
-xcspu2 ptap pu2x cap_cmim w=1.365u l=1.365u ; step goes as its square
-xcppu2 pu2x vss cap_cmim w=4.028u l=4.028u ; brings the cell total to T
+xcspu2 ptap pu2x cap_cmim w=1.386u l=1.386u ; step goes as its square
+xcppu2 pu2x vss cap_cmim w=4.021u l=4.021u ; brings the cell total to T
 xcbpu2a pu2x pu2ya cap_cmim w=3.109u l=3.109u ; rg0 low adds it to T
 xcbpu2b pu2x pu2yb cap_cmim w=5.00u l=6.15u ; rg1 low adds it to T
 xswpu2 pu2x tr2 vss vss sg13_hv_nmos w=1u l=0.45u ; Ron T well under the regeneration time
 xswpu2a pu2ya rg0b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
 xswpu2b pu2yb rg1b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
 * cell pd2
-xcspd2 pfb pd2x cap_cmim w=1.365u l=1.365u ; step goes as its square
-xcppd2 pd2x vss cap_cmim w=4.028u l=4.028u ; brings the cell total to T
+xcspd2 pfb pd2x cap_cmim w=1.386u l=1.386u ; step goes as its square
+xcppd2 pd2x vss cap_cmim w=4.021u l=4.021u ; brings the cell total to T
 xcbpd2a pd2x pd2ya cap_cmim w=3.109u l=3.109u ; rg0 low adds it to T
 xcbpd2b pd2x pd2yb cap_cmim w=5.00u l=6.15u ; rg1 low adds it to T
 xswpd2 pd2x tr2b vss vss sg13_hv_nmos w=1u l=0.45u ; Ron T well under the regeneration time
 xswpd2a pd2ya rg0b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
 xswpd2b pd2yb rg1b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
 * cell pu3
-xcspu3 ptap pu3x cap_cmim w=1.633u l=1.633u ; step goes as its square
-xcppu3 pu3x vss cap_cmim w=3.925u l=3.925u ; brings the cell total to T
+xcspu3 ptap pu3x cap_cmim w=1.658u l=1.658u ; step goes as its square
+xcppu3 pu3x vss cap_cmim w=3.914u l=3.914u ; brings the cell total to T
 xcbpu3a pu3x pu3ya cap_cmim w=3.109u l=3.109u ; rg0 low adds it to T
 xcbpu3b pu3x pu3yb cap_cmim w=5.00u l=6.15u ; rg1 low adds it to T
 xswpu3 pu3x tr3 vss vss sg13_hv_nmos w=1u l=0.45u ; Ron T well under the regeneration time
 xswpu3a pu3ya rg0b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
 xswpu3b pu3yb rg1b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
 * cell pd3
-xcspd3 pfb pd3x cap_cmim w=1.633u l=1.633u ; step goes as its square
-xcppd3 pd3x vss cap_cmim w=3.925u l=3.925u ; brings the cell total to T
+xcspd3 pfb pd3x cap_cmim w=1.658u l=1.658u ; step goes as its square
+xcppd3 pd3x vss cap_cmim w=3.914u l=3.914u ; brings the cell total to T
 xcbpd3a pd3x pd3ya cap_cmim w=3.109u l=3.109u ; rg0 low adds it to T
 xcbpd3b pd3x pd3yb cap_cmim w=5.00u l=6.15u ; rg1 low adds it to T
 xswpd3 pd3x tr3b vss vss sg13_hv_nmos w=1u l=0.45u ; Ron T well under the regeneration time
 xswpd3a pd3ya rg0b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
 xswpd3b pd3yb rg1b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
 * cell pu4
-xcspu4 ptap pu4x cap_cmim w=1.951u l=1.951u ; step goes as its square
-xcppu4 pu4x vss cap_cmim w=3.775u l=3.775u ; brings the cell total to T
+xcspu4 ptap pu4x cap_cmim w=1.981u l=1.981u ; step goes as its square
+xcppu4 pu4x vss cap_cmim w=3.759u l=3.759u ; brings the cell total to T
 xcbpu4a pu4x pu4ya cap_cmim w=3.109u l=3.109u ; rg0 low adds it to T
 xcbpu4b pu4x pu4yb cap_cmim w=5.00u l=6.15u ; rg1 low adds it to T
 xswpu4 pu4x tr4 vss vss sg13_hv_nmos w=1u l=0.45u ; Ron T well under the regeneration time
 xswpu4a pu4ya rg0b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
 xswpu4b pu4yb rg1b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
 * cell pd4
-xcspd4 pfb pd4x cap_cmim w=1.951u l=1.951u ; step goes as its square
-xcppd4 pd4x vss cap_cmim w=3.775u l=3.775u ; brings the cell total to T
+xcspd4 pfb pd4x cap_cmim w=1.981u l=1.981u ; step goes as its square
+xcppd4 pd4x vss cap_cmim w=3.759u l=3.759u ; brings the cell total to T
 xcbpd4a pd4x pd4ya cap_cmim w=3.109u l=3.109u ; rg0 low adds it to T
 xcbpd4b pd4x pd4yb cap_cmim w=5.00u l=6.15u ; rg1 low adds it to T
 xswpd4 pd4x tr4b vss vss sg13_hv_nmos w=1u l=0.45u ; Ron T well under the regeneration time
 xswpd4a pd4ya rg0b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
 xswpd4b pd4yb rg1b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
 * cell pu5
-xcspu5 ptap pu5x cap_cmim w=2.331u l=2.331u ; step goes as its square
-xcppu5 pu5x vss cap_cmim w=3.551u l=3.551u ; brings the cell total to T
+xcspu5 ptap pu5x cap_cmim w=2.366u l=2.366u ; step goes as its square
+xcppu5 pu5x vss cap_cmim w=3.527u l=3.527u ; brings the cell total to T
 xcbpu5a pu5x pu5ya cap_cmim w=3.109u l=3.109u ; rg0 low adds it to T
 xcbpu5b pu5x pu5yb cap_cmim w=5.00u l=6.15u ; rg1 low adds it to T
 xswpu5 pu5x tr5 vss vss sg13_hv_nmos w=1u l=0.45u ; Ron T well under the regeneration time
 xswpu5a pu5ya rg0b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
 xswpu5b pu5yb rg1b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
 * cell pd5
-xcspd5 pfb pd5x cap_cmim w=2.331u l=2.331u ; step goes as its square
-xcppd5 pd5x vss cap_cmim w=3.551u l=3.551u ; brings the cell total to T
+xcspd5 pfb pd5x cap_cmim w=2.366u l=2.366u ; step goes as its square
+xcppd5 pd5x vss cap_cmim w=3.527u l=3.527u ; brings the cell total to T
 xcbpd5a pd5x pd5ya cap_cmim w=3.109u l=3.109u ; rg0 low adds it to T
 xcbpd5b pd5x pd5yb cap_cmim w=5.00u l=6.15u ; rg1 low adds it to T
 xswpd5 pd5x tr5b vss vss sg13_hv_nmos w=1u l=0.45u ; Ron T well under the regeneration time
 xswpd5a pd5ya rg0b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
 xswpd5b pd5yb rg1b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
 * cell phu
-xcsphu ptap phux cap_cmim w=1.140u l=1.140u ; step goes as its square
-xcpphu phux vss cap_cmim w=5.00u l=5.91u ; brings the cell total to T
+xcsphu ptap phux cap_cmim w=1.158u l=1.158u ; step goes as its square
+xcpphu phux vss cap_cmim w=5.00u l=5.90u ; brings the cell total to T
 xcbphua phux phuya cap_cmim w=4.029u l=4.029u ; rg0 low adds it to T
 xcbphub phux phuyb cap_cmim w=5.00u l=10.28u ; rg1 low adds it to T
 xswphu phux hlu vss vss sg13_hv_nmos w=1u l=0.45u ; Ron T well under the regeneration time
 xswphua phuya rg0b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
 xswphub phuyb rg1b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
 * cell phd
-xcsphd pfb phdx cap_cmim w=1.140u l=1.140u ; step goes as its square
-xcpphd phdx vss cap_cmim w=5.00u l=5.91u ; brings the cell total to T
+xcsphd pfb phdx cap_cmim w=1.158u l=1.158u ; step goes as its square
+xcpphd phdx vss cap_cmim w=5.00u l=5.90u ; brings the cell total to T
 xcbphda phdx phdya cap_cmim w=4.029u l=4.029u ; rg0 low adds it to T
 xcbphdb phdx phdyb cap_cmim w=5.00u l=10.28u ; rg1 low adds it to T
 xswphd phdx hld vss vss sg13_hv_nmos w=1u l=0.45u ; Ron T well under the regeneration time

@@ -1,19 +1,20 @@
 # Armquant
 
-Armquant is a clocked, bias-free, digitally regulated rail for IHP SG13G2. It holds an external 1 uF tank (20 mOhm ESR) near one of 14 taps of a 3.0 V reference, from 0.1875 V (code 1) to 2.625 V (code 14), by adding at most one charge quantum per 2 MHz clock cycle. In the first half of each cycle a StrongARM latch compares the rail with the tap. In the second half, if the rail was low, a segmented hv PMOS switch from VIN conducts for the charge window. Nothing is biased, so the VIN current is the switching charge of the latch, the level shifters and the switch gates. A successive-approximation search in the controller trims the active latch's offset at the selected tap after reset and after every code change.
+Armquant is a clocked, bias-free, digitally regulated rail for IHP SG13G2. It holds an external 1 uF tank (20 mOhm ESR) near one of 14 taps of a 3.0 V reference, from 0.1875 V (code 1) to 2.625 V (code 14), by adding at most one charge quantum per 2 MHz clock cycle. In the first half of each cycle a StrongARM latch compares the rail with the tap. Both latch inputs are sampled onto equal held capacitors as CLK rises, before the latch reset starts, so the kick of the reset and of the decision lands on the two inputs alike in calibration and in regulation. In the second half, if the rail was low, a segmented hv PMOS switch from VIN conducts for the charge window. Nothing is biased, so the VIN current is the switching charge of the latch, the level shifters and the switch gates. A successive-approximation search in the controller trims the active latch's offset at the selected tap after reset and after every code change.
 
 ```
- VREF 3.0 V -- ladder (16 x rppd) -- taps -- tapmux (hv TG tree) -- vtap (Cdec, dummy switch)
-                                                                       |
- VOUT -- cal mux (VOUT or vtap) -- sample switch -- vfb (Cfb)          |
-                                                    |                  |
+ VREF 3.0 V -- ladder (16 x rppd) -- taps -- tapmux (hv TG tree) -- vtree
+                                                                      |
+ VOUT -- cal mux (VOUT or vtree) -- sample switch -- vfb (Cfb)        |
+                            vtree -- matched TG -- sample switch -- vtap (Cdec)
+                                                    |
                           PMOS-input latch, codes 1-7 | NMOS-input latch, codes 8-14   vsacore
                           inverter + AND2 on ON_P     | inverter + AND2 on ON_N
                           real and dummy loads, 6-bit trim, range select, half-LSB elements
                                                     |
                                                    OR -- fire -- superbuf -- pswitch (1,2,4,8,16) -- VOUT
- CLK, RST_N, CODE -- armquant_ctrl (VDDL, kit buffers) -- lshift x 23 -- tap, trim, range, segments,
-                                                                           cal, half-LSB, latch select, reg_en
+ CLK, RST_N, CODE -- armquant_ctrl (VDDL) -- lshift x 23 -- tap, trim, range, segments,
+                                                              cal, half-LSB, latch select, reg_en
                      dec and clock echo <-- dshift x 2 <-- vsacore, phase
 ```
 
