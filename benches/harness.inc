@@ -1,10 +1,11 @@
 * Whole-circuit harness: supplies, reference, clock, reset, code and controller
 
 * Whole-circuit solver settings, after the sign-off header so they win
-* PSP103 has no voltage limiting, and a long first step into a CLK edge lets
-* the Newton iterates of thin nets run away to NaN. trtol 1 keeps the edge
-* steps short, and reltol 1e-3 is what pays for it (design notes, Whole circuit).
-.option reltol=1e-3 trtol=1
+* PSP103 has no voltage limiting, and a long first step into a CLK edge or
+* into a latch's regeneration lets the Newton iterates run away to NaN.
+* trtol 0.25 keeps those steps short, and reltol 1e-3 pays for it; the
+* counted runs are in the design notes (Whole circuit).
+.option reltol=1e-3 trtol=0.25
 
 * Timing defaults; a deck's own later .param lines win
 .param t_rst=2u vin_start={vdd} t_vin=1n t_vin_ramp=1n
