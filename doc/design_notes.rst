@@ -95,7 +95,10 @@ Kick read point
 Tap settling with two held capacitors
    In calibration the tap tree charges both Cfb and Cdec, and only while
    CLK is low. With the first tree the tap took 6.75 us to settle to 0.1 mV
-   at tt against 6 us. Tree gates three times wider bring it to 4.75 us.
+   at tt against 6 us. Tree gates three times wider bring it to 4.75 us at
+   tt and 5.75 us at ss_cold, but ss_hot still needs 6.25 us, where the
+   rppd ladder's Thevenin resistance dominates. This is open: a lower-valued
+   ladder or a longer settling wait in the controller are the candidates.
 
 Trim range after wire estimates
    Half a femtofarad on every trim-cell node lowered the LSB by about 9 % at
@@ -143,7 +146,10 @@ Time steps of the whole circuit
    present, and the transient's step argument of 2 ns capped every step
    between clock edges. ``set xtrtol=7`` and a 50 ns step argument brought it
    to about 32 s/us (tt, 3 us of the regulate deck, measured with
-   ``rusage``); the edges still take about 130 time points each.
+   ``rusage``); the edges still take about 130 time points each. The larger
+   trtol turned out to be what let the Newton iterates run away at the
+   edges (Whole-circuit transient stops below), so ``xtrtol`` is gone and
+   the harness sets trtol itself.
 
 Comparison read as a redirect
    In ngspice's control language ``>`` inside ``let`` redirects the output,
@@ -187,5 +193,36 @@ Whole-circuit transient stops
    reltol 1e-4, trtol 7          0 of 4                  12010
    ============================  ==========  ==========  ==================
 
-   The whole circuit therefore runs with gear, reltol 1e-3 and trtol 1,
-   and every net of every block now carries a wire estimate.
+   The deck is phase alone, so it sees only the clock edges. The whole
+   circuit also stops where a latch regenerates: at the end of the reset
+   pulse the Jacobian of a cross-coupled pair is nearly singular when the
+   step is close to its regeneration time, and in one traced stop (with the
+   reporting copy of the model) the P latch's outputs ran far negative and
+   took the NMOS trim switches on their inner nodes to about -8e6 V, where
+   their drain junctions returned NaN. Every net of every block now carries
+   a wire estimate, and the whole-circuit settings were counted on the
+   regulate bench at tt with its 10 ns step argument (each run is one code;
+   a run cut by its time limit did not stop):
+
+   ==========================  =====================  ====================
+   Setting (gear)              Runs                   Result
+   ==========================  =====================  ====================
+   reltol 1e-3, trtol 1        codes 1, 7, 14         3 stops: 7.26, 4.76
+                                                      and 6.27 us
+   reltol 3e-4, trtol 1        code 14                stop at 8.75 us
+   reltol 1e-3, trtol 0.5      code 14                stop at 60.75 us
+   reltol 1e-4, trtol 1        codes 1, 7, 14         no stop; each cut at
+                                                      50 CPU minutes, still
+                                                      at 100 uA
+   reltol 1e-3, trtol 0.25     codes 1, 7, 14         no stop; all three
+                                                      finished (81.5 us to
+                                                      95.5 us, about 37 to
+                                                      45 CPU minutes)
+   reltol 1e-3, trtol 0.25     offset, codes 1, 14    no stop; both
+                                                      finished (33 us,
+                                                      about 11 CPU minutes)
+   ==========================  =====================  ====================
+
+   The whole-circuit benches therefore run with gear, reltol 1e-3 and
+   trtol 0.25. These are five runs without a stop at one step argument and
+   one corner; the step variants and the other corners are not counted yet.

@@ -173,10 +173,13 @@ under trim_lsb and trim_range.
      - Every whole-circuit run stopped with 'timestep too small', and the
        one setting known to finish cost about 55 CPU s per simulated us.
      - high
-     - The stop was traced to Newton overshoot on thin nets at CLK edges,
-       where the kit's PSP103 returns NaN. Every block net carries a wire
-       estimate and the whole circuit runs with gear, reltol 1e-3 and
-       trtol 1. The offset bench holds the sense path without the switch,
-       and the controller's output buffers left the harness.
+     - The stop was traced to Newton overshoot at CLK edges and at latch
+       regeneration, where the kit's PSP103 returns NaN. Every block net
+       carries a wire estimate and the whole circuit runs with gear,
+       reltol 1e-3 and trtol 0.25. The offset bench holds the sense path
+       without the switch, and the controller's output buffers left the
+       harness. A regulate run still takes about 40 CPU minutes, so the 12
+       regulate runs of the rows do not fit in the CI time and stand in the
+       pending list.
      - tests/cases/phase_stop.sp with the counts in the design notes; the
        whole-circuit runs and the CI wall time in the README

@@ -20,31 +20,36 @@ Armquant is a clocked, bias-free, digitally regulated rail for IHP SG13G2. It ho
 
 ## Results
 
-Every figure below is from the schematic (hand-written transistor netlists with estimated wire loads); nothing is drawn or extracted yet, and the real-number model does not exist yet. Each names the run that made it: `sim BENCH CORNER` is `signoff sim signoff/armquant.toml BENCH --corner CORNER` with the conditions given, run on 2026-12-22.
+Every figure below is from the schematic (hand-written transistor netlists with wire estimates on every net); nothing is drawn or extracted yet, and the real-number model does not exist yet. Each names the run that made it. `sim BENCH CORNER` is `signoff sim signoff/armquant.toml BENCH --corner CORNER` run on 2026-12-23 on the netlist of this commit, and `CI` is the sign-off step of the clean-clone CI run recorded under Simulation cost.
 
 | Figure | Limit | Result | Run | Source |
 |---|---|---|---|---|
-| Cycle-averaged error, code 7, 100 uA, tt (main_tt) | at most 5 mV | not measured: the whole-circuit transient stops with 'timestep too small' (see below) | sim regulate tt code=7 | schematic |
-| Charge quantum, every code, ss_hot | at least 0.6 mV | 0.814 mV (code 14) to 1.166 mV | sim quantum ss_hot | schematic |
-| Charge quantum, every code, ff_cold | at most 5.5 mV | 2.87 mV to 3.98 mV (code 14) | sim quantum ff_cold | schematic |
-| Charge quantum, every code, tt | | 1.80 mV to 2.05 mV | sim quantum tt | schematic |
-| Evaluation at 1 mV, ss_cold | at most 40 ns | 1.40 ns (code 1), 0.73 ns (code 14) | sim evaluate ss_cold code=1,14 | schematic |
-| Trim LSB, codes 1, 7, 8, 14, tt | at most 1.5 mV | 1.08 mV to 1.13 mV | sim trim tt | schematic |
-| Trim LSB, ss_hot | at most 1.5 mV | 1.07 mV to 1.62 mV (code 14, missed) | sim trim ss_hot | schematic |
-| Trim range each way, tt | at least 30 mV (project) | 31.7 mV to 34.8 mV | sim trim tt | schematic |
-| Trim range each way, ss_hot / ss_cold / ff_cold | at least 30 mV (project) | 28.5 / 25.8 / 25.8 mV at worst (missed) | sim trim at each corner; ss_cold and ff_cold on the previous trim bench | schematic |
-| Offset at the centre trim code, no mismatch, tt | reported | 0.37 mV to 1.11 mV | sim trim tt | schematic |
-| Reset pulse | 10 ns to 20 ns (project) | 11.7 ns (ff_cold) to 16.3 ns (ss_hot) | sim phase at four corners | schematic |
+| Cycle-averaged error against the ladder tap, 100 uA, tt (main_tt at code 7) | at most 5 mV | 1.04 mV (code 7); 0.63 mV (code 1) and 1.01 mV (code 14) on the earlier netlist | make regulate (tt, code 7); codes 1 and 14 outside CI on commit 54ad46f (see below) | schematic |
+| Cycle-averaged error against the ladder tap, 1 mA, tt | at most 5 mV | 0.41 mV (code 7); 0.07 mV (code 1) and 0.41 mV (code 14) on the earlier netlist | as above | schematic |
+| Ripple at 1 mA, tt | at most 7 mV | 1.90 mV (code 7); 2.02 mV (code 1) and 2.42 mV (code 14) on the earlier netlist | as above | schematic |
+| Recovery after the step to 1 mA, tt | at most 20 us | 0 us at code 7, and at codes 1 and 14 on the earlier netlist (the one-limit-cycle average never leaves the 2 mV band) | as above | schematic |
+| VIN current at 100 uA, tt | at most 15 uA (stretch 8 uA) | 5.99 uA (code 7); 6.36 uA (code 1) and 5.94 uA (code 14) on the earlier netlist | as above | schematic |
+| Kick difference, regulation against calibration, codes 1 and 14 | at most 0.3 mV (project) | 0.016 mV to 0.176 mV over the four corners | sim kick at four corners | schematic |
+| Trim LSB, codes 1, 7, 8, 14, tt | at most 1.5 mV | 1.03 mV to 1.16 mV | sim trim tt | schematic |
+| Trim range each way, tt | at least 30 mV (project) | 30.6 mV (code 7) to 34.3 mV (code 14) | sim trim tt | schematic |
+| Trim range each way, ss_hot / ss_cold / ff_cold | at least 30 mV (project) | 27.5 / 24.7 / 25.7 mV at worst (missed) | CI | schematic |
+| Trim LSB, ss_hot | at most 1.5 mV | 1.01 mV to 1.55 mV (code 14, missed) | CI | schematic |
+| Charge quantum, every code, ss_hot | at least 0.6 mV | 0.814 mV (code 14) to 1.166 mV | CI | schematic |
+| Charge quantum, every code, ff_cold | at most 5.5 mV | 2.87 mV to 3.98 mV (code 14) | CI | schematic |
+| Evaluation at 1 mV, ss_cold | at most 40 ns | 1.44 ns (code 1), 0.76 ns (code 14) | sim evaluate ss_cold | schematic |
+| Reset pulse | 10 ns to 20 ns (project) | 11.5 ns (ff_cold) to 15.9 ns (ss_hot) | sim phase at four corners | schematic |
 | Armed flag cleared after the last edge | 0.6 us to 1.5 us (project) | 0.71 us (ff_cold) to 1.05 us (ss_cold) | sim phase at four corners | schematic |
-| Tap settling, code 1 to 14, to 0.1 mV | at most 6 us (project) | 1.19 us (ff_cold) to 2.22 us (ss_hot) | sim ladder at four corners | schematic |
-| dshift delay | at most 20 ns (project) | 0.42 ns to 1.18 ns | sim lshift at four corners | schematic |
-| Level shifter power-up level with its input low | 0 (project) | 0 at every corner, with and without VDDL | sim lshift at four corners | schematic |
+| Sample switches open ahead of the first latch clock | reported | 0.59 ns (ff_cold) to 1.20 ns (ss_hot) | sim phase at four corners | schematic |
+| Tap settling, code 1 to 14, held Cdec to 0.1 mV | at most 6 us (project) | 3.75 us (ff_cold), 4.75 us (tt), 5.75 us (ss_cold), 6.25 us (ss_hot, missed) | CI | schematic |
+| Residual offset, no mismatch, tt | at most 1.5 mV | 0.28 mV (code 1), 0.005 mV (code 14), calibration done in 54 cycles | offset at tt without mismatch, outside CI, same netlist as the regulate runs | schematic |
+| Residual offset under mismatch, 12 samples each at codes 1 and 14, tt | at most 1.5 mV | 0.02 mV to 0.99 mV in 23 samples; 3.28 mV at code 1, sample 9 (missed) | CI | schematic |
+| Calibration length under mismatch, from reset release | at most 64 cycles | 54 to 55 cycles | CI | schematic |
 | Controller reset test, unknown outputs | 0 | 0 | make logic-reset | RTL |
 | Calibration length in the controller's directed test | at most 64 cycles | 55 cycles from reset release | make test-logic | RTL |
 
-The offset, the whole-circuit regulation rows, the safety cases and the late-supply case have benches that print their figures, but none has produced a figure yet. Every whole-circuit run so far has stopped with 'timestep too small' at a clock edge or at the end of the reset pulse, at times from 3 us to 45 us, with step arguments of 50 ns and 10 ns and with every gmin, reltol, abstol and integration method tried. Only a 2 ns step with ngspice's default trtol of 1 got past the first stop, and that run reached its 50-minute limit before the end. Finding the cause is the next piece of work.
+The code 7 regulate figures come from `make regulate` on the netlist of this commit (the regulate bench uncapped, gear, reltol 1e-3, trtol 0.25). Those at codes 1 and 14 come from `signoff sim signoff/armquant.toml regulate --corner tt --at code=N`, uncapped, on commit 54ad46f, which introduced the sampled inputs, before the sample switches were halved and the vtree capacitor was added; at code 7 that netlist read 1.44 mV, 0.81 mV, 1.90 mV and 6.05 uA. In CI the regulate bench is cut after 2 minutes, because its 12 runs do not fit in the CI time beside the offset runs, so every regulation row stands in `signoff/pending`.
 
-The rows that are not met, and every part that is not built yet, are listed in `signoff/pending`, which CI prints.
+The rows that are not met, the rows that CI does not run whole, and every part that is not built yet are listed in `signoff/pending`, which CI prints.
 
 ## Using it
 
@@ -66,14 +71,25 @@ The project needs the `signoff` command, ngspice 45 with the IHP SG13G2 kit unde
 
 | Command | What it does |
 |---|---|
-| `make regulate` | the main job: the regulate bench at code 7, typical corner (`CORNER=` and `CODE=` select others) |
+| `make regulate` | the main job: the regulate bench at code 7, typical corner, run whole without the CI cap (`CORNER=` and `CODE=` select others) |
 | `make check` | the test command: builds the controller, synthesises it, runs the tcltest and Icarus tests, runs `signoff run` whole on `signoff/armquant.toml` and prints `signoff/pending` |
 | `make test` | the tcltest and Icarus tests alone |
-| `make bench BENCH=trim CORNER=ss_cold` | one bench at one corner |
+| `make bench BENCH=trim CORNER=ss_cold` | one bench at one corner, without the CI caps |
 
 ## Simulation cost
 
-A whole-circuit run at typical costs about 35 CPU seconds per simulated microsecond, which is about 17.5 s per clock cycle (regulate deck at tt, the first 4 us with a 10 ns step argument, counted by ngspice's `rusage`). ngspice spends about 90 % of it evaluating the 720 PSP transistors, at about 5 Newton iterations per accepted time point, and each clock edge takes about 130 time points. A regulate run at typical (66 us) is then about 40 CPU minutes and an offset run about 18, so the 12 regulate runs and 24 offset runs of the specification's rows come to roughly 20 CPU hours at this speed. The benches are capped (`minutes` in `signoff/armquant.toml`) so that the CI run stays within its time, and the rows that the caps cut are listed in `signoff/pending`. The wall time of a whole CI run has not been measured yet: the local run on a clean clone was stopped before its sign-off step finished.
+The whole circuit holds about 640 transistors, all PSP models, and ngspice spends most of its time evaluating them. It runs with gear, reltol 1e-3 and trtol 0.25, set in `benches/harness.inc`. Looser settings stop with 'timestep too small' when the Newton iterates at a clock edge or at a latch's regeneration run away to NaN (design notes, Whole circuit). The figures below were taken on this machine (8 cores) with about eight simulations sharing it, from the start and end times of each run.
+
+| Run | Simulated | CPU | Per simulated us |
+|---|---|---|---|
+| regulate, tt, code 7 | 81.5 us | about 37 min | about 27 s |
+| regulate, tt, codes 1 and 14 | 87.0 us, 95.5 us | about 43 min each | about 28 s |
+| offset, tt, codes 1 and 14 (sense path only) | 33 us | about 11 min each | about 20 s |
+| regulate, tt, reltol 1e-4 and trtol 1 | cut at 50 min, still at 100 uA | 50 min | |
+
+At these speeds the regulation rows need 12 regulate runs of 40 to 60 CPU minutes each and the offset rows 24 offset runs of about 12 minutes, which together exceed the CI time on 8 cores. CI therefore runs the offset, safety and late_vin benches whole and cuts the regulate bench after 2 minutes, and the regulation rows stand in `signoff/pending`. `make regulate` and `make bench` run the same benches without the caps.
+
+The wall time of the whole CI run is recorded below once measured on a clean clone.
 
 ## Documents
 
