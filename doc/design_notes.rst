@@ -107,6 +107,15 @@ Trim range after wire estimates
    capacitor smaller by the same amount so that the cell total holds, which
    gives 30.6 mV at code 7 with an LSB of at most 1.16 mV.
 
+One mismatch sample ends three LSBs off (open)
+   Under mismatch 23 of the 24 offset samples at codes 1 and 14 end within
+   0.02 mV to 0.99 mV of the ladder tap, but sample 9 at code 1 ends at
+   3.28 mV. The untrimmed offsets in the trim bench stay inside the trim
+   range at code 1 (at most 29.4 mV against at least 32.2 mV), so the search
+   did not run out of range. Under mismatch the trim's largest step reaches
+   1.63 mV at code 1, and a step that is not monotonic would let the
+   successive approximation settle on the wrong side of it. Not traced yet.
+
 Clock, level shifters and reference
 -----------------------------------
 

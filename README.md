@@ -44,6 +44,10 @@ Every figure below is from the schematic (hand-written transistor netlists with 
 | Residual offset, no mismatch, tt | at most 1.5 mV | 0.28 mV (code 1), 0.005 mV (code 14), calibration done in 54 cycles | offset at tt without mismatch, outside CI, same netlist as the regulate runs | schematic |
 | Residual offset under mismatch, 12 samples each at codes 1 and 14, tt | at most 1.5 mV | 0.02 mV to 0.99 mV in 23 samples; 3.28 mV at code 1, sample 9 (missed) | CI | schematic |
 | Calibration length under mismatch, from reset release | at most 64 cycles | 54 to 55 cycles | CI | schematic |
+| Offset before trim under mismatch, codes 1 and 14, tt | reported | 0.76 mV to 29.4 mV | CI | schematic |
+| VOUT rise after the clock stops low or VDDL falls first, code 7, tt | at most 1 quantum (project) | 0 quanta in both cases | CI | schematic |
+| Residual offset after VIN ramps in 50 us, reset released on arrival, code 14, tt | at most 1.5 mV (project) | 0.49 mV | CI | schematic |
+| dshift delay | at most 20 ns (project) | 0.45 ns (ff_cold) to 1.26 ns (ss_hot) | CI | schematic |
 | Controller reset test, unknown outputs | 0 | 0 | make logic-reset | RTL |
 | Calibration length in the controller's directed test | at most 64 cycles | 55 cycles from reset release | make test-logic | RTL |
 
