@@ -86,9 +86,10 @@ The whole circuit holds about 640 transistors, all PSP models, and ngspice spend
 
 | Run | Simulated | CPU | Per simulated us |
 |---|---|---|---|
-| regulate, tt, code 7 | 81.5 us | about 37 min | about 27 s |
-| regulate, tt, codes 1 and 14 | 87.0 us, 95.5 us | about 43 min each | about 28 s |
-| offset, tt, codes 1 and 14 (sense path only) | 33 us | about 11 min each | about 20 s |
+| regulate, tt, code 7 (make regulate, this netlist) | 85.5 us | about 39 min | about 27 s |
+| regulate, tt, code 7 (commit 54ad46f) | 81.5 us | about 37 min | about 27 s |
+| regulate, tt, codes 1 and 14 (commit 54ad46f) | 87.0 us, 95.5 us | about 43 min each | about 28 s |
+| offset, tt, codes 1 and 14 (sense path only), and each of its 24 mismatch runs in CI | 33 us | 10 to 12 min each | about 20 s |
 | regulate, tt, reltol 1e-4 and trtol 1 | cut at 50 min, still at 100 uA | 50 min | |
 
 At these speeds the regulation rows need 12 regulate runs of 40 to 60 CPU minutes each and the offset rows 24 offset runs of about 12 minutes, which together exceed the CI time on 8 cores. CI therefore runs the offset, safety and late_vin benches whole and cuts the regulate bench after 2 minutes, and the regulation rows stand in `signoff/pending`. `make regulate` and `make bench` run the same benches without the caps.
