@@ -94,7 +94,7 @@ The whole circuit holds about 640 transistors, all PSP models, and ngspice spend
 
 At these speeds the regulation rows need 12 regulate runs of 40 to 60 CPU minutes each and the offset rows 24 offset runs of about 12 minutes, which together exceed the CI time on 8 cores. CI therefore runs the offset, safety and late_vin benches whole and cuts the regulate bench after 2 minutes, and the regulation rows stand in `signoff/pending`. `make regulate` and `make bench` run the same benches without the caps.
 
-The wall time of the whole CI run is recorded below once measured on a clean clone.
+A clean clone of commit 455d9e5 (the same benches, configuration and pending rows as this commit, whose later changes are to documents and pending texts only), run as `bash .ci/run` with an empty HOME on this 8-core machine, took 4678 s (78 minutes), 4670 s of it in the sign-off step, and ended with SIGNOFF OPEN. For its first 16 minutes it shared the machine with the end of an earlier clean-clone run. That earlier run, on commit 92cb104, took 80 minutes with one to three other simulations beside it, and failed on the offset sample and tap_settle rows, which the pending list now holds.
 
 ## Documents
 
