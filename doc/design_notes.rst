@@ -235,3 +235,73 @@ Whole-circuit transient stops
    The whole-circuit benches therefore run with gear, reltol 1e-3 and
    trtol 0.25. These are five runs without a stop at one step argument and
    one corner; the step variants and the other corners are not counted yet.
+
+Cheaper time steps tried
+   To fit the regulation rows into CI we looked for a cheaper step control.
+   The yardstick was the regulate deck of the clean-clone CI run (tt, code
+   7) cut to its first 5 us, two reset microseconds and six clock cycles,
+   with ``rusage``. With gear, reltol 1e-3 and trtol 0.25 it takes 5180
+   accepted and 2073 rejected time points and 78 CPU seconds. A cycle holds
+   about 650 points, and all but about 45 of them fall within 20 ns of the
+   two clock edges and the end of the reset pulse.
+
+   ==============================  ========  ========  ======  ===========
+   Setting (reltol 1e-3 unless      Accepted  Rejected  CPU s   Stop in
+   given)                                                       5 us
+   ==============================  ========  ========  ======  ===========
+   gear, trtol 0.25                5180      2073      78      no
+   gear, trtol 0.5                 4160      1620      67      no
+   gear, trtol 1                   2004      716       42      at 3.26 us
+   gear, trtol 0.25, chgtol 3e-14  3723      1322      62      no
+   gear, trtol 0.25, chgtol 1e-13  2581      911       55      no
+   gear, trtol 0.25, chgtol 1e-12  1240      262       31      no
+   gear, trtol 0.5, chgtol 1e-13   1261      388       33      yes
+   trap, trtol 0.25                3799      1495      68      no
+   trap, trtol 0.35                2484      942       47      yes
+   trap, trtol 0.5                 3052      1089      56      no
+   ==============================  ========  ========  ======  ===========
+
+   Most points are set by the charge floor (chgtol) on devices with small
+   charges, so chgtol 1e-12 cut them by four. It stopped, though: on the
+   reproducer (trtol 0.25, ``-D chgtol=1e-12``) in 3 of the 4 step
+   arguments (at 8.1, 8.6 and 18.1 us; 56 ns ran its 40 edges), and on the
+   whole circuit at tt in the regulate bench at codes 1 and 7 (5.26 us and
+   8.25 us), at ff_cold code 7 (3.76 us) and in the offset bench without
+   mismatch (13.25 us). The thin nets whose steps the charge floor lengthens
+   are the ones whose Newton iterates run away. The trap rows stop too, or
+   save little, and none was taken further. The harness keeps gear, reltol
+   1e-3 and trtol 0.25.
+
+   With the 23 level shifters replaced by behavioural sources in a copy of
+   the same deck, the time points stay the same and the device evaluation
+   falls from 62 s to 39 s. The level shifters are 230 of the 640
+   transistors and take a third of the time, about in proportion to their
+   count, so no single block dominates.
+
+Regulation rows outside the CI time
+   The regulation rows need 12 regulate runs (codes 1, 7 and 14 at four
+   corners). A run is reset, about 28 us of calibration, the wait for the
+   first charge event after an idle cycle at 100 uA, one whole 100 uA limit
+   cycle, 20 us at 1 mA and two 1 mA limit cycles. The 100 uA limit cycle
+   lasts the quantum over 0.1 mV/us, 8 us at ss_hot and up to 40 us at
+   ff_cold. At tt the runs simulated 81.5 us to 95.5 us, and from the quanta
+   we estimate 65 us at ss_hot and up to 120 us at ff_cold, at about 27 CPU
+   seconds per microsecond: about 500 CPU minutes for the 12 runs. The CI
+   run of commit 455d9e5 spent about 510 CPU minutes (the sum of its runs'
+   durations) on everything else, 281 of them in the 24 offset runs. Together that is over 1000 CPU minutes, 126 minutes on 8
+   cores if every core were busy to the end.
+
+   The order does not help either. signoff starts the runs in the order of
+   the rows, the locked rows first, so the project rows' long runs (the late
+   supply case, 27 minutes, and the two safety cases, 19 minutes each)
+   start only after the last locked row's run has started. In that CI run
+   they started at 50 minutes and the late supply case ended at 77.
+
+   Applying the 100 uA load through calibration does not shorten a run,
+   because the first limit cycle after the catch-up charges is short and an
+   event counts only after an idle cycle. The remaining savings that we can
+   see are each below a fifth of the total: a level shifter without its
+   second output inverter (46 transistors), trap integration if counted runs
+   allow it, and a coarser step in the kick bench. So the regulation rows
+   stay out of CI: the regulate bench is cut after 2 minutes there, its rows
+   stand in the pending list, and they are run whole with ``make regulate``.

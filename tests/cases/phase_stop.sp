@@ -44,7 +44,7 @@ xsw2p mid sampb mid vin sg13_hv_pmos w=8u l=0.45u
 
 .save v(clk) v(vin) v(xphase.pb) v(lckn) v(samp)
 
-* Run with ngspice -n -b -D tmax=47n phase_stop.sp, and add -D reltol=... or -D trtol=...
+* Run with ngspice -n -b -D tmax=47n phase_stop.sp, and add -D reltol=..., -D trtol=... or -D chgtol=...
 * to compare settings. Count stops over tmax 47n, 50n, 53n and 56n, since a stop moves with
 * every change of step. There is no XSPICE device here, so trtol stays at 7 unless given.
 .control
@@ -61,6 +61,9 @@ if $?reltol
 end
 if $?trtol
   option trtol=$trtol
+end
+if $?chgtol
+  option chgtol=$chgtol
 end
 tran 1n 20u 0 $tmax
 let last = time[length(time)-1]

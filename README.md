@@ -92,7 +92,7 @@ The whole circuit holds about 640 transistors, all PSP models, and ngspice spend
 | offset, tt, codes 1 and 14 (sense path only), and each of its 24 mismatch runs in CI | 33 us | 10 to 12 min each | about 20 s |
 | regulate, tt, reltol 1e-4 and trtol 1 | cut at 50 min, still at 100 uA | 50 min | |
 
-At these speeds the regulation rows need 12 regulate runs of 40 to 60 CPU minutes each and the offset rows 24 offset runs of about 12 minutes, which together exceed the CI time on 8 cores. CI therefore runs the offset, safety and late_vin benches whole and cuts the regulate bench after 2 minutes, and the regulation rows stand in `signoff/pending`. `make regulate` and `make bench` run the same benches without the caps.
+At these speeds the 12 regulate runs of the regulation rows need about 500 CPU minutes. At tt a run simulates 81.5 us to 95.5 us, and from the quanta we estimate 65 us at ss_hot and up to 120 us at ff_cold, where the quantum and so the 100 uA limit cycle are largest. The CI run below spent about 510 CPU minutes (the sum of its runs' durations) on every other row, 281 of them in the 24 offset runs. Over 1000 CPU minutes do not fit in the CI time on 8 cores, and signoff starts the project rows' long runs (safety and late_vin) only after every locked row's run has started. CI therefore cuts the regulate bench after 2 minutes, and the regulation rows stand in `signoff/pending`. `make regulate` and `make bench` run the same benches without the caps. The cheaper step controls that we tried, and why each was dropped, are in the design notes (Cheaper time steps tried).
 
 A clean clone of commit 455d9e5 (the same benches, configuration and pending rows as this commit, whose later changes are to documents and pending texts only), run as `bash .ci/run` with an empty HOME on this 8-core machine, took 4678 s (78 minutes), 4670 s of it in the sign-off step, and ended with SIGNOFF OPEN. For its first 16 minutes it shared the machine with the end of an earlier clean-clone run. That earlier run, on commit 92cb104, took 80 minutes with one to three other simulations beside it, and failed on the offset sample and tap_settle rows, which the pending list now holds.
 
