@@ -6,7 +6,7 @@ JOBS ?= 8
 CORNER ?= tt
 CODE ?= 7
 
-.PHONY: all rtl synth test test-tcl test-logic logic-reset signoff pending check regulate bench clean
+.PHONY: all rtl synth test test-tcl test-logic logic-reset signoff pending check regulate bench crossings clean
 
 all: rtl synth
 
@@ -68,6 +68,31 @@ regulate: rtl build/whole.toml
 # Any one bench at one corner: make bench BENCH=trim CORNER=ss_cold
 bench: rtl build/whole.toml
 	$(SIGNOFF) sim build/whole.toml $(BENCH) --corner $(CORNER) -j 2 --out build/bench/$(BENCH)
+
+# Crossings: each block's shortest bench at slow and cold, fast and hot at
+# 3.0 V, and with the passives at the other extreme from the transistors
+CROSS_BENCHES := ladder lshift phase evaluate quantum
+CROSS_CORNERS := ss_cold ff_hot_3v0 ss_mos_bcs_rc ff_mos_wcs_rc
+
+build/crossings.toml: build/whole.toml
+	cp $< $@
+	printf '%s\n' '' '# crossing corners, for make crossings only' \
+	  '[[corner]]' 'name = "ff_hot_3v0"' 'process = "ff"' 'vdd = 3.0' 'temp = 105' \
+	  'res = "bcs"' 'cap = "bcs"' 'hbt = "bcs"' 'params = { vddl = 1.08 }' \
+	  '[[corner]]' 'name = "ss_mos_bcs_rc"' 'process = "ss"' 'vdd = 3.3' 'temp = 27' \
+	  'res = "bcs"' 'cap = "bcs"' 'hbt = "bcs"' 'params = { vddl = 1.2 }' \
+	  '[[corner]]' 'name = "ff_mos_wcs_rc"' 'process = "ff"' 'vdd = 3.3' 'temp = 27' \
+	  'res = "wcs"' 'cap = "wcs"' 'hbt = "wcs"' 'params = { vddl = 1.2 }' >> $@
+
+crossings: rtl build/crossings.toml
+	rm -rf build/crossings
+	for bench in $(CROSS_BENCHES); do for corner in $(CROSS_CORNERS); do \
+	  $(SIGNOFF) sim build/crossings.toml $$bench --corner $$corner -j $(JOBS) \
+	    --out build/crossings/$$bench.$$corner > build/crossings.$$bench.$$corner.log 2>&1 \
+	    || echo "crossings: $$bench at $$corner failed" >> build/crossings.failed; \
+	done; done
+	grep -h -E '^(row|  )' build/crossings.*.log || true
+	@test ! -f build/crossings.failed || cat build/crossings.failed
 
 clean:
 	rm -rf build

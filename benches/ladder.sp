@@ -1,8 +1,9 @@
-ladder: held tap settling after a full-scale code change
+ladder: held tap settling after full-scale and mid-scale code changes
 .param vdd=3.3 vddl=1.2 code=7
 
-* code 1 until 1 us, code 14 until 17 us, then the code parameter
-.param t_step=1u t_back=17u t_stop=33u
+* code 1 until 1 us, code 14 until 17 us, the code parameter until 33 us,
+* code 1 until 37 us, then code 8
+.param t_step=1u t_back=17u t_low=33u t_mid=37u t_stop=53u
 
 vin vin 0 {vdd}
 vddl vddl 0 {vddl}
@@ -16,22 +17,26 @@ xmux 0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 s0 s0b s1 s1b s2 s2b s
 
 * select bits through kit buffers and level shifters
 .param bit0='floor(code/1) - 2*floor(code/2)'
-vsel0 sel0_src 0 pwl(0 {vddl*1} {t_step} {vddl*1} {t_step+2n} {vddl*0} {t_back} {vddl*0} {t_back+2n} {vddl*bit0})
+vsel0 sel0_src 0 pwl(0 {vddl*1} {t_step} {vddl*1} {t_step+2n} {vddl*0} {t_back} {vddl*0} {t_back+2n} {vddl*bit0}
++ {t_low} {vddl*bit0} {t_low+2n} {vddl*1} {t_mid} {vddl*1} {t_mid+2n} {vddl*0})
 rsel0 sel0_src sel0_r 1k
 xbuf0 sel0_in sel0_r vddl 0 sg13g2_buf_1
 xls0 sel0_in s0 s0b vddl vin 0 lshift
 .param bit1='floor(code/2) - 2*floor(code/4)'
-vsel1 sel1_src 0 pwl(0 {vddl*0} {t_step} {vddl*0} {t_step+2n} {vddl*1} {t_back} {vddl*1} {t_back+2n} {vddl*bit1})
+vsel1 sel1_src 0 pwl(0 {vddl*0} {t_step} {vddl*0} {t_step+2n} {vddl*1} {t_back} {vddl*1} {t_back+2n} {vddl*bit1}
++ {t_low} {vddl*bit1} {t_low+2n} {vddl*0} {t_mid} {vddl*0} {t_mid+2n} {vddl*0})
 rsel1 sel1_src sel1_r 1k
 xbuf1 sel1_in sel1_r vddl 0 sg13g2_buf_1
 xls1 sel1_in s1 s1b vddl vin 0 lshift
 .param bit2='floor(code/4) - 2*floor(code/8)'
-vsel2 sel2_src 0 pwl(0 {vddl*0} {t_step} {vddl*0} {t_step+2n} {vddl*1} {t_back} {vddl*1} {t_back+2n} {vddl*bit2})
+vsel2 sel2_src 0 pwl(0 {vddl*0} {t_step} {vddl*0} {t_step+2n} {vddl*1} {t_back} {vddl*1} {t_back+2n} {vddl*bit2}
++ {t_low} {vddl*bit2} {t_low+2n} {vddl*0} {t_mid} {vddl*0} {t_mid+2n} {vddl*0})
 rsel2 sel2_src sel2_r 1k
 xbuf2 sel2_in sel2_r vddl 0 sg13g2_buf_1
 xls2 sel2_in s2 s2b vddl vin 0 lshift
 .param bit3='floor(code/8) - 2*floor(code/16)'
-vsel3 sel3_src 0 pwl(0 {vddl*0} {t_step} {vddl*0} {t_step+2n} {vddl*1} {t_back} {vddl*1} {t_back+2n} {vddl*bit3})
+vsel3 sel3_src 0 pwl(0 {vddl*0} {t_step} {vddl*0} {t_step+2n} {vddl*1} {t_back} {vddl*1} {t_back+2n} {vddl*bit3}
++ {t_low} {vddl*bit3} {t_low+2n} {vddl*0} {t_mid} {vddl*0} {t_mid+2n} {vddl*1})
 rsel3 sel3_src sel3_r 1k
 xbuf3 sel3_in sel3_r vddl 0 sg13g2_buf_1
 xls3 sel3_in s3 s3b vddl vin 0 lshift
@@ -68,22 +73,28 @@ rcode code_probe 0 1meg
 .tran 10n {t_stop}
 .save v(xcore.vtap) v(xcore.vfb) v(vtree) v(samp) i(vref) v(code_probe)
 
-* times as in t_step, t_back and t_stop
+* times as in t_step, t_back, t_low, t_mid and t_stop
 * Cdec moves only while the switches are closed, so settling is judged on the held
 * value, read 50 ns before each switch closes.
 .control
 let held = vector(34) * 0
+let held_mid = vector(34) * 0
 let k = 0
 let tk = 0
 let settle_us = 0
+let settle_mid_us = 0
 run
 meas tran v14 find v(xcore.vtap) at=16.95u
 meas tran vend find v(xcore.vtap) at=32.95u
+meas tran v8 find v(xcore.vtap) at=52.95u
 meas tran iref avg i(vref) from=16u to=17u
 while k < 34
   let tk = 0.45e-6 + k * 0.5e-6
   meas tran hk find v(xcore.vtap) at=$&tk
   let held[k] = hk
+  let tk = 36.45e-6 + k * 0.5e-6
+  meas tran hm find v(xcore.vtap) at=$&tk
+  let held_mid[k] = hm
   let k = k + 1
 end
 
@@ -97,10 +108,22 @@ while k < 34
   let k = k + 1
 end
 let settle_us = (0.25e-6 + (last + 1) * 0.5e-6 - 1e-6) * 1e6
+
+* the same after the step from code 1 to code 8, where the ladder's Thevenin peaks
+let k = 2
+let last = 1
+while k < 34
+  if abs(held_mid[k] - v8) > 1e-4
+    let last = k
+  end
+  let k = k + 1
+end
+let settle_mid_us = (0.25e-6 + (last + 1) * 0.5e-6 - 1e-6) * 1e6
 let tap_err_mv = abs(v14 - 14/16*3.0)*1e3
 let tap_err_code_mv = abs(vend - v(code_probe)[0]/16*3.0)*1e3
 let iref_ua = abs(iref)*1e6
 echo "settle_us = $&settle_us"
+echo "settle_mid_us = $&settle_mid_us"
 echo "tap_err_mv = $&tap_err_mv"
 echo "tap_err_code_mv = $&tap_err_code_mv"
 echo "iref_ua = $&iref_ua"

@@ -93,12 +93,26 @@ Kick read point
    the bench now reads it where they are 20 mV apart.
 
 Tap settling with two held capacitors
-   In calibration the tap tree charges both Cfb and Cdec, and only while
-   CLK is low. With the first tree the tap took 6.75 us to settle to 0.1 mV
-   at tt against 6 us. Tree gates three times wider bring it to 4.75 us at
-   tt and 5.75 us at ss_cold, but ss_hot still needs 6.25 us, where the
-   rppd ladder's Thevenin resistance dominates. This is open: a lower-valued
-   ladder or a longer settling wait in the controller are the candidates.
+   In calibration the tap tree charges both Cfb and Cdec (5 pF each) and the
+   1 pF vtree reservoir, and only while CLK is low. With the first tree the
+   tap took 6.75 us to settle to 0.1 mV at tt against 6 us. Gates three
+   times wider gave 4.75 us at tt but 6.25 us at ss_hot, where the held
+   error fell by only 0.44 a cycle. The gates were still about a fifth of
+   the path resistance, the rest being the ladder's Thevenin and the core's
+   tap leg and sample switch. The tree now grows towards vtree, from 8u/16u
+   at the taps to 20u/40u at the output, and is about 7 % of the path:
+   3.25, 4.25, 4.75 and 5.25 us at ff_cold, tt, ss_cold and ss_hot (ladder
+   bench at each corner).
+
+Mid-scale code changes outlast the settling wait (open)
+   The ladder's Thevenin resistance peaks at mid-scale (40 kOhm at code 8,
+   against 17.5 kOhm at code 14), so a change from code 1 to code 8 takes
+   6.25, 7.25, 8.25 and 8.75 us at ff_cold, tt, ss_cold and ss_hot (the
+   ladder bench's settle_mid_us), longer than the controller's 12-cycle
+   wait. No tree size fixes it. While it lasts, both held inputs follow
+   vtree, so the unsettled tap is common mode to the early decisions, and
+   regulation starts about 36 cycles after the wait. A wait of 18 cycles
+   (calibration 62 of 64 cycles) or a lower-valued ladder would cover it.
 
 Trim range after wire estimates
    Half a femtofarad on every trim-cell node lowered the LSB by about 9 % at
@@ -107,14 +121,86 @@ Trim range after wire estimates
    capacitor smaller by the same amount so that the cell total holds, which
    gives 30.6 mV at code 7 with an LSB of at most 1.16 mV.
 
+Trim window over the corners (open at codes 1 and 14)
+   A trim step is Cs0 squared over the cell's total T, and its weight at the
+   latch input (mV per fF of step) is set by the input pair, not by the
+   range select: it held within 2 % over the range settings, but spread
+   over the four corners by 1.22 to 1 at codes 7 and 8, 1.41 at code 1 and
+   1.78 at code 14 (trim bench at codes 0, 32 and 63). One range setting
+   per code holds an LSB of at most 1.5 mV and a range of 30 mV each way
+   only if that spread, times the step non-uniformity that the LSB figure
+   picks up (1.0 to 1.13), stays under 1.55. The N array's range capacitors
+   were rescaled (T of 14.8, 17.3, 22.5 and 25.0 fF), the P array's too
+   (22.5, 40, 49.5 and 67 fF), and the range table was set from the bench,
+   holding the LSB where both limits cannot hold. Codes 7 and 8 now pass at
+   all four corners, and codes 1 and 14 meet the LSB but not the range at
+   ff_cold. A range chosen by the calibration would fix it: after the MSB
+   decision, one decision at the end code on that side shows whether the
+   offset lies beyond the fine range, and the controller then takes a
+   coarser setting, for one or two more cycles.
+
+Half-LSB cells
+   The half-LSB cells stepped 0.63 of an LSB. Sized to twice a bit cell's
+   total they stepped only 0.36 to 0.47, since the step does not follow 1/T
+   for the larger totals. Their totals are now cut to what halves the
+   measured step at tt (0.50 to 0.57 of bit 0 at codes 7 and 8); the other
+   corners and ranges 1 and 2 are not measured yet.
+
+Copies of the range table
+   Four benches carry a copy of the controller's range table, and the
+   tables test held only two of them, so the new table first left the
+   evaluate bench on the old one. The test now holds all four copies to the
+   controller's.
+
 One mismatch sample ends three LSBs off (open)
    Under mismatch 23 of the 24 offset samples at codes 1 and 14 end within
    0.02 mV to 0.99 mV of the ladder tap, but sample 9 at code 1 ends at
-   3.28 mV. The untrimmed offsets in the trim bench stay inside the trim
-   range at code 1 (at most 29.4 mV against at least 32.2 mV), so the search
-   did not run out of range. Under mismatch the trim's largest step reaches
-   1.63 mV at code 1, and a step that is not monotonic would let the
-   successive approximation settle on the wrong side of it. Not traced yet.
+   3.28 mV. Its calibration walked the trim from 32 down to 0, with every
+   decision high. In a copy of the trim deck padded so that the core draws
+   the same mismatch as in the offset deck, the trip point is 10.1 mV at
+   trim 0, 44.0 mV at trim 32 and 75.8 mV at trim 63, monotonic in steps of
+   0.70 mV to 1.29 mV: the offset is outside the trim range, and no search
+   could do better than trim 0. Switching off one pair's mismatch at a time
+   removes 17.1 mV (cross-coupled PMOS, 4u/0.45u), 15.0 mV (input pair),
+   6.4 mV (cross-coupled NMOS) and 4.0 mV (precharge devices). Most of it is
+   length mismatch, which the kit draws with a fixed sigma that does not
+   shrink with area, and which the P latch's large overdrive at code 1
+   turns into millivolts. Longer input and cross-coupled devices at the same
+   W/L are the fix (32u/1u and 8u/0.9u gave 32.7 mV at trim 32 and -9.0 mV
+   at trim 0 on this sample), with the trim arrays rescaled to the larger
+   output nodes. Not done yet. The trim and offset benches at trim 0 still
+   disagree by 6.8 mV on these same devices, which is not traced.
+
+Mismatch draws follow the netlist
+   ngspice draws each device's mismatch in netlist order, so a sample of the
+   same seed is a different circuit in the trim deck and in the offset
+   deck: only 244 of the core's 526 devices drew the same values. The
+   untrimmed offsets of the trim bench therefore describe the trim bench's
+   own samples, not the offset bench's.
+
+Noise left after voting at code 1 (open)
+   The noise bench biases the active latch at the start of its evaluation,
+   with the clock partly on so that the pair is saturated and regeneration
+   is held off, and refers the .noise output to vfb over a band from 31 kHz
+   to 1/(2T), where T is the integration time before the cross-coupled pair
+   turns on (377 ps at code 1, 253 ps at code 14, tt). The estimate is
+   575 uV rms at code 1 and 322 uV at code 14, and the majority of five
+   votes leaves 8/15 of it: 307 uV and 172 uV. At code 1 that is over the
+   0.3 mV that the plan's offset budget gives to noise after voting, and
+   ss_hot reads 422 uV (noise bench at the four corners, on the core with
+   the rescaled trim arrays). The P latch's precharge devices, which only
+   hold this operating point, carry almost all of the output noise at code
+   1 and are subtracted device by device, so that figure rests on the split.
+   It is an estimate from .noise: ngspice's devices are silent in transient.
+
+Output load balance
+   A lost dummy inverter moves the P latch's trip point by about 24 mV, and
+   half of one moves the N latch's by 10 mV to 17 mV over the corners, while
+   the trim's step and range move by about 1 %. A few femtofarads of
+   imbalance between the two outputs of the drawn core would use up much of
+   the trim range, so the systematic offset at the centre code is now a row
+   (at most 2 mV either way, no mismatch), and the planted fault that drops
+   the NMOS half of a dummy inverter fails it.
 
 Clock, level shifters and reference
 -----------------------------------
@@ -230,11 +316,16 @@ Whole-circuit transient stops
    reltol 1e-3, trtol 0.25     offset, codes 1, 14    no stop; both
                                                       finished (33 us,
                                                       about 11 CPU minutes)
+   reltol 1e-3, trtol 0.25     code 7 at ss_hot,      no stop; all three
+                               ss_cold and ff_cold    finished (72.0 us,
+                                                      77.5 us, 111.5 us)
    ==========================  =====================  ====================
 
    The whole-circuit benches therefore run with gear, reltol 1e-3 and
-   trtol 0.25. These are five runs without a stop at one step argument and
-   one corner; the step variants and the other corners are not counted yet.
+   trtol 0.25. These are eight regulate and offset runs without a stop at
+   one step argument, five at tt and one at each other corner, besides
+   every whole-circuit run of the CI runs; step variants of the whole
+   circuit are not counted yet.
 
 Cheaper time steps tried
    To fit the regulation rows into CI we looked for a cheaper step control.

@@ -6,9 +6,7 @@ first circuit was read again block by block in a third. Each finding was
 worked as a concrete failing case. The table keeps what was found,
 how the design answers it, and which test or run covers it. Where the run
 has not been made yet, the entry says so and the item stands in
-``signoff/pending``. R20, the range of the NMOS latch's trim over the
-corners, is taken up with the corner work and stands in the pending list
-under trim_lsb and trim_range.
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -169,6 +167,19 @@ under trim_lsb and trim_range.
        100 uA, then the load step, then 20 us and three more charge events.
      - tests/regulate.test (a synthetic 25 us recovery reads 25 us);
        regulate rows
+   * - R20
+     - The NMOS latch's range select spanned only 1.24 to 1, while its
+       input-referred trim weight moves by up to 1.8 to 1 over the corners
+       at code 14; the LSB reached 1.55 mV at ss_hot, and the range fell to
+       24.7 mV at ss_cold code 7. The half-LSB cells stepped 0.63 LSB.
+     - medium
+     - Both arrays' range capacitors and the range table were set from the
+       trim bench at every corner, and the half-LSB cells cut to half a
+       step. Codes 7 and 8 hold both limits at every corner; codes 1 and 14
+       miss the range at ff_cold, which needs the range chosen by the
+       calibration (design notes, Trim window over the corners).
+     - trim_lsb and trim_range at codes 1, 7, 8 and 14 at every corner; the
+       misses stand in the pending list
    * - R21
      - Every whole-circuit run stopped with 'timestep too small', and the
        one setting known to finish cost about 55 CPU s per simulated us.
@@ -178,8 +189,8 @@ under trim_lsb and trim_range.
        carries a wire estimate and the whole circuit runs with gear,
        reltol 1e-3 and trtol 0.25. The offset bench holds the sense path
        without the switch, and the controller's output buffers left the
-       harness. A regulate run still takes about 40 CPU minutes, so the 12
+       harness. A regulate run still takes 40 to 55 CPU minutes, so the 12
        regulate runs of the rows do not fit in the CI time and stand in the
-       pending list.
+       pending list (design notes, Regulation rows outside the CI time).
      - tests/cases/phase_stop.sp with the counts in the design notes; the
        whole-circuit runs and the CI wall time in the README

@@ -153,233 +153,241 @@ xhldbp hldb hld vin vin sg13_hv_pmos w=0.6u l=0.45u ; static
 xhldbn hldb hld vss vss sg13_hv_nmos w=0.3u l=0.45u ; static
 
 * N trim array, every cell of one latch has the same total T at X
+* The range select puts T at 14.8, 17.3, 22.5 or 25 fF (range 3, 2, 1, 0).
+* The span comes from the trim bench, where the pair's weight runs from
+* 3.0 mV per fF of step (code 8, ff_cold) to 7.3 mV (code 14, ss_hot).
 * The N cells switch to VIN with PMOS so that a floating X, pushed down
 * by the falling output, never forward-biases a junction.
 * bit 0 twin, always out, balances the fixed load of the other side
 * cell nu0
 xcsnu0 nfb nu0x cap_cmim w=1.158u l=1.158u ; step goes as its square
-xcpnu0 nu0x vin cap_cmim w=3.014u l=3.014u ; brings the cell total to T
-xcbnu0a nu0x nu0ya cap_cmim w=1.140u l=1.140u ; rg0 low adds it to T
-xcbnu0b nu0x nu0yb cap_cmim w=1.431u l=1.431u ; rg1 low adds it to T
+xcpnu0 nu0x vin cap_cmim w=2.761u l=2.761u ; brings the cell total to T
+xcbnu0a nu0x nu0ya cap_cmim w=1.326u l=1.326u ; rg0 low raises T by 2.5 fF
+xcbnu0b nu0x nu0yb cap_cmim w=2.271u l=2.271u ; rg1 low raises T by 7.7 fF
 xswnu0 nu0x vin vin vin sg13_hv_pmos w=1u l=0.45u ; Ron T well under the regeneration time
 xswnu0a nu0ya rg0 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
 xswnu0b nu0yb rg1 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
 * cell nd0
 xcsnd0 ntap nd0x cap_cmim w=1.158u l=1.158u ; step goes as its square
-xcpnd0 nd0x vin cap_cmim w=3.014u l=3.014u ; brings the cell total to T
-xcbnd0a nd0x nd0ya cap_cmim w=1.140u l=1.140u ; rg0 low adds it to T
-xcbnd0b nd0x nd0yb cap_cmim w=1.431u l=1.431u ; rg1 low adds it to T
+xcpnd0 nd0x vin cap_cmim w=2.761u l=2.761u ; brings the cell total to T
+xcbnd0a nd0x nd0ya cap_cmim w=1.326u l=1.326u ; rg0 low raises T by 2.5 fF
+xcbnd0b nd0x nd0yb cap_cmim w=2.271u l=2.271u ; rg1 low raises T by 7.7 fF
 xswnd0 nd0x tr0 vin vin sg13_hv_pmos w=1u l=0.45u ; Ron T well under the regeneration time
 xswnd0a nd0ya rg0 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
 xswnd0b nd0yb rg1 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
 * cell nu1
 xcsnu1 nfb nu1x cap_cmim w=1.158u l=1.158u ; step goes as its square
-xcpnu1 nu1x vin cap_cmim w=3.014u l=3.014u ; brings the cell total to T
-xcbnu1a nu1x nu1ya cap_cmim w=1.140u l=1.140u ; rg0 low adds it to T
-xcbnu1b nu1x nu1yb cap_cmim w=1.431u l=1.431u ; rg1 low adds it to T
+xcpnu1 nu1x vin cap_cmim w=2.761u l=2.761u ; brings the cell total to T
+xcbnu1a nu1x nu1ya cap_cmim w=1.326u l=1.326u ; rg0 low raises T by 2.5 fF
+xcbnu1b nu1x nu1yb cap_cmim w=2.271u l=2.271u ; rg1 low raises T by 7.7 fF
 xswnu1 nu1x tr1b vin vin sg13_hv_pmos w=1u l=0.45u ; Ron T well under the regeneration time
 xswnu1a nu1ya rg0 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
 xswnu1b nu1yb rg1 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
 * cell nd1
 xcsnd1 ntap nd1x cap_cmim w=1.158u l=1.158u ; step goes as its square
-xcpnd1 nd1x vin cap_cmim w=3.014u l=3.014u ; brings the cell total to T
-xcbnd1a nd1x nd1ya cap_cmim w=1.140u l=1.140u ; rg0 low adds it to T
-xcbnd1b nd1x nd1yb cap_cmim w=1.431u l=1.431u ; rg1 low adds it to T
+xcpnd1 nd1x vin cap_cmim w=2.761u l=2.761u ; brings the cell total to T
+xcbnd1a nd1x nd1ya cap_cmim w=1.326u l=1.326u ; rg0 low raises T by 2.5 fF
+xcbnd1b nd1x nd1yb cap_cmim w=2.271u l=2.271u ; rg1 low raises T by 7.7 fF
 xswnd1 nd1x tr1 vin vin sg13_hv_pmos w=1u l=0.45u ; Ron T well under the regeneration time
 xswnd1a nd1ya rg0 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
 xswnd1b nd1yb rg1 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
 * cell nu2
 xcsnu2 nfb nu2x cap_cmim w=1.386u l=1.386u ; step goes as its square
-xcpnu2 nu2x vin cap_cmim w=2.913u l=2.913u ; brings the cell total to T
-xcbnu2a nu2x nu2ya cap_cmim w=1.140u l=1.140u ; rg0 low adds it to T
-xcbnu2b nu2x nu2yb cap_cmim w=1.431u l=1.431u ; rg1 low adds it to T
+xcpnu2 nu2x vin cap_cmim w=2.651u l=2.651u ; brings the cell total to T
+xcbnu2a nu2x nu2ya cap_cmim w=1.326u l=1.326u ; rg0 low raises T by 2.5 fF
+xcbnu2b nu2x nu2yb cap_cmim w=2.271u l=2.271u ; rg1 low raises T by 7.7 fF
 xswnu2 nu2x tr2b vin vin sg13_hv_pmos w=1u l=0.45u ; Ron T well under the regeneration time
 xswnu2a nu2ya rg0 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
 xswnu2b nu2yb rg1 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
 * cell nd2
 xcsnd2 ntap nd2x cap_cmim w=1.386u l=1.386u ; step goes as its square
-xcpnd2 nd2x vin cap_cmim w=2.913u l=2.913u ; brings the cell total to T
-xcbnd2a nd2x nd2ya cap_cmim w=1.140u l=1.140u ; rg0 low adds it to T
-xcbnd2b nd2x nd2yb cap_cmim w=1.431u l=1.431u ; rg1 low adds it to T
+xcpnd2 nd2x vin cap_cmim w=2.651u l=2.651u ; brings the cell total to T
+xcbnd2a nd2x nd2ya cap_cmim w=1.326u l=1.326u ; rg0 low raises T by 2.5 fF
+xcbnd2b nd2x nd2yb cap_cmim w=2.271u l=2.271u ; rg1 low raises T by 7.7 fF
 xswnd2 nd2x tr2 vin vin sg13_hv_pmos w=1u l=0.45u ; Ron T well under the regeneration time
 xswnd2a nd2ya rg0 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
 xswnd2b nd2yb rg1 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
 * cell nu3
 xcsnu3 nfb nu3x cap_cmim w=1.658u l=1.658u ; step goes as its square
-xcpnu3 nu3x vin cap_cmim w=2.765u l=2.765u ; brings the cell total to T
-xcbnu3a nu3x nu3ya cap_cmim w=1.140u l=1.140u ; rg0 low adds it to T
-xcbnu3b nu3x nu3yb cap_cmim w=1.431u l=1.431u ; rg1 low adds it to T
+xcpnu3 nu3x vin cap_cmim w=2.488u l=2.488u ; brings the cell total to T
+xcbnu3a nu3x nu3ya cap_cmim w=1.326u l=1.326u ; rg0 low raises T by 2.5 fF
+xcbnu3b nu3x nu3yb cap_cmim w=2.271u l=2.271u ; rg1 low raises T by 7.7 fF
 xswnu3 nu3x tr3b vin vin sg13_hv_pmos w=1u l=0.45u ; Ron T well under the regeneration time
 xswnu3a nu3ya rg0 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
 xswnu3b nu3yb rg1 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
 * cell nd3
 xcsnd3 ntap nd3x cap_cmim w=1.658u l=1.658u ; step goes as its square
-xcpnd3 nd3x vin cap_cmim w=2.765u l=2.765u ; brings the cell total to T
-xcbnd3a nd3x nd3ya cap_cmim w=1.140u l=1.140u ; rg0 low adds it to T
-xcbnd3b nd3x nd3yb cap_cmim w=1.431u l=1.431u ; rg1 low adds it to T
+xcpnd3 nd3x vin cap_cmim w=2.488u l=2.488u ; brings the cell total to T
+xcbnd3a nd3x nd3ya cap_cmim w=1.326u l=1.326u ; rg0 low raises T by 2.5 fF
+xcbnd3b nd3x nd3yb cap_cmim w=2.271u l=2.271u ; rg1 low raises T by 7.7 fF
 xswnd3 nd3x tr3 vin vin sg13_hv_pmos w=1u l=0.45u ; Ron T well under the regeneration time
 xswnd3a nd3ya rg0 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
 xswnd3b nd3yb rg1 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
 * cell nu4
 xcsnu4 nfb nu4x cap_cmim w=1.981u l=1.981u ; step goes as its square
-xcpnu4 nu4x vin cap_cmim w=2.542u l=2.542u ; brings the cell total to T
-xcbnu4a nu4x nu4ya cap_cmim w=1.140u l=1.140u ; rg0 low adds it to T
-xcbnu4b nu4x nu4yb cap_cmim w=1.431u l=1.431u ; rg1 low adds it to T
+xcpnu4 nu4x vin cap_cmim w=2.237u l=2.237u ; brings the cell total to T
+xcbnu4a nu4x nu4ya cap_cmim w=1.326u l=1.326u ; rg0 low raises T by 2.5 fF
+xcbnu4b nu4x nu4yb cap_cmim w=2.271u l=2.271u ; rg1 low raises T by 7.7 fF
 xswnu4 nu4x tr4b vin vin sg13_hv_pmos w=1u l=0.45u ; Ron T well under the regeneration time
 xswnu4a nu4ya rg0 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
 xswnu4b nu4yb rg1 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
 * cell nd4
 xcsnd4 ntap nd4x cap_cmim w=1.981u l=1.981u ; step goes as its square
-xcpnd4 nd4x vin cap_cmim w=2.542u l=2.542u ; brings the cell total to T
-xcbnd4a nd4x nd4ya cap_cmim w=1.140u l=1.140u ; rg0 low adds it to T
-xcbnd4b nd4x nd4yb cap_cmim w=1.431u l=1.431u ; rg1 low adds it to T
+xcpnd4 nd4x vin cap_cmim w=2.237u l=2.237u ; brings the cell total to T
+xcbnd4a nd4x nd4ya cap_cmim w=1.326u l=1.326u ; rg0 low raises T by 2.5 fF
+xcbnd4b nd4x nd4yb cap_cmim w=2.271u l=2.271u ; rg1 low raises T by 7.7 fF
 xswnd4 nd4x tr4 vin vin sg13_hv_pmos w=1u l=0.45u ; Ron T well under the regeneration time
 xswnd4a nd4ya rg0 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
 xswnd4b nd4yb rg1 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
 * cell nu5
 xcsnu5 nfb nu5x cap_cmim w=2.366u l=2.366u ; step goes as its square
-xcpnu5 nu5x vin cap_cmim w=2.187u l=2.187u ; brings the cell total to T
-xcbnu5a nu5x nu5ya cap_cmim w=1.140u l=1.140u ; rg0 low adds it to T
-xcbnu5b nu5x nu5yb cap_cmim w=1.431u l=1.431u ; rg1 low adds it to T
+xcpnu5 nu5x vin cap_cmim w=1.826u l=1.826u ; brings the cell total to T
+xcbnu5a nu5x nu5ya cap_cmim w=1.326u l=1.326u ; rg0 low raises T by 2.5 fF
+xcbnu5b nu5x nu5yb cap_cmim w=2.271u l=2.271u ; rg1 low raises T by 7.7 fF
 xswnu5 nu5x tr5b vin vin sg13_hv_pmos w=1u l=0.45u ; Ron T well under the regeneration time
 xswnu5a nu5ya rg0 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
 xswnu5b nu5yb rg1 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
 * cell nd5
 xcsnd5 ntap nd5x cap_cmim w=2.366u l=2.366u ; step goes as its square
-xcpnd5 nd5x vin cap_cmim w=2.187u l=2.187u ; brings the cell total to T
-xcbnd5a nd5x nd5ya cap_cmim w=1.140u l=1.140u ; rg0 low adds it to T
-xcbnd5b nd5x nd5yb cap_cmim w=1.431u l=1.431u ; rg1 low adds it to T
+xcpnd5 nd5x vin cap_cmim w=1.826u l=1.826u ; brings the cell total to T
+xcbnd5a nd5x nd5ya cap_cmim w=1.326u l=1.326u ; rg0 low raises T by 2.5 fF
+xcbnd5b nd5x nd5yb cap_cmim w=2.271u l=2.271u ; rg1 low raises T by 7.7 fF
 xswnd5 nd5x tr5 vin vin sg13_hv_pmos w=1u l=0.45u ; Ron T well under the regeneration time
 xswnd5a nd5ya rg0 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
 xswnd5b nd5yb rg1 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
-* cell nhu
+* Half-LSB cells carry the bit 0 Cs. Twice a bit cell's total by capacitance
+* gave 0.36 to 0.43 of the bit 0 step at tt, so the totals are cut to what
+* halves the measured step. The cause of the shortfall is not found yet.
+* cell nhu, half-LSB
 xcsnhu nfb nhux cap_cmim w=1.158u l=1.158u ; step goes as its square
-xcpnhu nhux vin cap_cmim w=3.899u l=3.899u ; brings the cell total to T
-xcbnhua nhux nhuya cap_cmim w=1.426u l=1.426u ; rg0 low adds it to T
-xcbnhub nhux nhuyb cap_cmim w=1.787u l=1.787u ; rg1 low adds it to T
+xcpnhu nhux vin cap_cmim w=3.749u l=3.749u ; half the bit 0 step on the trim bench
+xcbnhua nhux nhuya cap_cmim w=1.523u l=1.523u ; rg0 low, holds the step at half
+xcbnhub nhux nhuyb cap_cmim w=2.603u l=2.603u ; rg1 low, holds the step at half
 xswnhu nhux hlub vin vin sg13_hv_pmos w=1u l=0.45u ; Ron T well under the regeneration time
 xswnhua nhuya rg0 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
 xswnhub nhuyb rg1 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
-* cell nhd
+* cell nhd, half-LSB
 xcsnhd ntap nhdx cap_cmim w=1.158u l=1.158u ; step goes as its square
-xcpnhd nhdx vin cap_cmim w=3.899u l=3.899u ; brings the cell total to T
-xcbnhda nhdx nhdya cap_cmim w=1.426u l=1.426u ; rg0 low adds it to T
-xcbnhdb nhdx nhdyb cap_cmim w=1.787u l=1.787u ; rg1 low adds it to T
+xcpnhd nhdx vin cap_cmim w=3.749u l=3.749u ; half the bit 0 step on the trim bench
+xcbnhda nhdx nhdya cap_cmim w=1.523u l=1.523u ; rg0 low, holds the step at half
+xcbnhdb nhdx nhdyb cap_cmim w=2.603u l=2.603u ; rg1 low, holds the step at half
 xswnhd nhdx hldb vin vin sg13_hv_pmos w=1u l=0.45u ; Ron T well under the regeneration time
 xswnhda nhdya rg0 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
 xswnhdb nhdyb rg1 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
 
 * P trim array, every cell of one latch has the same total T at X
+* T is 22.5, 40, 49.5 or 67 fF (range 3, 2, 1, 0), for a weight from
+* 4.8 mV per fF (code 7, ss_cold) to 18.6 mV (code 1, ss_hot).
 * bit 0 twin, always out, balances the fixed load of the other side
 * cell pu0
 xcspu0 ptap pu0x cap_cmim w=1.158u l=1.158u ; step goes as its square
-xcppu0 pu0x vss cap_cmim w=4.095u l=4.095u ; brings the cell total to T
-xcbpu0a pu0x pu0ya cap_cmim w=3.109u l=3.109u ; rg0 low adds it to T
-xcbpu0b pu0x pu0yb cap_cmim w=5.00u l=6.15u ; rg1 low adds it to T
+xcppu0 pu0x vss cap_cmim w=3.554u l=3.554u ; brings the cell total to T
+xcbpu0a pu0x pu0ya cap_cmim w=3.402u l=3.402u ; rg0 low raises T by 17.5 fF
+xcbpu0b pu0x pu0yb cap_cmim w=4.221u l=4.221u ; rg1 low raises T by 27.0 fF
 xswpu0 pu0x vss vss vss sg13_hv_nmos w=1u l=0.45u ; Ron T well under the regeneration time
 xswpu0a pu0ya rg0b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
 xswpu0b pu0yb rg1b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
 * cell pd0
 xcspd0 pfb pd0x cap_cmim w=1.158u l=1.158u ; step goes as its square
-xcppd0 pd0x vss cap_cmim w=4.095u l=4.095u ; brings the cell total to T
-xcbpd0a pd0x pd0ya cap_cmim w=3.109u l=3.109u ; rg0 low adds it to T
-xcbpd0b pd0x pd0yb cap_cmim w=5.00u l=6.15u ; rg1 low adds it to T
+xcppd0 pd0x vss cap_cmim w=3.554u l=3.554u ; brings the cell total to T
+xcbpd0a pd0x pd0ya cap_cmim w=3.402u l=3.402u ; rg0 low raises T by 17.5 fF
+xcbpd0b pd0x pd0yb cap_cmim w=4.221u l=4.221u ; rg1 low raises T by 27.0 fF
 xswpd0 pd0x tr0b vss vss sg13_hv_nmos w=1u l=0.45u ; Ron T well under the regeneration time
 xswpd0a pd0ya rg0b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
 xswpd0b pd0yb rg1b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
 * cell pu1
 xcspu1 ptap pu1x cap_cmim w=1.158u l=1.158u ; step goes as its square
-xcppu1 pu1x vss cap_cmim w=4.095u l=4.095u ; brings the cell total to T
-xcbpu1a pu1x pu1ya cap_cmim w=3.109u l=3.109u ; rg0 low adds it to T
-xcbpu1b pu1x pu1yb cap_cmim w=5.00u l=6.15u ; rg1 low adds it to T
+xcppu1 pu1x vss cap_cmim w=3.554u l=3.554u ; brings the cell total to T
+xcbpu1a pu1x pu1ya cap_cmim w=3.402u l=3.402u ; rg0 low raises T by 17.5 fF
+xcbpu1b pu1x pu1yb cap_cmim w=4.221u l=4.221u ; rg1 low raises T by 27.0 fF
 xswpu1 pu1x tr1 vss vss sg13_hv_nmos w=1u l=0.45u ; Ron T well under the regeneration time
 xswpu1a pu1ya rg0b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
 xswpu1b pu1yb rg1b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
 * cell pd1
 xcspd1 pfb pd1x cap_cmim w=1.158u l=1.158u ; step goes as its square
-xcppd1 pd1x vss cap_cmim w=4.095u l=4.095u ; brings the cell total to T
-xcbpd1a pd1x pd1ya cap_cmim w=3.109u l=3.109u ; rg0 low adds it to T
-xcbpd1b pd1x pd1yb cap_cmim w=5.00u l=6.15u ; rg1 low adds it to T
+xcppd1 pd1x vss cap_cmim w=3.554u l=3.554u ; brings the cell total to T
+xcbpd1a pd1x pd1ya cap_cmim w=3.402u l=3.402u ; rg0 low raises T by 17.5 fF
+xcbpd1b pd1x pd1yb cap_cmim w=4.221u l=4.221u ; rg1 low raises T by 27.0 fF
 xswpd1 pd1x tr1b vss vss sg13_hv_nmos w=1u l=0.45u ; Ron T well under the regeneration time
 xswpd1a pd1ya rg0b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
 xswpd1b pd1yb rg1b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
 * cell pu2
 xcspu2 ptap pu2x cap_cmim w=1.386u l=1.386u ; step goes as its square
-xcppu2 pu2x vss cap_cmim w=4.021u l=4.021u ; brings the cell total to T
-xcbpu2a pu2x pu2ya cap_cmim w=3.109u l=3.109u ; rg0 low adds it to T
-xcbpu2b pu2x pu2yb cap_cmim w=5.00u l=6.15u ; rg1 low adds it to T
+xcppu2 pu2x vss cap_cmim w=3.470u l=3.470u ; brings the cell total to T
+xcbpu2a pu2x pu2ya cap_cmim w=3.402u l=3.402u ; rg0 low raises T by 17.5 fF
+xcbpu2b pu2x pu2yb cap_cmim w=4.221u l=4.221u ; rg1 low raises T by 27.0 fF
 xswpu2 pu2x tr2 vss vss sg13_hv_nmos w=1u l=0.45u ; Ron T well under the regeneration time
 xswpu2a pu2ya rg0b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
 xswpu2b pu2yb rg1b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
 * cell pd2
 xcspd2 pfb pd2x cap_cmim w=1.386u l=1.386u ; step goes as its square
-xcppd2 pd2x vss cap_cmim w=4.021u l=4.021u ; brings the cell total to T
-xcbpd2a pd2x pd2ya cap_cmim w=3.109u l=3.109u ; rg0 low adds it to T
-xcbpd2b pd2x pd2yb cap_cmim w=5.00u l=6.15u ; rg1 low adds it to T
+xcppd2 pd2x vss cap_cmim w=3.470u l=3.470u ; brings the cell total to T
+xcbpd2a pd2x pd2ya cap_cmim w=3.402u l=3.402u ; rg0 low raises T by 17.5 fF
+xcbpd2b pd2x pd2yb cap_cmim w=4.221u l=4.221u ; rg1 low raises T by 27.0 fF
 xswpd2 pd2x tr2b vss vss sg13_hv_nmos w=1u l=0.45u ; Ron T well under the regeneration time
 xswpd2a pd2ya rg0b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
 xswpd2b pd2yb rg1b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
 * cell pu3
 xcspu3 ptap pu3x cap_cmim w=1.658u l=1.658u ; step goes as its square
-xcppu3 pu3x vss cap_cmim w=3.914u l=3.914u ; brings the cell total to T
-xcbpu3a pu3x pu3ya cap_cmim w=3.109u l=3.109u ; rg0 low adds it to T
-xcbpu3b pu3x pu3yb cap_cmim w=5.00u l=6.15u ; rg1 low adds it to T
+xcppu3 pu3x vss cap_cmim w=3.346u l=3.346u ; brings the cell total to T
+xcbpu3a pu3x pu3ya cap_cmim w=3.402u l=3.402u ; rg0 low raises T by 17.5 fF
+xcbpu3b pu3x pu3yb cap_cmim w=4.221u l=4.221u ; rg1 low raises T by 27.0 fF
 xswpu3 pu3x tr3 vss vss sg13_hv_nmos w=1u l=0.45u ; Ron T well under the regeneration time
 xswpu3a pu3ya rg0b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
 xswpu3b pu3yb rg1b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
 * cell pd3
 xcspd3 pfb pd3x cap_cmim w=1.658u l=1.658u ; step goes as its square
-xcppd3 pd3x vss cap_cmim w=3.914u l=3.914u ; brings the cell total to T
-xcbpd3a pd3x pd3ya cap_cmim w=3.109u l=3.109u ; rg0 low adds it to T
-xcbpd3b pd3x pd3yb cap_cmim w=5.00u l=6.15u ; rg1 low adds it to T
+xcppd3 pd3x vss cap_cmim w=3.346u l=3.346u ; brings the cell total to T
+xcbpd3a pd3x pd3ya cap_cmim w=3.402u l=3.402u ; rg0 low raises T by 17.5 fF
+xcbpd3b pd3x pd3yb cap_cmim w=4.221u l=4.221u ; rg1 low raises T by 27.0 fF
 xswpd3 pd3x tr3b vss vss sg13_hv_nmos w=1u l=0.45u ; Ron T well under the regeneration time
 xswpd3a pd3ya rg0b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
 xswpd3b pd3yb rg1b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
 * cell pu4
 xcspu4 ptap pu4x cap_cmim w=1.981u l=1.981u ; step goes as its square
-xcppu4 pu4x vss cap_cmim w=3.759u l=3.759u ; brings the cell total to T
-xcbpu4a pu4x pu4ya cap_cmim w=3.109u l=3.109u ; rg0 low adds it to T
-xcbpu4b pu4x pu4yb cap_cmim w=5.00u l=6.15u ; rg1 low adds it to T
+xcppu4 pu4x vss cap_cmim w=3.163u l=3.163u ; brings the cell total to T
+xcbpu4a pu4x pu4ya cap_cmim w=3.402u l=3.402u ; rg0 low raises T by 17.5 fF
+xcbpu4b pu4x pu4yb cap_cmim w=4.221u l=4.221u ; rg1 low raises T by 27.0 fF
 xswpu4 pu4x tr4 vss vss sg13_hv_nmos w=1u l=0.45u ; Ron T well under the regeneration time
 xswpu4a pu4ya rg0b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
 xswpu4b pu4yb rg1b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
 * cell pd4
 xcspd4 pfb pd4x cap_cmim w=1.981u l=1.981u ; step goes as its square
-xcppd4 pd4x vss cap_cmim w=3.759u l=3.759u ; brings the cell total to T
-xcbpd4a pd4x pd4ya cap_cmim w=3.109u l=3.109u ; rg0 low adds it to T
-xcbpd4b pd4x pd4yb cap_cmim w=5.00u l=6.15u ; rg1 low adds it to T
+xcppd4 pd4x vss cap_cmim w=3.163u l=3.163u ; brings the cell total to T
+xcbpd4a pd4x pd4ya cap_cmim w=3.402u l=3.402u ; rg0 low raises T by 17.5 fF
+xcbpd4b pd4x pd4yb cap_cmim w=4.221u l=4.221u ; rg1 low raises T by 27.0 fF
 xswpd4 pd4x tr4b vss vss sg13_hv_nmos w=1u l=0.45u ; Ron T well under the regeneration time
 xswpd4a pd4ya rg0b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
 xswpd4b pd4yb rg1b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
 * cell pu5
 xcspu5 ptap pu5x cap_cmim w=2.366u l=2.366u ; step goes as its square
-xcppu5 pu5x vss cap_cmim w=3.527u l=3.527u ; brings the cell total to T
-xcbpu5a pu5x pu5ya cap_cmim w=3.109u l=3.109u ; rg0 low adds it to T
-xcbpu5b pu5x pu5yb cap_cmim w=5.00u l=6.15u ; rg1 low adds it to T
+xcppu5 pu5x vss cap_cmim w=2.884u l=2.884u ; brings the cell total to T
+xcbpu5a pu5x pu5ya cap_cmim w=3.402u l=3.402u ; rg0 low raises T by 17.5 fF
+xcbpu5b pu5x pu5yb cap_cmim w=4.221u l=4.221u ; rg1 low raises T by 27.0 fF
 xswpu5 pu5x tr5 vss vss sg13_hv_nmos w=1u l=0.45u ; Ron T well under the regeneration time
 xswpu5a pu5ya rg0b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
 xswpu5b pu5yb rg1b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
 * cell pd5
 xcspd5 pfb pd5x cap_cmim w=2.366u l=2.366u ; step goes as its square
-xcppd5 pd5x vss cap_cmim w=3.527u l=3.527u ; brings the cell total to T
-xcbpd5a pd5x pd5ya cap_cmim w=3.109u l=3.109u ; rg0 low adds it to T
-xcbpd5b pd5x pd5yb cap_cmim w=5.00u l=6.15u ; rg1 low adds it to T
+xcppd5 pd5x vss cap_cmim w=2.884u l=2.884u ; brings the cell total to T
+xcbpd5a pd5x pd5ya cap_cmim w=3.402u l=3.402u ; rg0 low raises T by 17.5 fF
+xcbpd5b pd5x pd5yb cap_cmim w=4.221u l=4.221u ; rg1 low raises T by 27.0 fF
 xswpd5 pd5x tr5b vss vss sg13_hv_nmos w=1u l=0.45u ; Ron T well under the regeneration time
 xswpd5a pd5ya rg0b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
 xswpd5b pd5yb rg1b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
-* cell phu
+* cell phu, half-LSB
 xcsphu ptap phux cap_cmim w=1.158u l=1.158u ; step goes as its square
-xcpphu phux vss cap_cmim w=5.00u l=5.90u ; brings the cell total to T
-xcbphua phux phuya cap_cmim w=4.029u l=4.029u ; rg0 low adds it to T
-xcbphub phux phuyb cap_cmim w=5.00u l=10.28u ; rg1 low adds it to T
+xcpphu phux vss cap_cmim w=5.00u l=5.10u ; half the bit 0 step on the trim bench
+xcbphua phux phuya cap_cmim w=4.262u l=4.262u ; rg0 low, holds the step at half
+xcbphub phux phuyb cap_cmim w=5.00u l=5.59u ; rg1 low, holds the step at half
 xswphu phux hlu vss vss sg13_hv_nmos w=1u l=0.45u ; Ron T well under the regeneration time
 xswphua phuya rg0b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
 xswphub phuyb rg1b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
-* cell phd
+* cell phd, half-LSB
 xcsphd pfb phdx cap_cmim w=1.158u l=1.158u ; step goes as its square
-xcpphd phdx vss cap_cmim w=5.00u l=5.90u ; brings the cell total to T
-xcbphda phdx phdya cap_cmim w=4.029u l=4.029u ; rg0 low adds it to T
-xcbphdb phdx phdyb cap_cmim w=5.00u l=10.28u ; rg1 low adds it to T
+xcpphd phdx vss cap_cmim w=5.00u l=5.10u ; half the bit 0 step on the trim bench
+xcbphda phdx phdya cap_cmim w=4.262u l=4.262u ; rg0 low, holds the step at half
+xcbphdb phdx phdyb cap_cmim w=5.00u l=5.59u ; rg1 low, holds the step at half
 xswphd phdx hld vss vss sg13_hv_nmos w=1u l=0.45u ; Ron T well under the regeneration time
 xswphda phdya rg0b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
 xswphdb phdyb rg1b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch

@@ -20,38 +20,43 @@ Armquant is a clocked, bias-free, digitally regulated rail for IHP SG13G2. It ho
 
 ## Results
 
-Every figure below is from the schematic (hand-written transistor netlists with wire estimates on every net); nothing is drawn or extracted yet, and the real-number model does not exist yet. Each names the run that made it. `sim BENCH CORNER` is `signoff sim signoff/armquant.toml BENCH --corner CORNER` run on 2026-12-23 on the netlist of this commit, and `CI` is the sign-off step of the clean-clone CI run recorded under Simulation cost.
+Every figure below is from the schematic (hand-written transistor netlists with wire estimates on every net); nothing is drawn or extracted yet, and the real-number model does not exist yet. Each names the run that made it. `sim BENCH` is `signoff sim signoff/armquant.toml BENCH` at the corners named, run on 2026-12-23 on the netlist of this commit, and `CI` is the sign-off step of the clean-clone CI run recorded under Simulation cost.
 
 | Figure | Limit | Result | Run | Source |
 |---|---|---|---|---|
-| Cycle-averaged error against the ladder tap, 100 uA, tt (main_tt at code 7) | at most 5 mV | 1.04 mV (code 7); 0.63 mV (code 1) and 1.01 mV (code 14) on the earlier netlist | make regulate (tt, code 7); codes 1 and 14 outside CI on commit 54ad46f (see below) | schematic |
-| Cycle-averaged error against the ladder tap, 1 mA, tt | at most 5 mV | 0.41 mV (code 7); 0.07 mV (code 1) and 0.41 mV (code 14) on the earlier netlist | as above | schematic |
-| Ripple at 1 mA, tt | at most 7 mV | 1.90 mV (code 7); 2.02 mV (code 1) and 2.42 mV (code 14) on the earlier netlist | as above | schematic |
-| Recovery after the step to 1 mA, tt | at most 20 us | 0 us at code 7, and at codes 1 and 14 on the earlier netlist (the one-limit-cycle average never leaves the 2 mV band) | as above | schematic |
-| VIN current at 100 uA, tt | at most 15 uA (stretch 8 uA) | 5.99 uA (code 7); 6.36 uA (code 1) and 5.94 uA (code 14) on the earlier netlist | as above | schematic |
-| Kick difference, regulation against calibration, codes 1 and 14 | at most 0.3 mV (project) | 0.016 mV to 0.176 mV over the four corners | sim kick at four corners | schematic |
-| Trim LSB, codes 1, 7, 8, 14, tt | at most 1.5 mV | 1.03 mV to 1.16 mV | sim trim tt | schematic |
-| Trim range each way, tt | at least 30 mV (project) | 30.6 mV (code 7) to 34.3 mV (code 14) | sim trim tt | schematic |
-| Trim range each way, ss_hot / ss_cold / ff_cold | at least 30 mV (project) | 27.5 / 24.7 / 25.7 mV at worst (missed) | CI | schematic |
-| Trim LSB, ss_hot | at most 1.5 mV | 1.01 mV to 1.55 mV (code 14, missed) | CI | schematic |
+| Cycle-averaged error against the ladder tap, 100 uA, code 7 (main_tt, main) | at most 5 mV | 1.04 mV (tt), 0.71 mV (ss_hot), 0.83 mV (ss_cold), 1.54 mV (ff_cold) | regulate uncapped at each corner, commit 1b345ab | schematic |
+| Same, codes 1 and 14, tt | at most 5 mV | 0.63 mV and 1.01 mV | regulate uncapped, commit 54ad46f | schematic |
+| Cycle-averaged error, 1 mA, code 7 | at most 5 mV | 0.41 (tt), 0.10 (ss_hot), 0.32 (ss_cold), 1.02 mV (ff_cold) | as the first row | schematic |
+| Ripple at 1 mA, code 7 | at most 7 mV | 1.90 (tt), 1.04 (ss_hot), 1.45 (ss_cold), 3.00 mV (ff_cold) | as the first row | schematic |
+| Recovery after the step to 1 mA, code 7 | at most 20 us | 0 us at every corner (the one-limit-cycle average never leaves the 2 mV band) | as the first row | schematic |
+| VIN current at 100 uA, code 7 | at most 15 uA at tt (stretch 8 uA) | 5.99 uA (tt); 5.18, 5.07 and 7.45 uA at ss_hot, ss_cold and ff_cold | as the first row | schematic |
+| Kick difference, regulation against calibration, codes 1 and 14 | at most 0.3 mV (project) | 0.012 mV to 0.135 mV over the four corners | sim kick | schematic |
+| Trim LSB, codes 1, 7, 8, 14 | at most 1.5 mV | 0.80 mV (ff_cold, code 14) to 1.46 mV (ss_hot, code 14) | sim trim, four corners | schematic |
+| Trim range each way, codes 1, 7, 8, 14 | at least 30 mV (project) | 30.7 mV to 44.6 mV, except 28.1 mV (code 1) and 24.3 mV (code 14) at ff_cold (missed) | sim trim, four corners | schematic |
+| Trip point at the centre trim code, no mismatch, codes 1 and 14 | -2 mV to 2 mV (project) | -0.25 mV to 0.02 mV over the four corners | sim evaluate, four corners | schematic |
+| Evaluation at 1 mV, ss_cold | at most 40 ns | 1.44 ns (code 1), 0.76 ns (code 14) | sim evaluate | schematic |
+| Latch input noise, rms, codes 1 and 14 (an estimate from .noise) | reported | 575 uV (code 1) and 322 uV (code 14) at tt; 242 uV to 791 uV over the corners | sim noise, four corners | schematic |
+| Noise left after five votes (an estimate from .noise) | reported | 307 uV (code 1) and 172 uV (code 14) at tt; 129 uV to 422 uV over the corners | sim noise, four corners | schematic |
+| Tap settling, code 1 to 14, held Cdec to 0.1 mV | at most 6 us (project) | 3.25 (ff_cold), 4.25 (tt), 4.75 (ss_cold), 5.25 us (ss_hot) | sim ladder, four corners | schematic |
+| Tap settling, code 1 to 8 | at most 6 us (project) | 6.25 (ff_cold), 7.25 (tt), 8.25 (ss_cold), 8.75 us (ss_hot), missed | sim ladder, four corners | schematic |
 | Charge quantum, every code, ss_hot | at least 0.6 mV | 0.814 mV (code 14) to 1.166 mV | CI | schematic |
 | Charge quantum, every code, ff_cold | at most 5.5 mV | 2.87 mV to 3.98 mV (code 14) | CI | schematic |
-| Evaluation at 1 mV, ss_cold | at most 40 ns | 1.44 ns (code 1), 0.76 ns (code 14) | sim evaluate ss_cold | schematic |
-| Reset pulse | 10 ns to 20 ns (project) | 11.5 ns (ff_cold) to 15.9 ns (ss_hot) | sim phase at four corners | schematic |
-| Armed flag cleared after the last edge | 0.6 us to 1.5 us (project) | 0.71 us (ff_cold) to 1.05 us (ss_cold) | sim phase at four corners | schematic |
-| Sample switches open ahead of the first latch clock | reported | 0.59 ns (ff_cold) to 1.20 ns (ss_hot) | sim phase at four corners | schematic |
-| Tap settling, code 1 to 14, held Cdec to 0.1 mV | at most 6 us (project) | 3.75 us (ff_cold), 4.75 us (tt), 5.75 us (ss_cold), 6.25 us (ss_hot, missed) | CI | schematic |
-| Residual offset, no mismatch, tt | at most 1.5 mV | 0.28 mV (code 1), 0.005 mV (code 14), calibration done in 54 cycles | offset at tt without mismatch, outside CI, same netlist as the regulate runs | schematic |
-| Residual offset under mismatch, 12 samples each at codes 1 and 14, tt | at most 1.5 mV | 0.02 mV to 0.99 mV in 23 samples; 3.28 mV at code 1, sample 9 (missed) | CI | schematic |
-| Calibration length under mismatch, from reset release | at most 64 cycles | 54 to 55 cycles | CI | schematic |
-| Offset before trim under mismatch, codes 1 and 14, tt | reported | 0.76 mV to 29.4 mV | CI | schematic |
-| VOUT rise after the clock stops low or VDDL falls first, code 7, tt | at most 1 quantum (project) | 0 quanta in both cases | CI | schematic |
-| Residual offset after VIN ramps in 50 us, reset released on arrival, code 14, tt | at most 1.5 mV (project) | 0.49 mV | CI | schematic |
+| Reset pulse | 10 ns to 20 ns (project) | 11.5 ns (ff_cold) to 15.9 ns (ss_hot) | CI | schematic |
+| Armed flag cleared after the last edge | 0.6 us to 1.5 us (project) | 0.71 us (ff_cold) to 1.05 us (ss_cold) | CI | schematic |
+| Residual offset under mismatch, 12 samples each at codes 1 and 14, tt | at most 1.5 mV | 0.02 mV to 0.99 mV in 23 samples; 3.28 mV at code 1, sample 9, whose offset lies outside the trim range (missed) | CI of commit 455d9e5 | schematic |
+| Calibration length under mismatch, from reset release | at most 64 cycles | 54 to 55 cycles | CI of commit 455d9e5 | schematic |
+| Offset before trim, the trim bench's own mismatch samples, codes 1 and 14, tt | reported | 0.76 mV to 29.4 mV | CI of commit 455d9e5 | schematic |
+| VOUT rise after the clock stops low or VDDL falls first, code 7, tt | at most 1 quantum (project) | 0 quanta in both cases | CI of commit 455d9e5 | schematic |
+| Residual offset after VIN ramps in 50 us, reset released on arrival, code 14, tt | at most 1.5 mV (project) | 0.49 mV | CI of commit 455d9e5 | schematic |
 | dshift delay | at most 20 ns (project) | 0.45 ns (ff_cold) to 1.26 ns (ss_hot) | CI | schematic |
 | Controller reset test, unknown outputs | 0 | 0 | make logic-reset | RTL |
 | Calibration length in the controller's directed test | at most 64 cycles | 55 cycles from reset release | make test-logic | RTL |
 
-The code 7 regulate figures come from `make regulate` on the netlist of this commit (the regulate bench uncapped, gear, reltol 1e-3, trtol 0.25). Those at codes 1 and 14 come from `signoff sim signoff/armquant.toml regulate --corner tt --at code=N`, uncapped, on commit 54ad46f, which introduced the sampled inputs, before the sample switches were halved and the vtree capacitor was added; at code 7 that netlist read 1.44 mV, 0.81 mV, 1.90 mV and 6.05 uA. In CI the regulate bench is cut after 2 minutes, because its 12 runs do not fit in the CI time beside the offset runs, so every regulation row stands in `signoff/pending`.
+The regulate figures come from netlists before this commit resized the trim arrays and the tap tree and changed the range table, and have not been rerun on it. Those at code 7 come from `make regulate` (tt) and `signoff sim build/whole.toml regulate --corner C --at code=7` (the other corners), uncapped, on commit 1b345ab. Those at codes 1 and 14 come from the same command at tt on commit 54ad46f, before the sample switches were halved and the vtree capacitor was added. In CI the regulate bench is cut after 2 minutes, because its 12 runs do not fit in the CI time beside the other rows, so every regulation row stands in `signoff/pending`. The offset bench's mismatch samples are other circuits than the trim bench's samples of the same number, since ngspice draws mismatch in netlist order (design notes, Mismatch draws follow the netlist).
+
+`make crossings` runs each block's shortest bench at four corners beyond the sign-off set: ss_cold, ff_hot_3v0 (ff, 105 C, VIN 3.0 V, VDDL 1.08 V, fast passives), ss_mos_bcs_rc (slow transistors with fast passives) and ff_mos_wcs_rc (fast transistors with slow passives). It ran once on 2026-12-23 on the netlist of this commit. Every row met at every crossing (quantum 1.18 mV to 2.44 mV, evaluation at most 1.44 ns, centre-code trip point within 0.18 mV, reset pulse 11.6 ns to 15.5 ns, armed flag cleared after 0.67 us to 1.05 us, dshift at most 1.24 ns, level shifter default low, tap settling 3.75 us to 4.75 us), except two. The mid-scale tap settling misses as at the sign-off corners (6.25 us to 8.25 us). The ladder bench stopped with 'timestep too small' at 16 us at ss_mos_bcs_rc, so neither settling figure exists there; this failure is not traced yet.
+
+Two planted circuit faults are [[fault]] entries: a 16-unit charge segment drawn at the 8-unit width, which takes codes 11 to 14 below 0.6 mV at ss_hot (quantum_min), and the NMOS half of a dummy inverter lost from the N latch, which moves its centre-code trip point by 9.7 mV to 17.3 mV (the trip-point row).
 
 The rows that are not met, the rows that CI does not run whole, and every part that is not built yet are listed in `signoff/pending`, which CI prints.
 
@@ -79,6 +84,7 @@ The project needs the `signoff` command, ngspice 45 with the IHP SG13G2 kit unde
 | `make check` | the test command: builds the controller, synthesises it, runs the tcltest and Icarus tests, runs `signoff run` whole on `signoff/armquant.toml` and prints `signoff/pending` |
 | `make test` | the tcltest and Icarus tests alone |
 | `make bench BENCH=trim CORNER=ss_cold` | one bench at one corner, without the CI caps |
+| `make crossings` | each block's shortest bench at the crossing corners, results under build/crossings |
 
 ## Simulation cost
 
