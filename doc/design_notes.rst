@@ -152,7 +152,7 @@ Copies of the range table
    evaluate bench on the old one. The test now holds all four copies to the
    controller's.
 
-One mismatch sample ends three LSBs off (open)
+One mismatch sample ends three LSBs off (trim range margin open)
    Under mismatch 23 of the 24 offset samples at codes 1 and 14 end within
    0.02 mV to 0.99 mV of the ladder tap, but sample 9 at code 1 ends at
    3.28 mV. Its calibration walked the trim from 32 down to 0, with every
@@ -169,7 +169,11 @@ One mismatch sample ends three LSBs off (open)
    W/L are the fix (32u/1u and 8u/0.9u gave 32.7 mV at trim 32 and -9.0 mV
    at trim 0 on this sample), with the trim arrays rescaled to the larger
    output nodes. Not done yet. The trim and offset benches at trim 0 still
-   disagree by 6.8 mV on these same devices, which is not traced.
+   disagree by 6.8 mV on these same devices, which is not traced. With the
+   rescaled trim arrays the offset deck draws other circuits for the same
+   seeds, and all 24 samples end within 1.00 mV, but the untrimmed offset
+   at code 1 is about 13 mV rms against a range of about 35 mV, so a
+   sample outside the range remains likely at this size.
 
 Mismatch draws follow the netlist
    ngspice draws each device's mismatch in netlist order, so a sample of the

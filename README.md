@@ -43,8 +43,8 @@ Every figure below is from the schematic (hand-written transistor netlists with 
 | Charge quantum, every code, ff_cold | at most 5.5 mV | 2.87 mV to 3.98 mV (code 14) | CI | schematic |
 | Reset pulse | 10 ns to 20 ns (project) | 11.5 ns (ff_cold) to 15.9 ns (ss_hot) | CI | schematic |
 | Armed flag cleared after the last edge | 0.6 us to 1.5 us (project) | 0.71 us (ff_cold) to 1.05 us (ss_cold) | CI | schematic |
-| Residual offset under mismatch, 12 samples each at codes 1 and 14, tt | at most 1.5 mV | 0.02 mV to 0.99 mV in 23 samples; 3.28 mV at code 1, sample 9, whose offset lies outside the trim range (missed) | CI of commit 455d9e5 | schematic |
-| Calibration length under mismatch, from reset release | at most 64 cycles | 54 to 55 cycles | CI of commit 455d9e5 | schematic |
+| Residual offset under mismatch, 12 samples each at codes 1 and 14, tt | at most 1.5 mV | 0.01 mV to 1.00 mV in all 24 samples | offset bench of the clean-clone CI run of commit 8c79e3b (read from its run logs) | schematic |
+| Calibration length under mismatch, from reset release | at most 64 cycles | 54 to 55 cycles | as above | schematic |
 | Offset before trim, the trim bench's own mismatch samples, codes 1 and 14, tt | reported | 0.76 mV to 29.4 mV | CI of commit 455d9e5 | schematic |
 | VOUT rise after the clock stops low or VDDL falls first, code 7, tt | at most 1 quantum (project) | 0 quanta in both cases | CI of commit 455d9e5 | schematic |
 | Residual offset after VIN ramps in 50 us, reset released on arrival, code 14, tt | at most 1.5 mV (project) | 0.49 mV | CI of commit 455d9e5 | schematic |
