@@ -84,13 +84,18 @@ build/crossings.toml: build/whole.toml
 	  '[[corner]]' 'name = "ff_mos_wcs_rc"' 'process = "ff"' 'vdd = 3.3' 'temp = 27' \
 	  'res = "wcs"' 'cap = "wcs"' 'hbt = "wcs"' 'params = { vddl = 1.2 }' >> $@
 
+# One call a bench takes its corners side by side
+comma := ,
+empty :=
+space := $(empty) $(empty)
+
 crossings: rtl build/crossings.toml
-	rm -rf build/crossings
-	for bench in $(CROSS_BENCHES); do for corner in $(CROSS_CORNERS); do \
-	  $(SIGNOFF) sim build/crossings.toml $$bench --corner $$corner -j $(JOBS) \
-	    --out build/crossings/$$bench.$$corner > build/crossings.$$bench.$$corner.log 2>&1 \
-	    || echo "crossings: $$bench at $$corner failed" >> build/crossings.failed; \
-	done; done
+	rm -rf build/crossings build/crossings.failed
+	for bench in $(CROSS_BENCHES); do \
+	  $(SIGNOFF) sim build/crossings.toml $$bench --corner $(subst $(space),$(comma),$(CROSS_CORNERS)) -j $(JOBS) \
+	    --out build/crossings/$$bench > build/crossings.$$bench.log 2>&1 \
+	    || echo "crossings: $$bench missed a row or failed" >> build/crossings.failed; \
+	done
 	grep -h -E '^(row|  )' build/crossings.*.log || true
 	@test ! -f build/crossings.failed || cat build/crossings.failed
 
