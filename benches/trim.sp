@@ -2,8 +2,9 @@ Armquant trim testbench
 .param vdd=3.3 vddl=1.2 code=7
 .param trim=32 vofs=0 hlup=0 hldn=0
 
-* range select per code, same table as the controller
+* range select per code, fine and coarse, same tables as the controller
 .param rgsel={code<=1 ? 0 : code<=2 ? 1 : code<=5 ? 2 : code<=10 ? 3 : code<=12 ? 2 : code<=13 ? 1 : 0}
+.param rgcoarse={code<=1 ? 1 : code<=2 ? 2 : code<=12 ? 3 : 2}
 .param bn={code>=8 ? 1 : 0}
 .param vtapdc={code/16*3.0}
 
@@ -47,6 +48,7 @@ vtr4 tr4s 0 {vddl*b4}
 vtr5 tr5s 0 {vddl*b5}
 vrg0 rg0s 0 {vddl*r0}
 vrg1 rg1s 0 {vddl*r1}
+vrgcoarse rgcoarse 0 {rgcoarse}
 vhlu hlus 0 {vddl*hlup}
 vhld hlds 0 {vddl*hldn}
 vsel sels 0 {vddl*bn}
@@ -95,16 +97,22 @@ cstandin_ctrl decl 0 3f ; stand-in for the controller input
 * The trim nodes float by design. A 1 TOhm shunt on every node lets the
 * operating point converge without gmin stepping.
 .options rshunt=1e12
-.save v(dec) v(vin) v(vddl) v(tapsrc)
+.save v(dec) v(vin) v(vddl) v(tapsrc) v(rgcoarse) v(rg0s) v(rg1s)
 
 * Trip-point search: bisection on VOUT, one evaluation per run. Codes visited
 * are 0 and 63 for the range, 31 to 36, and 7, 8, 15, 16, 47 and 48, which
-* cover a carry of every bit and the step of bit 0.
+* cover a carry of every bit and the step of bit 0. The fine range is
+* searched first, then the coarse range that the calibration takes when the
+* offset lies beyond the fine range's reach.
 .control
 set noaskquit
 let vdd_v = 0
 let vddl_v = 0
 let vtap_v = 0
+let coarse = 0
+let fine = 0
+let vrc0 = 0
+let vrc1 = 0
 let tripv = vector(64) * 0
 let runs = 0
 let iv = 0
@@ -118,6 +126,7 @@ let lo0 = 0
 let hi0 = 0
 let nhalf = 0
 let guess = 0
+let slope = 0.0011
 let pass = 0
 let k = 0
 let mid = 0
@@ -130,133 +139,165 @@ let lsb = 0
 let lsbmin = 0
 let is = 0
 let st = 0
-let lsb_mv = 0
-let lsb_min_mv = 0
 let up = 0
 let down = 0
+let lsb_mv = 0
+let lsb_min_mv = 0
 let range_mv = 0
 let untrimmed_mv = 0
+let lsb_coarse_mv = 0
+let range_fine_mv = 0
+let rp = 0
+let nranges = 2
 op
 let vdd_v = v(vin)
 let vddl_v = v(vddl)
 let vtap_v = v(tapsrc)
+let coarse = v(rgcoarse)
+let fine = floor(v(rg0s) / vddl_v + 0.5) + 2 * floor(v(rg1s) / vddl_v + 0.5)
+let vrc0 = (coarse - 2 * floor(coarse / 2)) * vddl_v
+let vrc1 = floor(coarse / 2) * vddl_v
 destroy all
 compose visit values 32 0 63 31 33 34 35 36 15 16 47 48 7 8
 compose steps values 31 32 33 35 15 47 7
 let nvisit = length(visit)
-while iv < nvisit
-  let c = visit[iv]
 
-  * trim bits
-  let rest = c
-  let b = rest - 2 * floor(rest / 2)
-  let rest = floor(rest / 2)
-  let hv = b * vddl_v
-  alter vtr0 dc = $&hv
-  let b = rest - 2 * floor(rest / 2)
-  let rest = floor(rest / 2)
-  let hv = b * vddl_v
-  alter vtr1 dc = $&hv
-  let b = rest - 2 * floor(rest / 2)
-  let rest = floor(rest / 2)
-  let hv = b * vddl_v
-  alter vtr2 dc = $&hv
-  let b = rest - 2 * floor(rest / 2)
-  let rest = floor(rest / 2)
-  let hv = b * vddl_v
-  alter vtr3 dc = $&hv
-  let b = rest - 2 * floor(rest / 2)
-  let rest = floor(rest / 2)
-  let hv = b * vddl_v
-  alter vtr4 dc = $&hv
-  let b = rest - 2 * floor(rest / 2)
-  let hv = b * vddl_v
-  alter vtr5 dc = $&hv
+while rp < nranges
+  let iv = 0
+  while iv < nvisit
+    let c = visit[iv]
 
-  * bracket: wide at the centre code, else around the line through the ends
-  if iv = 0
-    let lo = -0.04
-    let hi = 0.04
-    let nhalf = 11
-  else
-    if iv < 3
-      let lo = tripv[32] + (c - 32) * 0.0011 - 0.01
-      let hi = tripv[32] + (c - 32) * 0.0011 + 0.01
-      let nhalf = 9
+    * trim bits
+    let rest = c
+    let b = rest - 2 * floor(rest / 2)
+    let rest = floor(rest / 2)
+    let hv = b * vddl_v
+    alter vtr0 dc = $&hv
+    let b = rest - 2 * floor(rest / 2)
+    let rest = floor(rest / 2)
+    let hv = b * vddl_v
+    alter vtr1 dc = $&hv
+    let b = rest - 2 * floor(rest / 2)
+    let rest = floor(rest / 2)
+    let hv = b * vddl_v
+    alter vtr2 dc = $&hv
+    let b = rest - 2 * floor(rest / 2)
+    let rest = floor(rest / 2)
+    let hv = b * vddl_v
+    alter vtr3 dc = $&hv
+    let b = rest - 2 * floor(rest / 2)
+    let rest = floor(rest / 2)
+    let hv = b * vddl_v
+    alter vtr4 dc = $&hv
+    let b = rest - 2 * floor(rest / 2)
+    let hv = b * vddl_v
+    alter vtr5 dc = $&hv
+
+    * bracket: wide at the centre code, else around the line through the ends
+    if iv = 0
+      let lo = -0.04
+      let hi = 0.04
+      let nhalf = 11
     else
-      let guess = tripv[0] + (tripv[63] - tripv[0]) * c / 63
-      let lo = guess - 0.0012
-      let hi = guess + 0.0012
-      let nhalf = 6
-    end
-  end
-  let lo0 = lo
-  let hi0 = hi
-  let pass = 0
-  while pass < 2
-    let k = 0
-    while k < nhalf
-      let mid = (lo + hi) / 2
-      let vo = vtap_v + mid
-      alter vvout dc = $&vo
-      tran 0.5n 30n
-      let np = length(v(dec))
-      let d = v(dec)[np - 1]
-      destroy all
-      let runs = runs + 1
-      if d > vdd_v / 2
-        let lo = mid
+      if iv < 3
+        let lo = tripv[32] + (c - 32) * slope - 0.01
+        let hi = tripv[32] + (c - 32) * slope + 0.01
+        let nhalf = 9
       else
-        let hi = mid
+        let guess = tripv[0] + (tripv[63] - tripv[0]) * c / 63
+        let lo = guess - 0.0012 * slope / 0.0011
+        let hi = guess + 0.0012 * slope / 0.0011
+        let nhalf = 6
       end
-      let k = k + 1
     end
-    let res = (hi0 - lo0) / 2 ^ nhalf
-    if (lo - lo0 < 2 * res) | (hi0 - hi < 2 * res)
-      let lo = lo0 - 0.01
-      let hi = hi0 + 0.01
-      let lo0 = lo
-      let hi0 = hi
-      let nhalf = 10
-      let pass = pass + 1
-    else
-      let pass = 2
+    let lo0 = lo
+    let hi0 = hi
+    let pass = 0
+    while pass < 2
+      let k = 0
+      while k < nhalf
+        let mid = (lo + hi) / 2
+        let vo = vtap_v + mid
+        alter vvout dc = $&vo
+        tran 0.5n 30n
+        let np = length(v(dec))
+        let d = v(dec)[np - 1]
+        destroy all
+        let runs = runs + 1
+        if d > vdd_v / 2
+          let lo = mid
+        else
+          let hi = mid
+        end
+        let k = k + 1
+      end
+      let res = (hi0 - lo0) / 2 ^ nhalf
+      if (lo - lo0 < 2 * res) | (hi0 - hi < 2 * res)
+        let lo = lo0 - 0.01
+        let hi = hi0 + 0.01
+        let lo0 = lo
+        let hi0 = hi
+        let nhalf = 10
+        let pass = pass + 1
+      else
+        let pass = 2
+      end
     end
+    let tripv[c] = (lo + hi) / 2
+    let tp = tripv[c] * 1000
+    echo "range $&rp code $&c trip $&tp mV after $&runs runs"
+    let iv = iv + 1
   end
-  let tripv[c] = (lo + hi) / 2
-  let tp = tripv[c] * 1000
-  echo "code $&c trip $&tp mV after $&runs runs"
-  let iv = iv + 1
+
+  * largest and smallest step between visited neighbours, and the reach
+  let lsb = -1
+  let lsbmin = 1
+  let is = 0
+  while is < length(steps)
+    let c = steps[is]
+    let st = tripv[c + 1] - tripv[c]
+    if st > lsb
+      let lsb = st
+    end
+    if st < lsbmin
+      let lsbmin = st
+    end
+    let is = is + 1
+  end
+  let up = tripv[63] - tripv[32]
+  let down = tripv[32] - tripv[0]
+  if down < up
+    let up = down
+  end
+
+  if rp = 0
+    let lsb_mv = lsb * 1000
+    let lsb_min_mv = lsbmin * 1000
+    let range_fine_mv = up * 1000
+    let untrimmed_mv = abs(tripv[32]) * 1000
+    let lsb_coarse_mv = lsb_mv
+    let range_mv = range_fine_mv
+    let slope = (tripv[63] - tripv[0]) / 63
+    if coarse = fine
+      let nranges = 1
+    else
+      let slope = slope * 1.4
+      alter vrg0 dc = $&vrc0
+      alter vrg1 dc = $&vrc1
+    end
+  else
+    let lsb_coarse_mv = lsb * 1000
+    let range_mv = up * 1000
+  end
+  let rp = rp + 1
 end
 
-* largest and smallest step between visited neighbours
-let lsb = -1
-let lsbmin = 1
-let is = 0
-while is < length(steps)
-  let c = steps[is]
-  let st = tripv[c + 1] - tripv[c]
-  if st > lsb
-    let lsb = st
-  end
-  if st < lsbmin
-    let lsbmin = st
-  end
-  let is = is + 1
-end
-let lsb_mv = lsb * 1000
-let lsb_min_mv = lsbmin * 1000
-let up = tripv[63] - tripv[32]
-let down = tripv[32] - tripv[0]
-let range_mv = up * 1000
-if down < up
-  let range_mv = down * 1000
-end
-let untrimmed_mv = abs(tripv[32]) * 1000
 echo "runs = $&runs"
 echo "lsb_mv = $&lsb_mv"
 echo "lsb_min_mv = $&lsb_min_mv"
 echo "range_mv = $&range_mv"
+echo "range_fine_mv = $&range_fine_mv"
+echo "lsb_coarse_mv = $&lsb_coarse_mv"
 echo "untrimmed_mv = $&untrimmed_mv"
 .endc
 .end

@@ -121,7 +121,7 @@ Trim range after wire estimates
    capacitor smaller by the same amount so that the cell total holds, which
    gives 30.6 mV at code 7 with an LSB of at most 1.16 mV.
 
-Trim window over the corners (open at codes 1 and 14)
+Trim window over the corners
    A trim step is Cs0 squared over the cell's total T, and its weight at the
    latch input (mV per fF of step) is set by the input pair, not by the
    range select: it held within 2 % over the range settings, but spread
@@ -134,10 +134,27 @@ Trim window over the corners (open at codes 1 and 14)
    (22.5, 40, 49.5 and 67 fF), and the range table was set from the bench,
    holding the LSB where both limits cannot hold. Codes 7 and 8 now pass at
    all four corners, and codes 1 and 14 meet the LSB but not the range at
-   ff_cold. A range chosen by the calibration would fix it: after the MSB
-   decision, one decision at the end code on that side shows whether the
-   offset lies beyond the fine range, and the controller then takes a
-   coarser setting, for one or two more cycles.
+   ff_cold (28.1 mV and 24.3 mV).
+
+   The calibration now chooses between a fine and a coarse range. After the
+   MSB, the controller sets the end code on the MSB's side (0 or 63) and
+   reads one decision after the discarded one. If the trip point is still on
+   the same side, the offset lies beyond the fine range's reach and the
+   coarse range is taken for the remaining five bits. Near the fine reach
+   either range trims the offset, so one decision is enough, and the check
+   costs two cycles. The coarse range is one setting coarser, except at
+   code 14, where the N array's range 1 is only 1.11 times coarser than
+   range 0 and range 2 (1.45 times) is taken. The trim bench searches both
+   ranges: lsb_mv is the fine range's step, which every offset within its
+   reach gets, range_mv is the coarse range's reach, and the coarse step is
+   printed as lsb_coarse_mv. At ff_cold, code 14 reads 35.8 mV with a
+   coarse step of 1.16 mV, and code 1 reads 39.3 mV with a coarse step of
+   1.35 mV (trim bench at ff_cold). Note that at ss_hot the coarse step at
+   code 14 should be about 2 mV (1.46 mV times 1.45, not run yet), but it
+   is only taken for offsets beyond the fine reach of 44 mV there. With the first coarse
+   table (range 2 at code 1 as well), code 1 at ff_cold stepped 1.74 mV in
+   the coarse range, since the P array's range 2 is 1.68 times coarser than
+   its range 0, so code 1 takes range 1.
 
 Half-LSB cells
    The half-LSB cells stepped 0.63 of an LSB. Sized to twice a bit cell's

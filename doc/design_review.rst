@@ -175,11 +175,13 @@ has not been made yet, the entry says so and the item stands in
      - medium
      - Both arrays' range capacitors and the range table were set from the
        trim bench at every corner, and the half-LSB cells cut to half a
-       step. Codes 7 and 8 hold both limits at every corner; codes 1 and 14
-       miss the range at ff_cold, which needs the range chosen by the
-       calibration (design notes, Trim window over the corners).
-     - trim_lsb and trim_range at codes 1, 7, 8 and 14 at every corner; the
-       misses stand in the pending list
+       step. Codes 7 and 8 hold both limits at every corner. At codes 1
+       and 14 the calibration chooses the range: one decision at the end
+       code after the MSB shows whether the offset lies beyond the fine
+       range, and then a coarser range is taken (design notes, Trim window
+       over the corners).
+     - trim_lsb and trim_range at codes 1, 7, 8 and 14 at every corner;
+       the range choice in the controller's directed test
    * - R21
      - Every whole-circuit run stopped with 'timestep too small', and the
        one setting known to finish cost about 55 CPU s per simulated us.

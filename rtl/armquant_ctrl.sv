@@ -5,7 +5,9 @@
 // evaluation. After a code is taken the controller waits for four cycles of
 // clock echo and twelve cycles of tap settling, then decides the six trim bits
 // from the MSB down, each by a majority of five votes after one discarded
-// decision, with the inputs shorted and the lower half-LSB element in.
+// decision, with the inputs shorted and the lower half-LSB element in. After
+// the MSB, one decision at the end code on that side shows whether the offset
+// lies beyond the fine range's reach, and then the coarse range is taken.
 
 `timescale 1ns / 1ps
 
@@ -36,6 +38,7 @@ module armquant_ctrl (
         WaitEcho,
         Settle,
         Search,
+        Reach,
         Regulate
     } state_t;
 
@@ -49,6 +52,15 @@ module armquant_ctrl (
             4'd11, 4'd12:                   range_of = 2'd2;
             4'd13:                          range_of = 2'd1;
             default:                        range_of = 2'd0;
+        endcase
+    endfunction
+
+    // Coarse trim range, taken when the offset lies beyond the fine one
+    function automatic logic [1:0] coarse_of(input logic [3:0] c);
+        case (c)
+            4'd1:                           coarse_of = 2'd1;
+            4'd2, 4'd13, 4'd14:             coarse_of = 2'd2;
+            default:                        coarse_of = 2'd3;
         endcase
     endfunction
 
@@ -144,11 +156,15 @@ module armquant_ctrl (
     logic [2:0] bit_index;
     logic [2:0] vote_count;
     logic [2:0] high_votes;
+    logic       msb;
 
     // A majority below the trip point means that the trip point sits above
     // the tap, so the bit under trial is cleared.
     wire        bit_clear = high_votes + 3'(dec_sample) > 3'(Votes / 2);
     wire [5:0]  trim_decided = bit_clear ? trim & ~(6'd1 << bit_index) : trim;
+
+    // At the end code a trip point still on the MSB's side lies beyond reach
+    wire        beyond = msb ? !dec_sample : dec_sample;
 
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -159,6 +175,7 @@ module armquant_ctrl (
             bit_index  <= 3'd0;
             vote_count <= 3'd0;
             high_votes <= 3'd0;
+            msb        <= 1'b0;
             tap        <= 4'd0;
             trim       <= 6'd0;
             rng        <= 2'd0;
@@ -240,10 +257,27 @@ module armquant_ctrl (
                             hld    <= 1'b0;
                             reg_en <= 1'b1;
                             state  <= Regulate;
+                        end else if (bit_index == 3'd5 && coarse_of(code_taken) != rng) begin
+                            msb   <= trim_decided[5];
+                            trim  <= trim_decided[5] ? 6'b111111 : 6'b000000;
+                            state <= Reach;
                         end else begin
                             trim      <= trim_decided | (6'd1 << (bit_index - 3'd1));
                             bit_index <= bit_index - 3'd1;
                         end
+                    end
+                end
+
+                Reach: begin
+                    // One decision after the discarded one: near the fine
+                    // range's reach either range trims the offset.
+                    if (vote_count == 3'd0) vote_count <= 3'd1;
+                    else begin
+                        vote_count <= 3'd0;
+                        if (beyond) rng <= coarse_of(code_taken);
+                        trim      <= {msb, 5'b10000};
+                        bit_index <= 3'd4;
+                        state     <= Search;
                     end
                 end
 

@@ -4,8 +4,10 @@
 
 module ctrl_tb;
 
-    localparam real LsbMv = 1.0;
-    localparam real HalfMv = 0.55;
+    // Step at range 0, and each range's step over it (T of 25 fF over 25,
+    // 22.5, 17.3 and 14.8 fF)
+    localparam real FineMv = 0.8;
+    real scale[4] = '{1.0, 1.111, 1.445, 1.689};
     localparam real PeriodNs = 500.0;
 
     logic       clk = 1'b0;
@@ -34,8 +36,16 @@ module ctrl_tb;
 
     // Behavioural latch: decides at each rising edge whether its input lies
     // below the trip point. With cal high both inputs are the tap.
+    function automatic real lsb_mv();
+        return FineMv * scale[rng];
+    endfunction
+
     function automatic real trip_mv();
-        return offset_mv + (real'(trim) - 31.5) * LsbMv + (hlu ? HalfMv : 0.0) - (hld ? HalfMv : 0.0);
+        return offset_mv + (real'(trim) - 31.5) * lsb_mv() + (hlu ? 0.55 * lsb_mv() : 0.0) - (hld ? 0.55 * lsb_mv() : 0.0);
+    endfunction
+
+    function automatic logic centred();
+        return trip_mv() >= -0.6 * lsb_mv() && trip_mv() <= 0.6 * lsb_mv();
     endfunction
 
     always @(posedge clk) dec <= #20 ((cal ? 0.0 : vout_mv) < trip_mv());
@@ -81,6 +91,8 @@ module ctrl_tb;
     int taken;
     real offsets[8] = '{-28.0, -9.3, -0.2, 0.0, 0.3, 4.7, 17.9, 28.0};
     logic [3:0] off_codes[2] = '{4'd0, 4'd15};
+    real reach_cases[6] = '{-33.0, -27.0, -12.0, 9.0, 27.0, 33.0};
+    logic [1:0] reach_ranges[6] = '{2'd2, 2'd2, 2'd0, 2'd0, 2'd2, 2'd2};
 
     initial begin
         // Reset: every output known and the rail off
@@ -95,10 +107,22 @@ module ctrl_tb;
             reset_release();
             wait_regulation(80, taken);
             check(taken > 0 && taken <= 64, $sformatf("offset %.1f mV: regulation after %0d cycles", offset_mv, taken));
-            check(trip_mv() >= -0.6 * LsbMv && trip_mv() <= 0.6 * LsbMv,
-                  $sformatf("offset %.1f mV: residual %.2f mV with trim %0d", offset_mv, trip_mv(), trim));
+            check(centred(), $sformatf("offset %.1f mV: residual %.2f mV with trim %0d", offset_mv, trip_mv(), trim));
             check(!cal && !hld && !hlu, "a calibration control is still on in regulation");
         end
+
+        // At code 14 the fine range reaches 25 mV; beyond it the coarse
+        // range is taken, within it the fine range stays
+        code = 4'd14;
+        foreach (reach_cases[i]) begin
+            offset_mv = reach_cases[i];
+            reset_release();
+            wait_regulation(80, taken);
+            check(taken > 0 && taken <= 64, $sformatf("code 14, offset %.1f mV: regulation after %0d cycles", offset_mv, taken));
+            check(rng == reach_ranges[i], $sformatf("code 14, offset %.1f mV: range %0d", offset_mv, rng));
+            check(centred(), $sformatf("code 14, offset %.1f mV: residual %.2f mV with trim %0d", offset_mv, trip_mv(), trim));
+        end
+        code = 4'd7;
 
         // Latch select, range and tap follow the code
         offset_mv = 3.0;
@@ -128,7 +152,7 @@ module ctrl_tb;
         code = 4'd9;
         wait_regulation(80, taken);
         check(taken > 50 && tap == 4'd9 && seln, $sformatf("a code change during calibration did not restart it (%0d cycles)", taken));
-        check(trip_mv() >= -0.6 * LsbMv && trip_mv() <= 0.6 * LsbMv, "residual after a restarted calibration");
+        check(centred(), "residual after a restarted calibration");
 
         // A code glitch shorter than two samples is ignored
         cycles(5);
@@ -147,7 +171,7 @@ module ctrl_tb;
         check(!reg_en, "reg_en stays high without the clock echo");
         echo_on = 1'b1;
         wait_regulation(80, taken);
-        check(taken > 0 && trip_mv() >= -0.6 * LsbMv && trip_mv() <= 0.6 * LsbMv, "no recalibration after the echo returned");
+        check(taken > 0 && centred(), "no recalibration after the echo returned");
 
         // A reset during calibration turns everything off at once
         code = 4'd12;

@@ -70,6 +70,10 @@ test ranges-4 {the controller's trim ranges are the noise bench's} -body {
     expr {[rtl_table [file join $root rtl armquant_ctrl.sv] range_of] eq [deck_table [file join $root benches noise.sp] rgsel]}
 } -result 1
 
+test coarse-1 {the controller's coarse trim ranges are the trim bench's} -body {
+    expr {[rtl_table [file join $root rtl armquant_ctrl.sv] coarse_of] eq [deck_table [file join $root benches trim.sp] rgcoarse]}
+} -result 1
+
 test reader-1 {a table with the codes in another order reads the same} -body {
     set path [makeFile "    function automatic logic \[1:0\] t(input logic \[3:0\] c);\n        case (c)\n            4'd2, 4'd1: t = 2'd3;\n            default: t = 2'd0;\n        endcase\n    endfunction\n" order.sv]
     lrange [rtl_table $path t] 0 2
