@@ -32,7 +32,8 @@ Every figure below is from the schematic (hand-written transistor netlists with 
 | VIN current at 100 uA, code 7 | at most 15 uA at tt (stretch 8 uA) | 5.99 uA (tt); 5.18, 5.07 and 7.45 uA at ss_hot, ss_cold and ff_cold | as the first row | schematic |
 | Kick difference, regulation against calibration, codes 1 and 14 | at most 0.3 mV (project) | 0.012 mV to 0.135 mV over the four corners | sim kick | schematic |
 | Trim LSB, codes 1, 7, 8, 14 | at most 1.5 mV | 0.80 mV (ff_cold, code 14) to 1.46 mV (ss_hot, code 14) | sim trim, four corners | schematic |
-| Trim range each way, codes 1, 7, 8, 14 | at least 30 mV (project) | 30.7 mV to 44.6 mV, except 28.1 mV (code 1) and 24.3 mV (code 14) at ff_cold (missed) | sim trim, four corners | schematic |
+| Trim range each way with the calibration's range choice, codes 1 and 14, ff_cold | at least 30 mV (project) | 39.3 mV (code 1) and 35.8 mV (code 14); the fine ranges reach 28.1 mV and 24.3 mV, and the coarse steps are 1.35 mV and 1.16 mV | sim trim at ff_cold, commit aa9cd60 | schematic |
+| Trim range each way, fine range, codes 1, 7, 8, 14 | at least 30 mV (project) | 30.7 mV to 44.6 mV at tt, ss_hot and ss_cold and at codes 7 and 8 at ff_cold | sim trim, four corners, commit 8c79e3b | schematic |
 | Trip point at the centre trim code, no mismatch, codes 1 and 14 | -2 mV to 2 mV (project) | -0.25 mV to 0.02 mV over the four corners | sim evaluate, four corners | schematic |
 | Evaluation at 1 mV, ss_cold | at most 40 ns | 1.44 ns (code 1), 0.76 ns (code 14) | sim evaluate | schematic |
 | Latch input noise, rms, codes 1 and 14 (an estimate from .noise) | reported | 575 uV (code 1) and 322 uV (code 14) at tt; 242 uV to 791 uV over the corners | sim noise, four corners | schematic |
@@ -50,7 +51,7 @@ Every figure below is from the schematic (hand-written transistor netlists with 
 | Residual offset after VIN ramps in 50 us, reset released on arrival, code 14, tt | at most 1.5 mV (project) | 0.49 mV | CI of commit 455d9e5 | schematic |
 | dshift delay | at most 20 ns (project) | 0.45 ns (ff_cold) to 1.26 ns (ss_hot) | CI | schematic |
 | Controller reset test, unknown outputs | 0 | 0 | make logic-reset | RTL |
-| Calibration length in the controller's directed test | at most 64 cycles | 55 cycles from reset release | make test-logic | RTL |
+| Calibration length in the controller's directed test | at most 64 cycles | 55 cycles (code 7) and 57 cycles (code 14) from reset release | make test-logic | RTL |
 
 The regulate figures come from netlists before this commit resized the trim arrays and the tap tree and changed the range table, and have not been rerun on it. Those at code 7 come from `make regulate` (tt) and `signoff sim build/whole.toml regulate --corner C --at code=7` (the other corners), uncapped, on commit 1b345ab. Those at codes 1 and 14 come from the same command at tt on commit 54ad46f, before the sample switches were halved and the vtree capacitor was added. In CI the regulate bench is cut after 2 minutes, because its 12 runs do not fit in the CI time beside the other rows, so every regulation row stands in `signoff/pending`. The offset bench's mismatch samples are other circuits than the trim bench's samples of the same number, since ngspice draws mismatch in netlist order (design notes, Mismatch draws follow the netlist).
 
@@ -72,7 +73,7 @@ The rows that are not met, the rows that CI does not run whole, and every part t
 | RST_N | VDDL | must stay low until VIN has reached 3.0 V and VDDL is in range |
 | CODE[3:0] | VDDL | tap select; 0 and 15 turn the rail off; a code is taken after two equal samples |
 
-Calibration runs after reset release and after every code change and takes 56 clock cycles. A code glitch shorter than two samples is ignored, a reset or code change during calibration restarts it, and a lost clock echo drops regulation until the echo returns and calibration has run again.
+Calibration runs after reset release and after every code change. It takes 57 clock cycles from reset release in the controller's directed test, or 55 at codes 6 to 10, where the fine trim range is also the coarse one and the range check is skipped. The calibration takes the coarse trim range only when the offset lies beyond the fine range's reach. A code glitch shorter than two samples is ignored, a reset or code change during calibration restarts it, and a lost clock echo drops regulation until the echo returns and calibration has run again.
 
 ## Building and testing
 
