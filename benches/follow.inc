@@ -70,7 +70,8 @@ if ok > 0
   resume
 end
 
-* Tail at 1 mA, at least two whole limit cycles
+* Tail at 1 mA, at least two whole limit cycles. A rising edge that the
+* tail's start cuts counts for nothing, as in the post script.
 if ok > 0
   let events = 0
   while events < tail_events
@@ -95,7 +96,9 @@ if ok > 0
       let ok = 0
       break
     end
-    let events = events + 1
+    if now > t_tail + 1e-9
+      let events = events + 1
+    end
   end
 end
 

@@ -61,10 +61,51 @@ xcore vout vtree high low samp sampb low high low low low low
 cstandin_fire fire 0 10f ; superbuf input
 cstandin_dec dec 0 5f ; dshift input
 
-* wire estimates at the bench's own nets
+* wire estimates, as in the sense path
+* With only the devices' own capacitance on the taps, select lines and stand-in nets, the
+* bench stopped 0.6 ns into a CLK edge at ss with bcs resistors.
 cwire_vtree vtree 0 20f
 cwire_samp samp 0 5f
 cwire_sampb sampb 0 5f
+
+* ladder taps into the tree
+cwire_t1 t1 0 2f
+cwire_t2 t2 0 2f
+cwire_t3 t3 0 2f
+cwire_t4 t4 0 2f
+cwire_t5 t5 0 2f
+cwire_t6 t6 0 2f
+cwire_t7 t7 0 2f
+cwire_t8 t8 0 2f
+cwire_t9 t9 0 2f
+cwire_t10 t10 0 2f
+cwire_t11 t11 0 2f
+cwire_t12 t12 0 2f
+cwire_t13 t13 0 2f
+cwire_t14 t14 0 2f
+cwire_t15 t15 0 2f
+
+* select lines along their tree levels
+cwire_s0 s0 0 10f
+cwire_s0b s0b 0 10f
+cwire_s1 s1 0 6f
+cwire_s1b s1b 0 6f
+cwire_s2 s2 0 4f
+cwire_s2b s2b 0 4f
+cwire_s3 s3 0 3f
+cwire_s3b s3b 0 3f
+
+* controller stand-in, its outputs and the buffer to shifter runs
+cwire_sel0_r sel0_r 0 10f
+cwire_sel1_r sel1_r 0 10f
+cwire_sel2_r sel2_r 0 10f
+cwire_sel3_r sel3_r 0 10f
+cwire_samp_r samp_r 0 10f
+cwire_sel0_in sel0_in 0 2f
+cwire_sel1_in sel1_in 0 2f
+cwire_sel2_in sel2_in 0 2f
+cwire_sel3_in sel3_in 0 2f
+cwire_samp_in samp_in 0 2f
 
 * code as a node voltage, for the measures below
 vcode code_probe 0 {code}

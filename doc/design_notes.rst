@@ -104,15 +104,20 @@ Tap settling with two held capacitors
    3.25, 4.25, 4.75 and 5.25 us at ff_cold, tt, ss_cold and ss_hot (ladder
    bench at each corner).
 
-Mid-scale code changes outlast the settling wait (open)
+Mid-scale code changes outlast the settling wait
    The ladder's Thevenin resistance peaks at mid-scale (40 kOhm at code 8,
    against 17.5 kOhm at code 14), so a change from code 1 to code 8 takes
    6.25, 7.25, 8.25 and 8.75 us at ff_cold, tt, ss_cold and ss_hot (the
    ladder bench's settle_mid_us), longer than the controller's 12-cycle
    wait. No tree size fixes it. While it lasts, both held inputs follow
    vtree, so the unsettled tap is common mode to the early decisions, and
-   regulation starts about 36 cycles after the wait. A wait of 18 cycles
-   (calibration 62 of 64 cycles) or a lower-valued ladder would cover it.
+   regulation starts about 36 cycles after the wait. A longer wait no
+   longer fits, since the range check takes two of the calibration's spare
+   cycles. The ladder units are now 5 kOhm instead of 10 kOhm, which halves
+   the Thevenin resistance and doubles the reference current to 37 uA at
+   tt. The mid-scale change then settles in 3.25, 4.25, 5.25 and 5.25 us at
+   ff_cold, tt, ss_cold and ss_hot, and the full-scale one in 2.25 us to
+   3.25 us (ladder bench at each corner).
 
 Trim range after wire estimates
    Half a femtofarad on every trim-cell node lowered the LSB by about 9 % at
@@ -417,3 +422,127 @@ Regulation rows outside the CI time
    allow it, and a coarser step in the kick bench. So the regulation rows
    stay out of CI: the regulate bench is cut after 2 minutes there, its rows
    stand in the pending list, and they are run whole with ``make regulate``.
+
+Comparator core layout
+----------------------
+
+The drawn core (``make layout``, plotted in ``doc/vsacore_layout.png``) is
+524 um by 200 um. Its rows are, from the bottom: Cfb, Cdec and the vtree
+reservoir, the cal mux and sample switches, latch N, the N trim cells,
+the N and P decision gates, the P trim cells, latch P, and the fire and dec
+gates. Each row wires into a channel of Metal3 tracks above it, and nets
+that reach more than one channel join on Metal5 jumpers.
+
+Open top plates on the small trim capacitors
+   LVS found the top plates of the 1.16 um to 1.52 um trim capacitors open.
+   The generator's Vmim contact area sits 0.2 um inside the MIM and Magic
+   keeps a further 0.36 um from its edge, so below about 1.6 um no cut fits.
+   The script now draws a 1.14 um contact area over the centre of every
+   capacitor under 1.7 um, which leaves exactly one cut with the enclosure
+   the rules ask for. Magic still warns once for each of those four cells.
+
+Trim nodes loaded by edge trunks
+   The first wiring joined every net of more than one channel on a Metal4
+   trunk at the left or right edge. The trim cells' inner nodes then carried
+   about 90 fF against 0.5 fF in the schematic's estimate, and nfb and ntap
+   92 fF and 132 fF. The trunks became Metal5 jumpers near the middle of
+   each net's pins, and each trim cell now has its switches in the same row
+   as its capacitors, so the inner nodes stay in one channel. A jumper only
+   has to pass the capacitor rows between plates, since Metal5 is free over
+   the transistors.
+
+pSD too close to the gates
+   With only the upper gate contact, the guard ring comes nearer the lower
+   end of the gate, and KLayout gave 98 pSD.i and 98 pSD.j errors. Both gate
+   contacts are drawn now. The lower one has only its own Metal2, which we
+   lengthen downwards to meet M2.d.
+
+Generator's 0.3 um transistors
+   For w = 0.3 um the generator puts the gate contact's Metal1 0.16 um from
+   the source and drain Metal1 (M1.b), whose areas are also under M1.d. The
+   script passes ``gate_to_polycont 0.35`` for such devices and pads every
+   source and drain contact with Metal1.
+
+Trip point at the search bound
+   The first extracted core tripped beyond the evaluate bench's ±40 mV
+   search window at both codes, so the 1 mV points could not be set. The two
+   outputs of each latch differed by 4 fF to 12 fF of wiring, and ndf took
+   5 fF from the lckn track beside it against 0.2 fF on ndt. The script now
+   draws the feedback half as an exact mirror of the tap half (capacitor
+   tabs, ring corners and the tail in two halves included), wires every
+   net whose pins mirror another net's as its mirror image, and keeps four
+   empty tracks on each side of the outputs and of the input pair's drains.
+   The outputs now carry 46.2 fF and 46.4 fF (N) and 49.6 fF and 49.8 fF
+   (P) of wiring.
+
+   The trip point still moves by millivolts with fractions of a femtofarad
+   on the drains of the input pair. With two empty tracks it read -5.8 mV to
+   -12.8 mV at code 14 over the four corners. Moving latch N's outputs and
+   drains to the lowest tracks of their channel brought code 14 to -1.5 mV
+   (ss_cold), but the same move for latch P took code 1 from -0.4 mV to
+   -18 mV, so only latch N has it. At the centre trim code the trip point
+   now reads -0.4 mV to -4.0 mV at code 1 and -1.5 mV to -2.8 mV at code 14
+   over the four corners, outside the 2 mV of offset_systematic in six of
+   the eight cases. What remains comes from pairs that cross the axis and
+   so lie one track above the other (the cross-coupled outputs and the
+   input pair's drains), and from the common-centroid halves, whose drains
+   run beside the tail's pins at different lengths. A twist of each such
+   pair at the axis is the next step.
+
+Wire load on the trim cells
+   The trim cells' inner nodes carry 9 fF to 13 fF of wiring against the
+   0.5 fF of the former estimate, which is a large part of a cell's total
+   T (14.8 fF to 67 fF). The trim step, the range and the half-LSB cells were
+   sized on the estimate. On the extracted core the trim bench (no mismatch)
+   reads an LSB of 2.49 mV at code 1 and 1.53 mV at code 7 (tt), and 2.35 mV
+   and 2.32 mV at codes 1 and 14 (ss_hot), against 1.5 mV. The range falls
+   to 17.5 mV to 24.7 mV at codes 7, 8 and 14 (tt) and to 18.5 mV and 19.8 mV
+   at codes 7 and 8 (ss_hot), against 30 mV. The arrays have to be sized
+   again on the extracted core. The slow, cold and the fast, cold corners
+   were not run.
+
+Crossing corners
+----------------
+
+Ladder bench stop at ss MOS with bcs resistors
+   At the crossing corner ss_mos_bcs_rc (ss, 3.3 V, 27 C, res, cap and hbt
+   at bcs) the ladder bench stopped with 'timestep too small' at 16.0006 us,
+   0.6 ns into a CLK rising edge, with the step refused down to 1e-20 s and
+   the trouble at t1. Nothing moves at t1 before it (187.486 mV to the last
+   accepted point), and t1 is the first free node after vref in the node
+   list, so we take it to be the whole-circuit stop described above, where
+   every node runs away at once and the first is named. Which device ran
+   away first was not traced.
+
+   The bench had fewer wire estimates than the sense path. The ladder taps
+   (2 fF each), the select lines (10, 6, 4 and 3 fF per pair) and the
+   controller stand-in's nets (10 fF at each source node, 2 fF from each
+   kit buffer to its level shifter) carried only their devices'
+   capacitance. The bench now carries the same tap and select-line
+   estimates as the sense path, and estimates on its own stand-in nets.
+   No block changed.
+
+   Counted on the whole bench at ss_mos_bcs_rc, each run to 53 us:
+
+   ===================================  ==========  ==========
+   Step argument (max step)             Before      After
+   ===================================  ==========  ==========
+   8, 9, 10, 11, 12, 13, 14 and 15 ns   1 of 8      0 of 8
+   10 ns (9.5, 10.5, 16, 20, 25 and     3 of 6      0 of 6
+   30 ns)
+   ===================================  ==========  ==========
+
+   Every stop before came 0.6 ns into a CLK rising edge (16.0 us at 10 ns,
+   7.0 us at a 10.5 ns max step, 37.0 us at 16 ns and 30 ns), and the named
+   node was t1 or vref. Why the other corners did not stop is not found,
+   since each of them was run at one step only. The wire estimates cannot
+   be split between the two groups either, because either alone (the taps
+   and select lines, or the stand-in nets) took the 10 ns run past 17 us.
+   The deck ``tests/cases/ladder_crossing_stop.sp`` keeps the bench as it
+   was, to 17 us. It stops at 16.0006 us with ``ngspice -n -b -D tstep=10n
+   ladder_crossing_stop.sp`` in that folder and finishes at 9 ns.
+
+   The figures at tt and ss_hot did not move (settle_us 4.25 and 5.25 us,
+   settle_mid_us 7.25 and 8.75 us, tap_err_mv 0.65 and 0.53 mV). At
+   ss_mos_bcs_rc settle_mid_us is 6.25 us in every run, before and after,
+   which misses the 6 us limit as the locked corners do.
