@@ -117,7 +117,7 @@ The whole circuit holds about 640 transistors, all PSP models, and ngspice spend
 
 At these speeds the 12 regulate runs of the regulation rows need about 500 CPU minutes. At tt a run simulates 81.5 us to 95.5 us, and from the quanta we estimate 65 us at ss_hot and up to 120 us at ff_cold, where the quantum and so the 100 uA limit cycle are largest. The CI run below spent about 510 CPU minutes (the sum of its runs' durations) on every other row, 281 of them in the 24 offset runs. Over 1000 CPU minutes do not fit in the CI time on 8 cores, and signoff starts the project rows' long runs (safety and late_vin) only after every locked row's run has started. CI therefore cuts the regulate bench after 2 minutes, and the regulation rows stand in `signoff/pending`. `make regulate` and `make bench` run the same benches without the caps. The cheaper step controls that we tried, and why each was dropped, are in the design notes (Cheaper time steps tried).
 
-The landing check of commit 1860610 (a clean clone running `.ci/run`) passed in 3542 s (59 minutes); this commit adds the drawn core's configuration, whose whole run took about 1 minute on its own. A clean clone of commit 455d9e5 (the same benches, configuration and pending rows as this commit, whose later changes are to documents and pending texts only), run as `bash .ci/run` with an empty HOME on this 8-core machine, took 4678 s (78 minutes), 4670 s of it in the sign-off step, and ended with SIGNOFF OPEN. For its first 16 minutes it shared the machine with the end of an earlier clean-clone run. That earlier run, on commit 92cb104, took 80 minutes with one to three other simulations beside it, and failed on the offset sample and tap_settle rows, which the pending list now holds.
+A clean clone of commit de9bc68, run as `bash .ci/run` with an empty HOME on this 8-core machine, took 5518 s (92 minutes) and ended with SIGNOFF OPEN for armquant and SIGNOFF PASS for vsacore. That is over the 90-minute goal. The trim bench now searches two ranges, and at codes 7 and 8 it searches the same range twice, because its check for an equal coarse range does not take; its 24 mismatch runs and 16 corner runs took most of the added time. The landing check of commit 1860610 passed in 3542 s (59 minutes). A clean clone of commit 455d9e5 (the same benches, configuration and pending rows as this commit, whose later changes are to documents and pending texts only), run as `bash .ci/run` with an empty HOME on this 8-core machine, took 4678 s (78 minutes), 4670 s of it in the sign-off step, and ended with SIGNOFF OPEN. For its first 16 minutes it shared the machine with the end of an earlier clean-clone run. That earlier run, on commit 92cb104, took 80 minutes with one to three other simulations beside it, and failed on the offset sample and tap_settle rows, which the pending list now holds.
 
 ## Documents
 
