@@ -395,6 +395,23 @@ Cheaper time steps tried
    transistors and take a third of the time, about in proportion to their
    count, so no single block dominates.
 
+Charge edge cut by the start of the tail
+   The uncapped regulate run at ss_hot, code 1 (commit 1860610) printed no
+   figure. A charge edge rose 0.4 ns before the start of the 1 mA tail. The
+   bench counted it as one of the tail's three events, but the post script
+   counts only edges after that instant, so it found two and failed. The bench
+   now counts only edges that rise after the tail starts. The rerun on commit
+   5f02a12 with that change met every regulation row (0.60 mV at 100 uA).
+
+Trim bench searches range 3 twice (open)
+   The trim bench should skip its coarse-range search where the coarse range
+   is the fine one (codes 6 to 10). In the CI run of commit de9bc68 the skip
+   did not take effect at codes 7 and 8. Both passes there searched range 3
+   and agree within the bisection's resolution (range_mv 39.7 mV from the
+   repeat at tt code 7), but the repeat adds runs to every trim run at those
+   codes and pushed CI to 92 minutes. The comparison of the two range values
+   is to be traced and mended.
+
 Regulation rows outside the CI time
    The regulation rows need 12 regulate runs (codes 1, 7 and 14 at four
    corners). A run is reset, about 28 us of calibration, the wait for the
