@@ -397,7 +397,7 @@ Cheaper time steps tried
 
 Charge edge cut by the start of the tail
    The uncapped regulate run at ss_hot, code 1 (commit 1860610) printed no
-   figure. A charge edge rose 0.4 ns before the start of the 1 mA tail. The
+   figure. A charge edge crossed mid-rail just before the 1 mA tail began. The
    bench counted it as one of the tail's three events, but the post script
    counts only edges after that instant, so it found two and failed. The bench
    now counts only edges that rise after the tail starts. The rerun on commit
