@@ -2,12 +2,11 @@
 // segment tables, and the offset calibration of the active latch.
 // Everything runs on CLK falling edges, so each core-facing output changes at
 // the start of a charge window and has 250 ns to settle before the next
-// evaluation. After a code is taken the controller waits for four cycles of
-// clock echo and twelve cycles of tap settling, then decides the six trim bits
-// from the MSB down, each by a majority of five votes after one discarded
-// decision, with the inputs shorted and the lower half-LSB element in. After
-// the MSB, one decision at the end code on that side shows whether the offset
-// lies beyond the fine range's reach, and then the coarse range is taken.
+// evaluation. A new code starts seven cycles of tap settling, in which the
+// clock echo must be seen in every cycle, then the six trim bits are decided
+// once each from the MSB down with the inputs shorted and the lower half-LSB
+// element in. Majorities of seven at the final code and at the code above it
+// then move the trim by one LSB where both point, and regulation starts.
 
 `timescale 1ns / 1ps
 
@@ -29,16 +28,17 @@ module armquant_ctrl (
     output logic       reg_en
 );
 
-    localparam int EchoCycles = 4;
-    localparam int SettleCycles = 12;
-    localparam int Votes = 5;
+    // The settling count covers the four cycles of echo that calibration
+    // needs before its first decision.
+    localparam int SettleCycles = 7;
+    localparam int Votes = 7;
 
     typedef enum logic [2:0] {
         Off,
-        WaitEcho,
         Settle,
         Search,
         Reach,
+        Confirm,
         Regulate
     } state_t;
 
@@ -154,17 +154,30 @@ module armquant_ctrl (
     state_t     state;
     logic [3:0] count;
     logic [2:0] bit_index;
-    logic [2:0] vote_count;
-    logic [2:0] high_votes;
+    logic [3:0] vote_count;
+    logic [3:0] high_votes;
     logic       msb;
+    logic       upper;
+    logic       final_over;
+    logic [5:0] final_code;
 
-    // A majority below the trip point means that the trip point sits above
+    // A decision below the trip point means that the trip point sits above
     // the tap, so the bit under trial is cleared.
-    wire        bit_clear = high_votes + 3'(dec_sample) > 3'(Votes / 2);
-    wire [5:0]  trim_decided = bit_clear ? trim & ~(6'd1 << bit_index) : trim;
+    wire [5:0]  trim_decided = dec_sample ? trim & ~(6'd1 << bit_index) : trim;
 
     // At the end code a trip point still on the MSB's side lies beyond reach
     wire        beyond = msb ? !dec_sample : dec_sample;
+
+    // Majority of the votes at the code under trial, the last one included
+    wire        over = high_votes + 4'(dec_sample) > 4'(Votes / 2);
+
+    // One LSB down where both codes trip above the tap, one up where neither does
+    function automatic logic [5:0] corrected(input logic [5:0] code_at, input logic over_at,
+                                             input logic over_above);
+        if (over_at && over_above && code_at != 6'd0) corrected = code_at - 6'd1;
+        else if (!over_at && !over_above && code_at != 6'd63) corrected = code_at + 6'd1;
+        else corrected = code_at;
+    endfunction
 
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -173,9 +186,12 @@ module armquant_ctrl (
             code_valid <= 1'b0;
             count      <= 4'd0;
             bit_index  <= 3'd0;
-            vote_count <= 3'd0;
-            high_votes <= 3'd0;
+            vote_count <= 4'd0;
+            high_votes <= 4'd0;
             msb        <= 1'b0;
+            upper      <= 1'b0;
+            final_over <= 1'b0;
+            final_code <= 6'd0;
             tap        <= 4'd0;
             trim       <= 6'd0;
             rng        <= 2'd0;
@@ -189,7 +205,8 @@ module armquant_ctrl (
         end else if (!rst_sync) begin
             state <= Off;
         end else if (code_new) begin
-            // A new code restarts everything from the echo wait.
+            // A new code restarts calibration, with the MSB under trial from
+            // the start so that the first decision needs no discarded one.
             code_taken <= code_second;
             code_valid <= 1'b1;
             tap        <= code_second;
@@ -197,46 +214,42 @@ module armquant_ctrl (
             seg        <= segments_of(code_second);
             seln       <= code_second >= 4'd8 && code_second <= 4'd14;
             selp       <= code_second >= 4'd1 && code_second <= 4'd7;
-            trim       <= 6'd0;
-            cal        <= 1'b0;
             hlu        <= 1'b0;
-            hld        <= 1'b0;
             reg_en     <= 1'b0;
             count      <= 4'd0;
-            if (code_second == 4'd0 || code_second == 4'd15) state <= Off;
-            else state <= WaitEcho;
+            if (code_second == 4'd0 || code_second == 4'd15) begin
+                trim  <= 6'd0;
+                cal   <= 1'b0;
+                hld   <= 1'b0;
+                state <= Off;
+            end else begin
+                trim  <= 6'b100000;
+                cal   <= 1'b1;
+                hld   <= 1'b1;
+                state <= Settle;
+            end
         end else if (!code_on) begin
             state  <= Off;
             reg_en <= 1'b0;
             cal    <= 1'b0;
-        end else if (!echo_seen && state != WaitEcho) begin
-            // A lost clock path stops regulation; calibration restarts once
-            // the echo is back.
-            state  <= WaitEcho;
-            count  <= 4'd0;
-            trim   <= 6'd0;
-            cal    <= 1'b0;
             hld    <= 1'b0;
+        end else if (!echo_seen) begin
+            // A lost clock path stops regulation; calibration restarts once
+            // the echo has been seen for the whole settling count.
+            state  <= Settle;
+            count  <= 4'd0;
+            rng    <= range_of(code_taken);
+            trim   <= 6'b100000;
+            cal    <= 1'b1;
+            hld    <= 1'b1;
             reg_en <= 1'b0;
         end else begin
             case (state)
-                WaitEcho: begin
-                    if (!echo_seen) count <= 4'd0;
-                    else if (count == 4'(EchoCycles - 1)) begin
-                        count <= 4'd0;
-                        cal   <= 1'b1;
-                        hld   <= 1'b1;
-                        state <= Settle;
-                    end else count <= count + 4'd1;
-                end
-
                 Settle: begin
                     if (count == 4'(SettleCycles - 1)) begin
                         count      <= 4'd0;
                         bit_index  <= 3'd5;
-                        vote_count <= 3'd0;
-                        high_votes <= 3'd0;
-                        trim       <= 6'b100000;
+                        vote_count <= 4'd1;
                         state      <= Search;
                     end else count <= count + 4'd1;
                 end
@@ -244,19 +257,15 @@ module armquant_ctrl (
                 Search: begin
                     // The first sample after a trim change was decided with
                     // the old trim and is dropped.
-                    if (vote_count == 3'd0) vote_count <= 3'd1;
-                    else if (vote_count < 3'(Votes)) begin
-                        vote_count <= vote_count + 3'd1;
-                        high_votes <= high_votes + 3'(dec_sample);
-                    end else begin
-                        vote_count <= 3'd0;
-                        high_votes <= 3'd0;
+                    if (vote_count == 4'd0) vote_count <= 4'd1;
+                    else begin
+                        vote_count <= 4'd0;
                         if (bit_index == 3'd0) begin
-                            trim   <= trim_decided;
-                            cal    <= 1'b0;
-                            hld    <= 1'b0;
-                            reg_en <= 1'b1;
-                            state  <= Regulate;
+                            trim       <= trim_decided;
+                            final_code <= trim_decided;
+                            upper      <= 1'b0;
+                            high_votes <= 4'd0;
+                            state      <= Confirm;
                         end else if (bit_index == 3'd5 && coarse_of(code_taken) != rng) begin
                             msb   <= trim_decided[5];
                             trim  <= trim_decided[5] ? 6'b111111 : 6'b000000;
@@ -269,11 +278,11 @@ module armquant_ctrl (
                 end
 
                 Reach: begin
-                    // One decision after the discarded one: near the fine
-                    // range's reach either range trims the offset.
-                    if (vote_count == 3'd0) vote_count <= 3'd1;
+                    // Near the fine range's reach either range trims the
+                    // offset, so one decision is enough.
+                    if (vote_count == 4'd0) vote_count <= 4'd1;
                     else begin
-                        vote_count <= 3'd0;
+                        vote_count <= 4'd0;
                         if (beyond) rng <= coarse_of(code_taken);
                         trim      <= {msb, 5'b10000};
                         bit_index <= 3'd4;
@@ -281,9 +290,42 @@ module armquant_ctrl (
                     end
                 end
 
+                Confirm: begin
+                    // Seven votes at the final code, then seven at the code
+                    // above it. At code 63 there is no code above, so its
+                    // votes count as tripping above the tap.
+                    if (vote_count == 4'd0) vote_count <= 4'd1;
+                    else if (vote_count < 4'(Votes)) begin
+                        vote_count <= vote_count + 4'd1;
+                        high_votes <= high_votes + 4'(dec_sample);
+                    end else begin
+                        vote_count <= 4'd0;
+                        high_votes <= 4'd0;
+                        if (!upper) begin
+                            final_over <= over;
+                            upper      <= 1'b1;
+                            if (final_code != 6'd63) trim <= final_code + 6'd1;
+                        end else begin
+                            trim   <= corrected(final_code, final_over, over || final_code == 6'd63);
+                            cal    <= 1'b0;
+                            hld    <= 1'b0;
+                            reg_en <= 1'b1;
+                            state  <= Regulate;
+                        end
+                    end
+                end
+
                 Regulate: reg_en <= 1'b1;
 
-                default: state <= WaitEcho;
+                default: begin
+                    state  <= Settle;
+                    count  <= 4'd0;
+                    rng    <= range_of(code_taken);
+                    trim   <= 6'b100000;
+                    cal    <= 1'b1;
+                    hld    <= 1'b1;
+                    reg_en <= 1'b0;
+                end
             endcase
         end
     end

@@ -48,7 +48,14 @@ module ctrl_tb;
         return trip_mv() >= -0.6 * lsb_mv() && trip_mv() <= 0.6 * lsb_mv();
     endfunction
 
-    always @(posedge clk) dec <= #20 ((cal ? 0.0 : vout_mv) < trip_mv());
+    // flip_first turns over every decision made at the first trim code of a
+    // calibration, as noise can at a close MSB decision.
+    logic flip_first = 1'b0;
+    int   trims_seen = 0;
+    always @(trim) if (cal) trims_seen++;
+    always @(posedge rst_n) trims_seen = 0;
+
+    always @(posedge clk) dec <= #20 ((cal ? 0.0 : vout_mv) < trip_mv()) ^ (flip_first && trims_seen <= 1);
 
     // Every output must change while CLK is low.
     logic [24:0] outputs;
@@ -93,6 +100,9 @@ module ctrl_tb;
     logic [3:0] off_codes[2] = '{4'd0, 4'd15};
     real reach_cases[6] = '{-33.0, -27.0, -12.0, 9.0, 27.0, 33.0};
     logic [1:0] reach_ranges[6] = '{2'd2, 2'd2, 2'd0, 2'd0, 2'd2, 2'd2};
+    // Offsets that put the trip point within an LSB of the tap at the MSB trial
+    real close_cases[4] = '{-1.0, -0.3, 0.4, 1.1};
+    logic [5:0] clean_trim;
 
     initial begin
         // Reset: every output known and the rail off
@@ -107,7 +117,7 @@ module ctrl_tb;
             reset_release();
             wait_regulation(80, taken);
             $display("code 7, offset %.1f mV: regulation after %0d cycles", offset_mv, taken);
-            check(taken > 0 && taken <= 64, $sformatf("offset %.1f mV: regulation after %0d cycles", offset_mv, taken));
+            check(taken > 0 && taken <= 40, $sformatf("offset %.1f mV: regulation after %0d cycles", offset_mv, taken));
             check(centred(), $sformatf("offset %.1f mV: residual %.2f mV with trim %0d", offset_mv, trip_mv(), trim));
             check(!cal && !hld && !hlu, "a calibration control is still on in regulation");
         end
@@ -120,11 +130,29 @@ module ctrl_tb;
             reset_release();
             wait_regulation(80, taken);
             $display("code 14, offset %.1f mV: regulation after %0d cycles in range %0d", offset_mv, taken, rng);
-            check(taken > 0 && taken <= 64, $sformatf("code 14, offset %.1f mV: regulation after %0d cycles", offset_mv, taken));
+            check(taken > 0 && taken <= 40, $sformatf("code 14, offset %.1f mV: regulation after %0d cycles", offset_mv, taken));
             check(rng == reach_ranges[i], $sformatf("code 14, offset %.1f mV: range %0d", offset_mv, rng));
             check(centred(), $sformatf("code 14, offset %.1f mV: residual %.2f mV with trim %0d", offset_mv, trip_mv(), trim));
         end
         code = 4'd7;
+
+        // A wrong MSB decision close to the centre still ends within one LSB
+        // of the code that the same offset reaches without it
+        foreach (close_cases[i]) begin
+            offset_mv = close_cases[i];
+            reset_release();
+            wait_regulation(80, taken);
+            clean_trim = trim;
+            flip_first = 1'b1;
+            reset_release();
+            wait_regulation(80, taken);
+            flip_first = 1'b0;
+            $display("code 7, offset %.2f mV, MSB decision flipped: search ended at %0d, trim %0d against %0d after %0d cycles",
+                     offset_mv, dut.final_code, trim, clean_trim, taken);
+            check(taken > 0 && taken <= 40, $sformatf("flipped MSB: regulation after %0d cycles", taken));
+            check(trim + 1 >= clean_trim && trim <= clean_trim + 1,
+                  $sformatf("flipped MSB at %.2f mV: trim %0d against %0d", offset_mv, trim, clean_trim));
+        end
 
         // Latch select, range and tap follow the code
         offset_mv = 3.0;
@@ -149,11 +177,11 @@ module ctrl_tb;
         // A code change during calibration restarts it
         code = 4'd5;
         reset_release();
-        cycles(35);
-        check(cal && !reg_en, "calibration is not running 35 cycles after reset");
+        cycles(30);
+        check(cal && !reg_en, "calibration is not running 30 cycles after reset");
         code = 4'd9;
         wait_regulation(80, taken);
-        check(taken > 50 && tap == 4'd9 && seln, $sformatf("a code change during calibration did not restart it (%0d cycles)", taken));
+        check(taken > 30 && tap == 4'd9 && seln, $sformatf("a code change during calibration did not restart it (%0d cycles)", taken));
         check(centred(), "residual after a restarted calibration");
 
         // A code glitch shorter than two samples is ignored
@@ -183,7 +211,7 @@ module ctrl_tb;
         cycles(3);
         #100 rst_n = 1'b1;
         wait_regulation(80, taken);
-        check(taken > 0 && taken <= 64, "calibration after a reset during calibration");
+        check(taken > 0 && taken <= 40, "calibration after a reset during calibration");
 
         $display("%0d passed, %0d failed", checks - failures, failures);
         $finish;
