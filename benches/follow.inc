@@ -1,6 +1,7 @@
 * Regulate run that follows the loop: calibration, two charge events at
-* 100 uA, the step to 1 mA, then the tail. Every wait has a deadline, and a
-* run that misses one prints its reason and no times, so the post script fails.
+* 100 uA, the step to 1 mA, then the tail. A run with load_step at 0 ends
+* after the 100 uA window. Every wait has a deadline, and a run that misses
+* one prints its reason and no times, so the post script fails.
 
 set tap_node = "xana.xsense.t$&code"
 save v($tap_node)
@@ -59,7 +60,11 @@ if ok > 0
 end
 
 * Step to 1 mA, then the recovery time
-if ok > 0
+let tail = 0
+if (ok > 0) & (load_step > 0.5)
+  let tail = 1
+end
+if tail > 0
   let t_step = time[length(time) - 1]
   let on_1m = t_step + 10e-9
   let full_1m = on_1m + ramp
@@ -72,7 +77,7 @@ end
 
 * Tail at 1 mA, at least two whole limit cycles. A rising edge that the
 * tail's start cuts counts for nothing, as in the post script.
-if ok > 0
+if tail > 0
   let events = 0
   while events < tail_events
     let deadline = time[length(time) - 1] + wait_1m
@@ -108,11 +113,14 @@ if ok > 0
   let vin_v = 2 * vin_half
   print code
   print vin_v
+  print load_step
   print t_release
   print t_regulate
+  print t_end
+end
+if (ok > 0) & (tail > 0)
   print t_step
   print t_tail
-  print t_end
 end
 delete all
 wrdata regulate.dat v(vout) v(xana.fire) v($tap_node) i(vsense_core) i(vsense_vddl)

@@ -4,8 +4,8 @@ Armquant late VIN: VIN ramps from 0 V, reset is released on arrival, then calibr
 .param vin_start=0 t_vin=1u t_vin_ramp=50u t_rst=52u
 .param tap_v={code * 3.0 / 16}
 
-* Calibration takes up to 64 cycles (32 us) after reset release
-.param wait_cal={t_rst + 40u}
+* Calibration takes at most 40 cycles (20 us) after reset release
+.param wait_cal={t_rst + 24u}
 
 .csparam code={code}
 .csparam vin_half={vdd / 2}

@@ -4,8 +4,8 @@ Armquant offset: calibration of the sense path with VOUT held at the tap, then a
 .param t_rst=1u
 .param tap_v={code * 3.0 / 16}
 
-* Calibration takes up to 64 cycles (32 us) after reset release
-.param wait_cal={t_rst + 40u}
+* Calibration takes at most 40 cycles (20 us) after reset release
+.param wait_cal={t_rst + 24u}
 
 .csparam code={code}
 .csparam vin_half={vdd / 2}

@@ -92,12 +92,24 @@ proc regulate::errors {times vout tap code from to} {
 # All figures. The 100 uA window is the limit cycle between the last two
 # charge events before the step, since earlier ones may be the rail catching
 # up from its preset. The settled 1 mA window holds the whole limit cycles
-# from t_tail to the end.
+# from t_tail to the end. A run with load_step 0 ends after the 100 uA
+# window and gives only its figures.
 proc regulate::figures {table log} {
-    set given [regulate::printed $log {code vin_v t_regulate t_step t_tail t_end}]
+    set given [regulate::printed $log {code vin_v load_step t_regulate t_end}]
     dict with given {}
+    if {$load_step != 0 && $load_step != 1} {
+        error "regulate: load_step $load_step is neither 0 nor 1"
+    }
+    if {$load_step} {
+        set given [regulate::printed $log {t_step t_tail}]
+        dict with given {}
+    } else {
+        set t_step $t_end
+        set t_tail $t_end
+    }
 
-    if {!($t_regulate < $t_step && $t_step < $t_tail && $t_tail < $t_end)} {
+    if {!($t_regulate < $t_step && $t_step <= $t_tail && $t_tail <= $t_end)
+            || ($load_step && !($t_step < $t_tail && $t_tail < $t_end))} {
         error "regulate: times out of order: regulation $t_regulate, step $t_step, tail $t_tail, end $t_end"
     }
     set times [wave::column $table time]
@@ -119,6 +131,15 @@ proc regulate::figures {table log} {
     lassign [regulate::errors $times $vout $tap $code $from $to] error_low error_low_ideal
     set iin [wave::average $times [wave::column $table i(vsense_core)] $from $to]
     set iddl [wave::average $times [wave::column $table i(vsense_vddl)] $from $to]
+    set found [dict create \
+        error_100u_mv $error_low \
+        error_100u_ideal_mv $error_low_ideal \
+        iin_100u_ua [expr {abs($iin) * 1e6}] \
+        iddl_100u_ua [expr {abs($iddl) * 1e6}] \
+        limit_cycle_100u_us [expr {$low_cycle * 1e6}]]
+    if {!$load_step} {
+        return $found
+    }
 
     set tail_events [regulate::events $times $fire $t_tail $t_end $level]
     if {[llength $tail_events] < 3} {
@@ -132,17 +153,12 @@ proc regulate::figures {table log} {
     set length [regulate::limit_cycle $tail_events]
     set recovered [regulate::recovery $times $vout $t_step $settled $length 2e-3]
 
-    return [dict create \
-        error_100u_mv $error_low \
-        error_100u_ideal_mv $error_low_ideal \
+    return [dict merge $found [dict create \
         error_1m_mv $error_high \
         error_1m_ideal_mv $error_high_ideal \
         ripple_1m_mv [expr {($high - $low) * 1e3}] \
         recovery_us [expr {$recovered * 1e6}] \
-        iin_100u_ua [expr {abs($iin) * 1e6}] \
-        iddl_100u_ua [expr {abs($iddl) * 1e6}] \
-        limit_cycle_100u_us [expr {$low_cycle * 1e6}] \
-        limit_cycle_1m_us [expr {$length * 1e6}]]
+        limit_cycle_1m_us [expr {$length * 1e6}]]]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -106,6 +106,20 @@ test regulate-flow-6 {a rail that charges in every cycle and never rises fails} 
         [catch {regulate::figures [wave::read [file join $folder regulate.dat]] [file join $folder run.log]}]
 } -result {1 1}
 
+test regulate-flow-7 {a run without the load step ends at the second charge event at 100 uA} -body {
+    set folder [run_case regulate_loop.sp short {offset=1m load_step=0}]
+    set text [log_text $folder]
+    set given [regulate::printed [file join $folder run.log] {t_regulate t_end vin_v}]
+    dict with given {}
+    set table [wave::read [file join $folder regulate.dat]]
+    set times [wave::column $table time]
+    set fire [wave::column $table v(xana.fire)]
+    set got [regulate::figures $table [file join $folder run.log]]
+    set events [regulate::events $times $fire $t_regulate $t_end 1.65]
+    list [regexp {(?m)^t_step} $text] [expr {$t_end - [lindex $events end] < 0.1e-6}] \
+        [expr {abs([dict get $got error_100u_mv] - 1.44) < 0.1}] [dict exists $got ripple_1m_mv]
+} -result {0 1 1 0}
+
 # Trip point 1.3 mV from a tap node 0.8 mV above the ideal tap; the
 # bisection resolves 62.5 uV.
 test offset-flow-1 {a trip point above the tap node} -body {

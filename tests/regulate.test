@@ -210,7 +210,7 @@ proc whole_run {path log recovery_end tail_after end_after} {
     write_table $path [list $times $vout $fire [constant $times $node] \
         [constant $times -5.0e-6] [constant $times -2.0e-6]] \
         {time v(vout) v(xana.fire) v(xana.xsense.t14) i(vsense_core) i(vsense_vddl)}
-    write_log $log [dict create code 14 vin_v 3.3 t_regulate 10e-6 t_step $step \
+    write_log $log [dict create code 14 vin_v 3.3 load_step 1 t_regulate 10e-6 t_step $step \
         t_tail [expr {$step + $tail_after}] t_end [lindex $times end]]
 }
 
@@ -245,7 +245,7 @@ test figures-4 {a tail with fewer than three charge events fails} -body {
 test figures-5 {a table without the selected tap node fails} -body {
     whole_run [file join $scratch run.dat] [file join $scratch run.log] 8e-6 20e-6 26e-6
     set log [file join $scratch other.log]
-    write_log $log [dict create code 7 vin_v 3.3 t_regulate 10e-6 t_step 61e-6 t_tail 81e-6 t_end 87e-6]
+    write_log $log [dict create code 7 vin_v 3.3 load_step 1 t_regulate 10e-6 t_step 61e-6 t_tail 81e-6 t_end 87e-6]
     regulate::figures [wave::read [file join $scratch run.dat]] $log
 } -returnCodes error -match glob -result {wave: no column v(xana.xsense.t7) *}
 
@@ -255,7 +255,7 @@ test figures-6 {a code with no ladder tap fails} -body {
 
 test figures-7 {times out of order fail} -body {
     set log [file join $scratch order.log]
-    write_log $log [dict create code 14 vin_v 3.3 t_regulate 10e-6 t_step 61e-6 t_tail 50e-6 t_end 90e-6]
+    write_log $log [dict create code 14 vin_v 3.3 load_step 1 t_regulate 10e-6 t_step 61e-6 t_tail 50e-6 t_end 90e-6]
     regulate::figures [dict create names {time} data {{0 1}}] $log
 } -returnCodes error -match glob -result {*out of order*}
 
@@ -265,9 +265,43 @@ test figures-8 {a single charge event at 100 uA fails} -body {
     lassign [sawtooth 1.3125 0.002 20e-6 0 60e-6 10e-9] times vout fire
     write_table $dat [list $times $vout $fire [constant $times 1.3125] [constant $times 0] [constant $times 0]] \
         {time v(vout) v(xana.fire) v(xana.xsense.t7) i(vsense_core) i(vsense_vddl)}
-    write_log $log [dict create code 7 vin_v 3.3 t_regulate 1e-6 t_step 15e-6 t_tail 35e-6 t_end 60e-6]
+    write_log $log [dict create code 7 vin_v 3.3 load_step 1 t_regulate 1e-6 t_step 15e-6 t_tail 35e-6 t_end 60e-6]
     regulate::figures [wave::read $dat] $log
 } -returnCodes error -match glob -result {*fewer than two charge events*}
+
+# The 100 uA part of the synthetic run alone, as a code-7 run ends
+proc short_run {path log end} {
+    set node 1.3133
+    lassign [sawtooth [expr {$node + 0.0004}] 0.002 20e-6 11e-6 $end 5e-9] times vout fire
+    write_table $path [list $times $vout $fire [constant $times $node] \
+        [constant $times -5.0e-6] [constant $times -2.0e-6]] \
+        {time v(vout) v(xana.fire) v(xana.xsense.t7) i(vsense_core) i(vsense_vddl)}
+    write_log $log [dict create code 7 vin_v 3.3 load_step 0 t_regulate 10e-6 t_end [lindex $times end]]
+}
+
+test short-1 {a run that ends after the 100 uA window gives only its figures} -body {
+    short_run [file join $scratch short.dat] [file join $scratch short.log] 52e-6
+    set got [regulate::figures [wave::read [file join $scratch short.dat]] [file join $scratch short.log]]
+    list [format %.2f [dict get $got error_100u_mv]] [format %.2f [dict get $got limit_cycle_100u_us]] \
+        [format %.2f [dict get $got iin_100u_ua]] [dict exists $got error_1m_mv] [dict exists $got recovery_us]
+} -result {1.40 20.00 5.00 0 0}
+
+test short-2 {a run that ends after one charge event at 100 uA fails} -body {
+    short_run [file join $scratch short.dat] [file join $scratch short.log] 40e-6
+    regulate::figures [wave::read [file join $scratch short.dat]] [file join $scratch short.log]
+} -returnCodes error -match glob -result {*fewer than two charge events*}
+
+test short-3 {a stepped run without its step time fails} -body {
+    set log [file join $scratch nostep.log]
+    write_log $log [dict create code 7 vin_v 3.3 load_step 1 t_regulate 10e-6 t_end 52e-6]
+    regulate::figures [dict create names {time} data {{0 1}}] $log
+} -returnCodes error -match glob -result {*does not give t_step*}
+
+test short-4 {a log without load_step fails} -body {
+    set log [file join $scratch noflag.log]
+    write_log $log [dict create code 7 vin_v 3.3 t_regulate 10e-6 t_end 52e-6]
+    regulate::figures [dict create names {time} data {{0 1}}] $log
+} -returnCodes error -match glob -result {*does not give load_step*}
 
 test read-1 {a missing table fails} -body {
     wave::read [file join $scratch none.dat]

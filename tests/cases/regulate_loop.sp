@@ -3,7 +3,7 @@ Regulate control flow on a behavioural loop with a known trip point
 * rising edge that finds VOUT below the tap node plus offset, under the probe
 * names of the analog top, so that the regulate bench's control section runs
 * in a second.
-.param vdd=3.3 code=7 q=1m offset=0 t_handover=10u
+.param vdd=3.3 code=7 q=1m offset=0 t_handover=10u load_step=1
 .param tap_v={code * 3.0 / 16}
 .param node_error=0.8m tap_node={tap_v + node_error}
 .param t_rst=2u
@@ -16,6 +16,7 @@ Regulate control flow on a behavioural loop with a known trip point
 .csparam wait_1m={10.5m * 1u / 1m}
 .csparam tail_after=20u
 .csparam tail_events=3
+.csparam load_step={load_step}
 
 vvin vin_node 0 {vdd}
 vsense_core vin_node vin 0
