@@ -62,5 +62,6 @@ aout [d_tap3 d_tap2 d_tap1 d_tap0 d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim
 + seg4 seg3 seg2 seg1 seg0 cal hlu hld seln selp regen] from_logic
 
 * Analog tops, instantiated by each deck
+.include ../spice/lshift_single.spice
 .include ../spice/armquant_sense.spice
 .include ../spice/armquant_ana.spice

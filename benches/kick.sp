@@ -6,6 +6,7 @@ Armquant kick: held input difference at the decision, calibration against regula
 .param rgsel={code<=1 ? 0 : code<=2 ? 1 : code<=5 ? 2 : code<=10 ? 3 : code<=12 ? 2 : code<=13 ? 1 : 0}
 .param bn={code>=8 ? 1 : 0}
 
+.include ../spice/lshift_single.spice
 .include ../spice/armquant_sense.spice
 
 * supplies

@@ -5,11 +5,11 @@
 xsense vref vout vin vddl vss clk tap0 tap1 tap2 tap3 trim0 trim1 trim2 trim3 trim4 trim5 rng0 rng1 cal hlu hld seln selp regen dec_l echo_l fire armquant_sense
 
 * Segment enables
-xls_seg0 seg0 en0 en0b vddl vin vss lshift
-xls_seg1 seg1 en1 en1b vddl vin vss lshift
-xls_seg2 seg2 en2 en2b vddl vin vss lshift
-xls_seg3 seg3 en3 en3b vddl vin vss lshift
-xls_seg4 seg4 en4 en4b vddl vin vss lshift
+xls_seg0 seg0 en0 vddl vin vss lshift_single
+xls_seg1 seg1 en1 vddl vin vss lshift_single
+xls_seg2 seg2 en2 vddl vin vss lshift_single
+xls_seg3 seg3 en3 vddl vin vss lshift_single
+xls_seg4 seg4 en4 vddl vin vss lshift_single
 
 * Buffer and charge switch
 xbuf fire gate vin vss superbuf
@@ -22,10 +22,5 @@ cwire_en1 en1 vss 3f
 cwire_en2 en2 vss 3f
 cwire_en3 en3 vss 3f
 cwire_en4 en4 vss 3f
-cwire_en0b en0b vss 1f
-cwire_en1b en1b vss 1f
-cwire_en2b en2b vss 1f
-cwire_en3b en3b vss 1f
-cwire_en4b en4b vss 1f
 
 .ends armquant_ana

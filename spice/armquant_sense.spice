@@ -20,11 +20,13 @@ xls_trim5 trim5 tr5 tr5b vddl vin vss lshift
 xls_rng0 rng0 rg0 rg0b vddl vin vss lshift
 xls_rng1 rng1 rg1 rg1b vddl vin vss lshift
 xls_cal cal cal_h cal_hb vddl vin vss lshift
-xls_hlu hlu hlu_h hlu_hb vddl vin vss lshift
-xls_hld hld hld_h hld_hb vddl vin vss lshift
-xls_seln seln seln_h seln_hb vddl vin vss lshift
-xls_selp selp selp_h selp_hb vddl vin vss lshift
-xls_regen regen regen_h regen_hb vddl vin vss lshift
+
+* single output, complement unused
+xls_hlu hlu hlu_h vddl vin vss lshift_single
+xls_hld hld hld_h vddl vin vss lshift_single
+xls_seln seln seln_h vddl vin vss lshift_single
+xls_selp selp selp_h vddl vin vss lshift_single
+xls_regen regen regen_h vddl vin vss lshift_single
 
 * Clock phases and charge enables
 xphase clk cal_h regen_h seln_h selp_h lckn lckp samp sampb onn onp echo vddl vin vss phase
@@ -84,15 +86,10 @@ cwire_rg1b rg1b vss 10f
 cwire_cal_h cal_h vss 5f
 cwire_cal_hb cal_hb vss 5f
 cwire_hlu_h hlu_h vss 3f
-cwire_hlu_hb hlu_hb vss 1f
 cwire_hld_h hld_h vss 3f
-cwire_hld_hb hld_hb vss 1f
 cwire_seln_h seln_h vss 5f
-cwire_seln_hb seln_hb vss 1f
 cwire_selp_h selp_h vss 5f
-cwire_selp_hb selp_hb vss 1f
 cwire_regen_h regen_h vss 3f
-cwire_regen_hb regen_hb vss 1f
 
 * clock phases into the core
 cwire_lckn lckn vss 10f
