@@ -94,16 +94,27 @@ cstandin_gates gate 0 60f ; stand-in for the pswitch NAND2 inputs
 xdecshift dec decl vddl 0 dshift
 cstandin_ctrl decl 0 3f ; stand-in for the controller input
 
-* The trim nodes float by design. A 1 TOhm shunt on every node lets the
-* operating point converge without gmin stepping.
+* mismatch probe
+* Two identical hv NMOS at one bias carry the same current unless the
+* mismatch libraries drew each its own values, which tells a sample run from
+* a nominal one. They come last so that every other device draws as before.
+vprobe_gate probe_gate 0 0.5
+vprobe_a probe_a 0 1.0
+vprobe_b probe_b 0 1.0
+xprobe_a probe_a probe_gate 0 0 sg13_hv_nmos w=1u l=0.45u
+xprobe_b probe_b probe_gate 0 0 sg13_hv_nmos w=1u l=0.45u
+
+* The trim nodes float by design. A 1 TOhm shunt on every node gives them
+* a DC path.
 .options rshunt=1e12
-.save v(dec) v(vin) v(vddl) v(tapsrc) v(rgcoarse) v(rg0s) v(rg1s)
+.save v(dec) v(vin) v(vddl) v(tapsrc) v(rgcoarse) v(rg0s) v(rg1s) i(vprobe_a) i(vprobe_b)
 
 * Trip-point search: bisection on VOUT, one evaluation per run. Codes visited
 * are 0 and 63 for the range, 31 to 36, and 7, 8, 15, 16, 47 and 48, which
 * cover a carry of every bit and the step of bit 0. The fine range is
 * searched first, then the coarse range that the calibration takes when the
-* offset lies beyond the fine range's reach.
+* offset lies beyond the fine range's reach. A mismatch sample only needs
+* the centre code of the fine range.
 .control
 set noaskquit
 let vdd_v = 0
@@ -113,7 +124,11 @@ let coarse = 0
 let fine = 0
 let vrc0 = 0
 let vrc1 = 0
+let probe_sum = 0
+let spread = 0
+let sampled = 0
 let tripv = vector(64) * 0
+let known = vector(64) * 0
 let runs = 0
 let iv = 0
 let c = 0
@@ -125,6 +140,8 @@ let hi = 0
 let lo0 = 0
 let hi0 = 0
 let nhalf = 0
+let below = 0
+let above = 0
 let guess = 0
 let slope = 0.0011
 let pass = 0
@@ -149,20 +166,58 @@ let lsb_coarse_mv = 0
 let range_fine_mv = 0
 let rp = 0
 let nranges = 2
+
+* Every operating point here runs out the 100 iterations of the direct
+* Newton attempt before gmin stepping solves it, so we start with gmin
+* stepping. That saves about a tenth of each run.
+option noopiter
+
 op
 let vdd_v = v(vin)
 let vddl_v = v(vddl)
 let vtap_v = v(tapsrc)
-let coarse = v(rgcoarse)
+* Round the coarse range as the fine one is rounded. v(rgcoarse) reads one
+* ulp above 3 at codes 6 to 10, where the exact compare with fine then
+* failed and range 3 was searched twice.
+let coarse = floor(v(rgcoarse) + 0.5)
 let fine = floor(v(rg0s) / vddl_v + 0.5) + 2 * floor(v(rg1s) / vddl_v + 0.5)
 let vrc0 = (coarse - 2 * floor(coarse / 2)) * vddl_v
 let vrc1 = floor(coarse / 2) * vddl_v
+let probe_sum = abs(i(vprobe_a)) + abs(i(vprobe_b))
+let spread = abs(i(vprobe_a) - i(vprobe_b)) / (probe_sum + 1e-30)
 destroy all
-compose visit values 32 0 63 31 33 34 35 36 15 16 47 48 7 8
+
+* sample or nominal
+* Equal probe currents mean a nominal run. A spread between the two
+* thresholds, or probes carrying little more than the shunt current, cannot
+* be judged, and such a run falls back to the full search.
+if probe_sum < 1e-10
+  echo "mismatch probe carries no current, full search"
+else
+  if spread > 1e-3
+    let sampled = 1
+  else
+    if spread > 1e-9
+      echo "mismatch probe undecided (spread $&spread), full search"
+    end
+  end
+end
+echo "mismatch probe spread $&spread, sampled $&sampled"
+
+* The order only sets the guesses: each code between the ends is bracketed
+* on the line through its nearest searched neighbours.
+compose visit values 32 0 63 31 33 34 35 36 7 8 15 16 47 48
 compose steps values 31 32 33 35 15 47 7
 let nvisit = length(visit)
+* ngspice cannot index a vector of length one, so a sample keeps the list
+* and stops after its first code.
+if sampled = 1
+  let nvisit = 1
+  let nranges = 1
+end
 
 while rp < nranges
+  let known = vector(64) * 0
   let iv = 0
   while iv < nvisit
     let c = visit[iv]
@@ -193,21 +248,44 @@ while rp < nranges
     let hv = b * vddl_v
     alter vtr5 dc = $&hv
 
-    * bracket: wide at the centre code, else around the line through the ends
+    * bracket
+    * A nominal run brackets the centre code at 5 mV each way, on the grid
+    * and at the resolution of the 40 mV bracket. That holds the systematic
+    * offset (limit 2 mV) with room to spare, while sample offsets reach
+    * about 30 mV and keep the wide bracket.
     if iv = 0
-      let lo = -0.04
-      let hi = 0.04
-      let nhalf = 11
+      if sampled = 1
+        let lo = -0.04
+        let hi = 0.04
+        let nhalf = 11
+      else
+        let lo = -0.005
+        let hi = 0.005
+        let nhalf = 8
+      end
     else
       if iv < 3
         let lo = tripv[32] + (c - 32) * slope - 0.01
         let hi = tripv[32] + (c - 32) * slope + 0.01
         let nhalf = 9
       else
-        let guess = tripv[0] + (tripv[63] - tripv[0]) * c / 63
-        let lo = guess - 0.0012 * slope / 0.0011
-        let hi = guess + 0.0012 * slope / 0.0011
-        let nhalf = 6
+        * Interpolated between the nearest searched codes, the guess misses
+        * by under 0.4 mV at tt, so half the former bracket with one halving
+        * less keeps the resolution. The line through the end codes missed
+        * the coarse range's centre by 2 mV and sent every code there to the
+        * wide retry.
+        let below = c - 1
+        while known[below] = 0
+          let below = below - 1
+        end
+        let above = c + 1
+        while known[above] = 0
+          let above = above + 1
+        end
+        let guess = tripv[below] + (tripv[above] - tripv[below]) * (c - below) / (above - below)
+        let lo = guess - 0.0006 * slope / 0.0011
+        let hi = guess + 0.0006 * slope / 0.0011
+        let nhalf = 5
       end
     end
     let lo0 = lo
@@ -244,60 +322,67 @@ while rp < nranges
       end
     end
     let tripv[c] = (lo + hi) / 2
+    let known[c] = 1
     let tp = tripv[c] * 1000
     echo "range $&rp code $&c trip $&tp mV after $&runs runs"
     let iv = iv + 1
   end
 
-  * largest and smallest step between visited neighbours, and the reach
-  let lsb = -1
-  let lsbmin = 1
-  let is = 0
-  while is < length(steps)
-    let c = steps[is]
-    let st = tripv[c + 1] - tripv[c]
-    if st > lsb
-      let lsb = st
-    end
-    if st < lsbmin
-      let lsbmin = st
-    end
-    let is = is + 1
-  end
-  let up = tripv[63] - tripv[32]
-  let down = tripv[32] - tripv[0]
-  if down < up
-    let up = down
-  end
-
-  if rp = 0
-    let lsb_mv = lsb * 1000
-    let lsb_min_mv = lsbmin * 1000
-    let range_fine_mv = up * 1000
+  if sampled = 1
     let untrimmed_mv = abs(tripv[32]) * 1000
-    let lsb_coarse_mv = lsb_mv
-    let range_mv = range_fine_mv
-    let slope = (tripv[63] - tripv[0]) / 63
-    if coarse = fine
-      let nranges = 1
-    else
-      let slope = slope * 1.4
-      alter vrg0 dc = $&vrc0
-      alter vrg1 dc = $&vrc1
-    end
   else
-    let lsb_coarse_mv = lsb * 1000
-    let range_mv = up * 1000
+    * largest and smallest step between visited neighbours, and the reach
+    let lsb = -1
+    let lsbmin = 1
+    let is = 0
+    while is < length(steps)
+      let c = steps[is]
+      let st = tripv[c + 1] - tripv[c]
+      if st > lsb
+        let lsb = st
+      end
+      if st < lsbmin
+        let lsbmin = st
+      end
+      let is = is + 1
+    end
+    let up = tripv[63] - tripv[32]
+    let down = tripv[32] - tripv[0]
+    if down < up
+      let up = down
+    end
+
+    if rp = 0
+      let lsb_mv = lsb * 1000
+      let lsb_min_mv = lsbmin * 1000
+      let range_fine_mv = up * 1000
+      let untrimmed_mv = abs(tripv[32]) * 1000
+      let lsb_coarse_mv = lsb_mv
+      let range_mv = range_fine_mv
+      let slope = (tripv[63] - tripv[0]) / 63
+      if coarse = fine
+        let nranges = 1
+      else
+        let slope = slope * 1.4
+        alter vrg0 dc = $&vrc0
+        alter vrg1 dc = $&vrc1
+      end
+    else
+      let lsb_coarse_mv = lsb * 1000
+      let range_mv = up * 1000
+    end
   end
   let rp = rp + 1
 end
 
 echo "runs = $&runs"
-echo "lsb_mv = $&lsb_mv"
-echo "lsb_min_mv = $&lsb_min_mv"
-echo "range_mv = $&range_mv"
-echo "range_fine_mv = $&range_fine_mv"
-echo "lsb_coarse_mv = $&lsb_coarse_mv"
+if sampled = 0
+  echo "lsb_mv = $&lsb_mv"
+  echo "lsb_min_mv = $&lsb_min_mv"
+  echo "range_mv = $&range_mv"
+  echo "range_fine_mv = $&range_fine_mv"
+  echo "lsb_coarse_mv = $&lsb_coarse_mv"
+end
 echo "untrimmed_mv = $&untrimmed_mv"
 .endc
 .end

@@ -403,14 +403,35 @@ Charge edge cut by the start of the tail
    now counts only edges that rise after the tail starts. The rerun on commit
    5f02a12 with that change met every regulation row (0.60 mV at 100 uA).
 
-Trim bench searches range 3 twice (open)
-   The trim bench should skip its coarse-range search where the coarse range
-   is the fine one (codes 6 to 10). In the CI run of commit de9bc68 the skip
-   did not take effect at codes 7 and 8. Both passes there searched range 3
-   and agree within the bisection's resolution (range_mv 39.7 mV from the
-   repeat at tt code 7), but the repeat adds runs to every trim run at those
-   codes and pushed CI to 92 minutes. The comparison of the two range values
-   is to be traced and mended.
+Trim bench searches range 3 twice
+   The trim bench reads the coarse range back from the operating point and
+   skips its second search where that range equals the fine one (codes 6
+   to 10). At those codes v(rgcoarse) reads one ulp above 3, while the fine
+   range was rounded to exactly 3, and the control language's exact compare
+   failed, so range 3 was searched twice. The coarse range is now rounded
+   like the fine one, and codes 7 and 8 search a single range. Each inner
+   code's bracket is now guessed between its nearest searched neighbours.
+   The line through the end codes had missed the coarse range's centre by
+   about 2 mV, which sent every inner code there to the wide retry.
+   Mismatch samples, which a pair of identical probe transistors at the end
+   of the netlist tells apart from nominal runs, search only the centre
+   code. At tt a code-1 run takes 162 transients instead of 260, a code-7 run
+   81 instead of 210 and a sample 11 instead of 280 (208 s, 104 s and 13 s
+   of CPU against 381 s, 276 s and 392 s, single runs on a shared machine),
+   with every figure within the bisection's resolution.
+
+Single-output level shifter
+   Ten of the 23 level shifters drove a complement that nothing used
+   (hlu_h, hld_h, seln_h, selp_h, regen_h and the segment enables), each
+   through an output inverter of two PSP transistors. Those ten are now
+   lshift_single, which is lshift without that inverter, so its power-up
+   state and its switching from a 1.08 V input are those of lshift. The
+   whole circuit drops from 612 to 592 transistors. The output still comes
+   from x, because y floats at power-up without VDDL. When VDDL falls after
+   operation, the low node of the core is held by its charge alone, in both
+   shifters, so an output that was high keeps its level on a floating x. At
+   ss_hot that node drifted by about 40 mV in 200 us, far longer than the
+   0.6 us to 1.5 us after which the armed flag ends the charge.
 
 Regulation rows outside the CI time
    The regulation rows need 12 regulate runs (codes 1, 7 and 14 at four

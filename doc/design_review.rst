@@ -2,7 +2,8 @@ Design review findings
 ======================
 
 The plan was read by reviewers who had no part in it, in two rounds, and the
-first circuit was read again block by block in a third. Each finding was
+first circuit was read again block by block in a third. A fourth round
+worked the CPU budget and the drawn core from the measured results. Each finding was
 worked as a concrete failing case. The table keeps what was found,
 how the design answers it, and which test or run covers it. Where the run
 has not been made yet, the entry says so and the item stands in
@@ -196,3 +197,70 @@ has not been made yet, the entry says so and the item stands in
        pending list (design notes, Regulation rows outside the CI time).
      - tests/cases/phase_stop.sp with the counts in the design notes; the
        whole-circuit runs and the CI wall time in the README
+   * - R22
+     - A looser step control is not available. With chgtol 1e-13 added to
+       gear, reltol 1e-3 and trtol 0.25, 4 of 4 whole regulate runs stopped
+       with 'timestep too small' (tt codes 7, 1 and 14 at 3.26, 3.76 and
+       38.3 us, ff_cold code 7 at 6.26 us).
+     - high
+     - The CPU budget counts only fewer simulated cycles and fewer
+       transistors. A later change of wire estimates is counted again on
+       whole runs before it changes the step control.
+     - counted runs in the design notes (Whole circuit)
+   * - R23
+     - The 12 regulate runs of the regulation rows do not fit the CI time
+       beside the other rows: 820 to 910 CPU minutes, 103 to 114 minutes on
+       8 cores.
+     - high
+     - The code-7 runs end after the 100 uA window, calibration takes at
+       most 40 cycles (R26), the regulate preset sits just above the
+       highest trip point (R27), the trim bench searches range 3 once and
+       its mismatch samples search the centre code alone, and the safety
+       cases start their stop earlier. The README keeps the CPU ledger.
+     - CI wall time with the regulate bench uncapped, and the ledger, in
+       the README (Simulation cost)
+   * - R24
+     - The track bench cannot run its rows on transistors, because one trim
+       step of the tracking takes about 320 us.
+     - medium
+     - Drift following is a record for the model. The transistor track
+       bench checks one vote in regulation.
+     - comes with background tracking and the model, both still in
+       ``signoff/pending``
+   * - R25
+     - The trim cells cannot absorb the extracted wiring at their present
+       totals. On the first drawn core the extracted trim is not monotonic
+       and the centre-code trip point misses the systematic-offset row.
+     - high
+     - Every inner node of a trim cell gets the same drawn wire, counted
+       inside the cell total, and the arrays are sized again from the trim
+       bench on the extracted core.
+     - comes with the hand-planned floorplan; ``vsacore_layout`` stands in
+       ``signoff/pending``
+   * - R26
+     - A 40-cycle calibration that keeps five-vote majorities on the lower
+       bits takes 48 cycles at code 14, and noise rather than single
+       decisions sets the tail of the residual.
+     - medium
+     - Every trim bit is decided once, the echo wait overlaps the seven
+       cycles of tap settling, and majorities of seven at the final code
+       and at the code above it move the trim by one LSB where both point.
+       Calibration takes 37 cycles at codes 6 to 10 and 39 elsewhere.
+     - controller directed test (lengths printed, a flipped MSB decision);
+       offset and calibration_cycles rows
+   * - R27
+     - A regulate preset just above the tap charges at once wherever the
+       residual puts the trip point above it, and the first counted event
+       then waits a whole limit cycle.
+     - low
+     - The preset is the tap plus half the largest trim LSB at that supply
+       plus the 0.3 mV kick budget.
+     - regulate run lengths in the README ledger
+   * - R28
+     - The layout script is a small general router whose long rows put 9 fF
+       to 13 fF on the trim cells' inner nodes.
+     - medium
+     - A hand-planned floorplan, with the trim cell drawn once and arrayed
+       by abutment.
+     - comes with the drawn core's next revision; ``vsacore_layout`` stands
+       in ``signoff/pending``
