@@ -89,7 +89,7 @@ The rows that are not met, the rows that CI does not run whole, and every part t
 | RST_N | VDDL | must stay low until VIN has reached 3.0 V and VDDL is in range |
 | CODE[3:0] | VDDL | tap select; 0 and 15 turn the rail off; a code is taken after two equal samples |
 
-Calibration runs after reset release and after every code change. It takes 57 clock cycles from reset release in the controller's directed test, or 55 at codes 6 to 10, where the fine trim range is also the coarse one and the range check is skipped. The calibration takes the coarse trim range only when the offset lies beyond the fine range's reach. A code glitch shorter than two samples is ignored, a reset or code change during calibration restarts it, and a lost clock echo drops regulation until the echo returns and calibration has run again.
+Calibration runs after reset release and after every code change. It takes 39 clock cycles from reset release in the controller's directed test, or 37 at codes 6 to 10, where the fine trim range is also the coarse one and the range check is skipped. The six trim bits are decided once each, and majorities of seven votes at the final code and at the code above it then move the trim by one LSB where both point, so a wrong upper-bit decision close to the trip point costs at most that LSB step. The calibration takes the coarse trim range only when the offset lies beyond the fine range's reach. A code glitch shorter than two samples is ignored, a reset or code change during calibration restarts it, and a lost clock echo drops regulation until the echo returns and calibration has run again.
 
 ## Building and testing
 
@@ -97,10 +97,10 @@ The project needs the `signoff` command, ngspice 45 with the IHP SG13G2 kit unde
 
 | Command | What it does |
 |---|---|
-| `make regulate` | the main job: the regulate bench at code 7, typical corner, run whole without the CI cap (`CORNER=` and `CODE=` select others) |
+| `make regulate` | the main job: the regulate bench at code 7, typical corner, run whole (`CORNER=` and `CODE=` select others); at code 7 the run ends after the 100 uA window, at other codes it goes on through the load step and the 1 mA tail |
 | `make check` | the test command: builds the controller, synthesises it, runs the tcltest and Icarus tests, runs `signoff run` whole on `signoff/armquant.toml` and prints `signoff/pending` |
 | `make test` | the tcltest and Icarus tests alone |
-| `make bench BENCH=trim CORNER=ss_cold` | one bench at one corner, without the CI caps |
+| `make bench BENCH=trim CORNER=ss_cold` | one bench at one corner, with longer time guards than CI |
 | `make crossings` | each block's shortest bench at the crossing corners, results under build/crossings |
 
 ## Simulation cost
