@@ -435,31 +435,36 @@ Single-output level shifter
 
 Regulation rows outside the CI time
    The regulation rows need 12 regulate runs (codes 1, 7 and 14 at four
-   corners). A run is reset, about 28 us of calibration, the wait for the
-   first charge event after an idle cycle at 100 uA, one whole 100 uA limit
-   cycle, 20 us at 1 mA and two 1 mA limit cycles. The 100 uA limit cycle
-   lasts the quantum over 0.1 mV/us, 8 us at ss_hot and up to 40 us at
-   ff_cold. At tt the runs simulated 81.5 us to 95.5 us, and from the quanta
-   we estimate 65 us at ss_hot and up to 120 us at ff_cold, at about 27 CPU
-   seconds per microsecond: about 500 CPU minutes for the 12 runs. The CI
-   run of commit 455d9e5 spent about 510 CPU minutes (the sum of its runs'
-   durations) on everything else, 281 of them in the 24 offset runs. Together that is over 1000 CPU minutes, 126 minutes on 8
-   cores if every core were busy to the end.
+   corners). With a 57-cycle calibration, the tank preset half a quantum
+   above the ideal tap and every run going on through the load step and the
+   1 mA tail, they came to about 500 CPU minutes, and the clean-clone CI run
+   of commit de9bc68 already took 92 minutes with the regulate bench cut
+   after 2 minutes. The fix was fewer simulated cycles and fewer
+   transistors. Calibration decides each trim bit once and ends in 39 cycles
+   (37 at codes 6 to 10). The code-7 runs end after the 100 uA window. The
+   preset sits half the largest LSB plus 0.3 mV above the ladder tap, which
+   lies below the ideal tap by its share of the drop on the reference's
+   50 ohm. The trim bench lost its repeated search, ten level shifters their
+   unused output inverter, and the safety cases 6 us. The clean-clone CI run
+   of commit dd767fa then ran the regulate bench whole, spent 318 CPU minutes
+   on it and 673 in all, and took 89 minutes. The run of commit 49460a9,
+   with the same benches and netlists, took 291 and 640 CPU minutes and
+   85 minutes.
 
-   The order does not help either. signoff starts the runs in the order of
-   the rows, the locked rows first, so the project rows' long runs (the late
-   supply case, 27 minutes, and the two safety cases, 19 minutes each)
-   start only after the last locked row's run has started. In that CI run
-   they started at 50 minutes and the late supply case ended at 77.
-
-   Applying the 100 uA load through calibration does not shorten a run,
-   because the first limit cycle after the catch-up charges is short and an
-   event counts only after an idle cycle. The remaining savings that we can
-   see are each below a fifth of the total: a level shifter without its
-   second output inverter (46 transistors), trap integration if counted runs
-   allow it, and a coarser step in the kick bench. So the regulation rows
-   stay out of CI: the regulate bench is cut after 2 minutes there, its rows
-   stand in the pending list, and they are run whole with ``make regulate``.
+Stops at ff_cold after the handover
+   In that run the regulate runs at ff_cold, codes 7 and 14, stopped with
+   'timestep too small', at 20.75 us (a CLK rising edge) and at 26.0 us (a
+   CLK falling edge, where the charge window opens), each within a few
+   cycles of the handover to regulation. The other ten runs finished, and
+   every run logs 'Too many iterations without convergence' at the stop
+   that the bench sets on the handover. On commit 1860610 ff_cold code 7 had
+   finished and code 14 had stopped at 114.8 us. A stop moves with every
+   change of netlist or stimulus (tool notes, Whole-circuit stops), and the
+   shorter calibration, the preset and the single-output level shifters
+   changed both here, so these two stops say no more than that ff_cold is
+   where the step control is thinnest. The cause is not found, and the two
+   runs stand in the pending list. This is the first recorded attempt on
+   this circuit.
 
 Comparator core layout
 ----------------------

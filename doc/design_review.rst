@@ -192,9 +192,8 @@ has not been made yet, the entry says so and the item stands in
        carries a wire estimate and the whole circuit runs with gear,
        reltol 1e-3 and trtol 0.25. The offset bench holds the sense path
        without the switch, and the controller's output buffers left the
-       harness. A regulate run still takes 40 to 55 CPU minutes, so the 12
-       regulate runs of the rows do not fit in the CI time and stand in the
-       pending list (design notes, Regulation rows outside the CI time).
+       harness. The regulate runs then still took 40 to 55 CPU minutes
+       each and did not fit the CI time until the changes of R23.
      - tests/cases/phase_stop.sp with the counts in the design notes; the
        whole-circuit runs and the CI wall time in the README
    * - R22

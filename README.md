@@ -20,41 +20,40 @@ Armquant is a clocked, bias-free, digitally regulated rail for IHP SG13G2. It ho
 
 ## Results
 
-Every figure below is from the schematic (hand-written transistor netlists with wire estimates on every net) unless its source says extracted. The comparator core is drawn (`make layout`) and signed off on its own configuration, but the whole-circuit rows still simulate its schematic, because on the extracted core the trim and the centre-code trip point miss (see Drawn core). The real-number model does not exist yet. Each names the run that made it. `sim BENCH` is `signoff sim signoff/armquant.toml BENCH` at the corners named, run on 2026-12-23 on the netlist of this commit, and `CI` is the sign-off step of the clean-clone CI run recorded under Simulation cost.
+Every figure below is from the schematic (hand-written transistor netlists with wire estimates on every net) unless its source says extracted. The comparator core is drawn (`make layout`) and signed off on its own configuration, but the whole-circuit rows still simulate its schematic, because on the extracted core the trim and the centre-code trip point miss (see Drawn core). The real-number model does not exist yet. Each names the run that made it.
 
 | Figure | Limit | Result | Run | Source |
 |---|---|---|---|---|
-| Cycle-averaged error against the ladder tap, 100 uA, code 7 (main_tt, main) | at most 5 mV | 1.04 mV (tt), 0.70 mV (ss_hot), 0.83 mV (ss_cold), 1.51 mV (ff_cold) | regulate uncapped, commit 1860610 | schematic |
-| Same, codes 1 and 14 (error_100u) | at most 5 mV (stretch 3 mV) | code 1: 0.88, 0.60, 0.77, 1.29 mV; code 14: 0.61, 0.04, 0.19 mV (tt, ss_hot, ss_cold, ff_cold); ff_cold code 14 stopped at 114.8 us | as above; ss_hot code 1 from a rerun on commit 5f02a12 with this commit's mended tail count | schematic |
-| Cycle-averaged error, 1 mA, codes 1, 7 and 14 (error_1m) | at most 5 mV (stretch 3 mV) | 0.02 mV to 1.02 mV (ff_cold, code 7) | as above | schematic |
-| Ripple at 1 mA, codes 1, 7 and 14 | at most 7 mV | 0.97 mV to 3.00 mV (ff_cold, codes 1 and 7) | as above | schematic |
-| Recovery after the step to 1 mA, codes 1, 7 and 14 | at most 20 us | 0 us in every run (the one-limit-cycle average never leaves the 2 mV band) | as above | schematic |
-| VIN current at 100 uA, codes 1, 7 and 14 | at most 15 uA at tt (stretch 8 uA) | 6.28, 5.97 and 5.84 uA (tt); 5.05 uA to 7.76 uA at the other corners | as above | schematic |
-| Kick difference, regulation against calibration, codes 1 and 14 | at most 0.3 mV (project) | 0.012 mV to 0.135 mV over the four corners | sim kick | schematic |
-| Trim LSB, codes 1, 7, 8, 14 | at most 1.5 mV | 0.80 mV (ff_cold, code 14) to 1.46 mV (ss_hot, code 14) | sim trim, four corners | schematic |
-| Trim range each way with the calibration's range choice, codes 1 and 14, ff_cold | at least 30 mV (project) | 39.3 mV (code 1) and 35.8 mV (code 14); the fine ranges reach 28.1 mV and 24.3 mV, and the coarse steps are 1.35 mV and 1.16 mV | sim trim at ff_cold, commit aa9cd60 | schematic |
-| Trim range each way, fine range, codes 1, 7, 8, 14 | at least 30 mV (project) | 30.7 mV to 44.6 mV at tt, ss_hot and ss_cold and at codes 7 and 8 at ff_cold | sim trim, four corners, commit 8c79e3b | schematic |
-| Trip point at the centre trim code, no mismatch, codes 1 and 14 | -2 mV to 2 mV (project) | -0.25 mV to 0.02 mV over the four corners | sim evaluate, four corners | schematic |
-| Evaluation at 1 mV, ss_cold | at most 40 ns | 1.44 ns (code 1), 0.76 ns (code 14) | sim evaluate | schematic |
-| Latch input noise, rms, codes 1 and 14 (an estimate from .noise) | reported | 575 uV (code 1) and 322 uV (code 14) at tt; 242 uV to 791 uV over the corners | sim noise, four corners | schematic |
-| Noise left after five votes (an estimate from .noise) | reported | 307 uV (code 1) and 172 uV (code 14) at tt; 129 uV to 422 uV over the corners | sim noise, four corners | schematic |
-| Tap settling, code 1 to 14, held Cdec to 0.1 mV | at most 6 us (project) | 2.25 (ff_cold), 2.75 (tt), 2.75 (ss_cold), 3.25 us (ss_hot) | sim ladder, four corners, 5 kOhm ladder units, before the ladder bench's added wire estimates (which moved the 10 kOhm figures by under 1 %) | schematic |
-| Tap settling, code 1 to 8 | at most 6 us (project) | 3.25 (ff_cold), 4.25 (tt), 5.25 (ss_cold), 5.25 us (ss_hot) | as above | schematic |
-| Reference current from VREF | reported | 33.3 uA (ss_hot) to 41.3 uA (ff_cold), 37.0 uA at tt | as above | schematic |
+| Cycle-averaged error against the ladder tap, 100 uA, code 7 (main_tt, main) | at most 5 mV | 0.95 mV (tt), 0.65 mV (ss_hot), 0.78 mV (ss_cold); ff_cold stopped at 20.75 us | CI | schematic |
+| Same, codes 1 and 14 (error_100u) | at most 5 mV (stretch 3 mV) | code 1: 0.84, 0.59, 0.76, 1.29 mV (tt, ss_hot, ss_cold, ff_cold); code 14: 0.70, 0.15, 0.28 mV (tt, ss_hot, ss_cold); ff_cold code 14 stopped at 26.0 us | CI | schematic |
+| Cycle-averaged error, 1 mA, codes 1 and 14 (error_1m) | at most 5 mV (stretch 3 mV) | 0.03 mV to 0.60 mV (ff_cold, code 1) | CI | schematic |
+| Ripple at 1 mA, codes 1 and 14 | at most 7 mV | 0.97 mV to 3.00 mV (ff_cold, code 1) | CI | schematic |
+| Recovery after the step to 1 mA, codes 1 and 14 | at most 20 us | 0 us in every finished run (the one-limit-cycle average never leaves the 2 mV band) | CI | schematic |
+| VIN current at 100 uA, codes 1 and 14 | at most 15 uA at tt (stretch 8 uA) | 6.28 and 5.84 uA (tt); 5.97 uA at code 7, tt; 5.05 uA to 7.76 uA at the other corners | CI | schematic |
+| Kick difference, regulation against calibration, codes 1 and 14 | at most 0.3 mV (project) | 0.0004 mV to 0.025 mV over the four corners | CI | schematic |
+| Trim LSB, codes 1, 7, 8, 14 | at most 1.5 mV | 0.80 mV (ff_cold, code 14) to 1.46 mV (ss_hot, code 14); at code 1 1.22 mV (tt), 1.40 mV (ss_hot), 1.44 mV (ss_cold), 0.95 mV (ff_cold) | CI | schematic |
+| Trim range each way with the calibration's range choice, codes 1, 7, 8, 14 | at least 30 mV (project) | 31.3 mV (ff_cold, code 8) to 64.6 mV (ss_hot, code 14); at ff_cold the fine ranges of codes 1 and 14 reach 28.1 mV and 24.3 mV, and the coarse steps are 1.36 mV and 1.17 mV | CI | schematic |
+| Trip point at the centre trim code, no mismatch, codes 1 and 14 | -2 mV to 2 mV (project) | -0.25 mV to 0.02 mV over the four corners | CI | schematic |
+| Evaluation at 1 mV, ss_cold | at most 40 ns | 1.44 ns (code 1), 0.76 ns (code 14) | CI | schematic |
+| Latch input noise, rms, codes 1 and 14 (an estimate from .noise) | reported | 575 uV (code 1) at tt; 242 uV to 791 uV over the corners | CI | schematic |
+| Noise left after five votes (an estimate from .noise) | reported | 307 uV (code 1) at tt; 129 uV to 422 uV over the corners | CI | schematic |
+| Tap settling, code 1 to 14, held Cdec to 0.1 mV | at most 6 us (project) | 2.25 us to 3.25 us (ss_hot) | CI | schematic |
+| Tap settling, code 1 to 8 | at most 6 us (project) | 3.75 us to 5.25 us (ss_hot) | CI | schematic |
 | Charge quantum, every code, ss_hot | at least 0.6 mV | 0.814 mV (code 14) to 1.166 mV | CI | schematic |
 | Charge quantum, every code, ff_cold | at most 5.5 mV | 2.87 mV to 3.98 mV (code 14) | CI | schematic |
 | Reset pulse | 10 ns to 20 ns (project) | 11.5 ns (ff_cold) to 15.9 ns (ss_hot) | CI | schematic |
-| Armed flag cleared after the last edge | 0.6 us to 1.5 us (project) | 0.71 us (ff_cold) to 1.05 us (ss_cold) | CI | schematic |
-| Residual offset under mismatch, 12 samples each at codes 1 and 14, tt | at most 1.5 mV | 0.01 mV to 1.00 mV in all 24 samples | offset bench of the clean-clone CI run of commit 8c79e3b (read from its run logs) | schematic |
-| Calibration length under mismatch, from reset release | at most 64 cycles | 54 to 55 cycles | as above | schematic |
-| Offset before trim, the trim bench's own mismatch samples, codes 1 and 14, tt | reported | 0.76 mV to 29.4 mV | CI of commit 455d9e5 | schematic |
-| VOUT rise after the clock stops low or VDDL falls first, code 7, tt | at most 1 quantum (project) | 0 quanta in both cases | CI of commit 455d9e5 | schematic |
-| Residual offset after VIN ramps in 50 us, reset released on arrival, code 14, tt | at most 1.5 mV (project) | 0.49 mV | CI of commit 455d9e5 | schematic |
+| Armed flag cleared after the last edge | 0.6 us to 1.5 us (project) | 0.71 us (ff_cold) to 1.05 us | CI | schematic |
+| Residual offset under mismatch, 12 samples each at codes 1 and 14, tt | at most 1.5 mV | 0.02 mV to 0.86 mV in all 24 samples | CI | schematic |
+| Calibration length under mismatch, from reset release | at most 64 cycles | 38 to 39 cycles | CI | schematic |
+| Offset before trim, the trim bench's own mismatch samples, codes 1 and 14, tt | reported | 0.76 mV to 29.4 mV | CI | schematic |
+| VOUT rise after the clock stops low or VDDL falls first, code 7, tt | at most 1 quantum (project) | 0 quanta in both cases | CI | schematic |
+| Residual offset after VIN ramps in 50 us, reset released on arrival, code 14, tt | at most 1.5 mV (project) | 0.27 mV | CI | schematic |
 | dshift delay | at most 20 ns (project) | 0.45 ns (ff_cold) to 1.26 ns (ss_hot) | CI | schematic |
+| Level shifters at power-up with the input low, both kinds | low (project) | low at every corner | CI | schematic |
 | Controller reset test, unknown outputs | 0 | 0 | make logic-reset | RTL |
-| Calibration length in the controller's directed test | at most 64 cycles | 55 cycles (code 7) and 57 cycles (code 14) from reset release | make test-logic | RTL |
+| Calibration length in the controller's directed test | at most 40 cycles (plan) | 37 cycles (codes 6 to 10) and 39 cycles (other codes) from reset release | make test-logic | RTL |
 
-The regulate figures come from `signoff sim build/whole.toml regulate --corner tt,ss_hot,ff_cold,ss_cold --at code=1,7,14` (the CI configuration with the time caps lifted) on commit 1860610. That run's ss_hot code 1 read no figure, because a charge event that the end of the recovery window cut was counted by the bench and not by the post script; the bench now skips such an edge, and the rerun on commit 5f02a12 with that change gives the figures above. ff_cold code 14 stopped with 'timestep too small' at 114.8 us, the one stop in these 13 runs. They predate the calibration's range choice (two more cycles of calibration) and the 5 kOhm ladder units of this commit, and were not rerun. In CI the regulate bench is cut after 2 minutes, because its 12 runs do not fit in the CI time beside the other rows, so every regulation row stands in `signoff/pending`. The offset bench's mismatch samples are other circuits than the trim bench's samples of the same number, since ngspice draws mismatch in netlist order (design notes, Mismatch draws follow the netlist).
+CI in this table is the sign-off step of the clean-clone CI run of commit 49460a9 recorded under Simulation cost, read from its report and run folders. The regulate bench runs whole there. Ten of its twelve runs met every regulation row. The runs at ff_cold, codes 7 and 14, stopped with 'timestep too small' early in regulation (at 20.75 us, a CLK rising edge, and at 26.0 us, a CLK falling edge), so main, error_100u, error_1m, ripple_1m and recovery stand in `signoff/pending` for those two runs (design notes, Stops at ff_cold after the handover). At code 7 the regulate run ends after the 100 uA window, because main_tt and main need only that error. The code-1 trim LSB sits above the 1.2 mV that the calibration's residual budget allows at ss_hot and ss_cold, which is also listed there. The offset bench's mismatch samples are other circuits than the trim bench's samples of the same number, since ngspice draws mismatch in netlist order (design notes, Mismatch draws follow the netlist).
 
 `make crossings` runs each block's shortest bench at four corners beyond the sign-off set: ss_cold, ff_hot_3v0 (ff, 105 C, VIN 3.0 V, VDDL 1.08 V, fast passives), ss_mos_bcs_rc (slow transistors with fast passives) and ff_mos_wcs_rc (fast transistors with slow passives). It ran once on 2026-12-23 on the netlist of this commit. Every row met at every crossing (quantum 1.18 mV to 2.44 mV, evaluation at most 1.44 ns, centre-code trip point within 0.18 mV, reset pulse 11.6 ns to 15.5 ns, armed flag cleared after 0.67 us to 1.05 us, dshift at most 1.24 ns, level shifter default low, tap settling 3.75 us to 4.75 us), except two. The mid-scale tap settling missed as at the sign-off corners (6.25 us to 8.25 us), before the ladder units went to 5 kOhm. The ladder bench stopped with 'timestep too small' at 16 us at ss_mos_bcs_rc. That bench lacked the wire estimates that the sense path carries on the taps, the select lines and the controller stand-in's nets; with them it stopped in 0 of 14 step variants there, against 4 of 14 before (design notes, Crossing corners), and read 6.25 us for the mid-scale settling with the 10 kOhm units. `make crossings` was not run again after these changes.
 
@@ -105,19 +104,26 @@ The project needs the `signoff` command, ngspice 45 with the IHP SG13G2 kit unde
 
 ## Simulation cost
 
-The whole circuit holds about 640 transistors, all PSP models, and ngspice spends most of its time evaluating them. It runs with gear, reltol 1e-3 and trtol 0.25, set in `benches/harness.inc`. Looser settings stop with 'timestep too small' when the Newton iterates at a clock edge or at a latch's regeneration run away to NaN (design notes, Whole circuit). The figures below were taken on this machine (8 cores) with about eight simulations sharing it, from the start and end times of each run.
+The whole circuit holds 592 transistors, all PSP models, and ngspice spends most of its time evaluating them. It runs with gear, reltol 1e-3 and trtol 0.25, set in `benches/harness.inc`. Looser settings stop with 'timestep too small' when the Newton iterates at a clock edge or at a latch's regeneration run away to NaN (design notes, Whole circuit). A whole-circuit run costs about 27 CPU s per simulated us, and a sense-path run (offset, late_vin) about 20 s.
 
-| Run | Simulated | CPU | Per simulated us |
-|---|---|---|---|
-| regulate, tt, code 7 (make regulate, this netlist) | 85.5 us | about 39 min | about 27 s |
-| regulate, tt, code 7 (commit 54ad46f) | 81.5 us | about 37 min | about 27 s |
-| regulate, tt, codes 1 and 14 (commit 54ad46f) | 87.0 us, 95.5 us | about 43 min each | about 28 s |
-| offset, tt, codes 1 and 14 (sense path only), and each of its 24 mismatch runs in CI | 33 us | 10 to 12 min each | about 20 s |
-| regulate, tt, reltol 1e-4 and trtol 1 | cut at 50 min, still at 100 uA | 50 min | |
+The ledger below is from the sign-off step of the clean-clone CI run of commit 49460a9, with eight simulations side by side. Each run's CPU time is taken as the time between its deck and its last output file, since every run is one single-threaded ngspice.
 
-At these speeds the 12 regulate runs of the regulation rows need about 500 CPU minutes. At tt a run simulates 81.5 us to 95.5 us, and from the quanta we estimate 65 us at ss_hot and up to 120 us at ff_cold, where the quantum and so the 100 uA limit cycle are largest. The CI run below spent about 510 CPU minutes (the sum of its runs' durations) on every other row, 281 of them in the 24 offset runs. Over 1000 CPU minutes do not fit in the CI time on 8 cores, and signoff starts the project rows' long runs (safety and late_vin) only after every locked row's run has started. CI therefore cuts the regulate bench after 2 minutes, and the regulation rows stand in `signoff/pending`. `make regulate` and `make bench` run the same benches without the caps. The cheaper step controls that we tried, and why each was dropped, are in the design notes (Cheaper time steps tried).
+| Bench | Runs | Simulated each | CPU minutes, sum | Longest run, minutes |
+|---|---|---|---|---|
+| regulate, codes 1, 7 and 14 at four corners | 12 | 39.5 us (ss_hot, code 7) to 89.5 us (ff_cold, code 1) | 291 | 41 |
+| offset, 12 samples at codes 1 and 14, tt | 24 | about 26 us | 206 | 11 |
+| trim, codes 1, 7, 8, 14 at four corners and 24 samples | 40 | | 45 | 4 |
+| kick, codes 1 and 14 at four corners | 8 | | 35 | 5 |
+| safety, two cases at tt | 2 | 35 us | 21 | 10 |
+| late_vin, code 14, tt | 1 | 78 us | 15 | 15 |
+| ladder, lshift, evaluate, noise, phase, quantum | 56 | | 27 | 2 |
+| total | 143 | | 640 | |
 
-A clean clone of commit de9bc68, run as `bash .ci/run` with an empty HOME on this 8-core machine, took 5518 s (92 minutes) and ended with SIGNOFF OPEN for armquant and SIGNOFF PASS for vsacore. That is over the 90-minute goal. The trim bench now searches two ranges, and at codes 7 and 8 it searches the same range twice, because its check for an equal coarse range does not take; its 24 mismatch runs and 16 corner runs took most of the added time. The landing check of commit 1860610 passed in 3542 s (59 minutes). A clean clone of commit 455d9e5 (the same benches, configuration and pending rows as this commit, whose later changes are to documents and pending texts only), run as `bash .ci/run` with an empty HOME on this 8-core machine, took 4678 s (78 minutes), 4670 s of it in the sign-off step, and ended with SIGNOFF OPEN. For its first 16 minutes it shared the machine with the end of an earlier clean-clone run. That earlier run, on commit 92cb104, took 80 minutes with one to three other simulations beside it, and failed on the offset sample and tap_settle rows, which the pending list now holds.
+Two of the regulate runs (ff_cold, codes 7 and 14) stopped early, at about 9 and 11 minutes. Finished, they would take about 25 and 40 minutes from the estimate of 27 s per simulated us, about 45 CPU minutes more.
+
+That run, `bash .ci/run` in a clean clone with an empty HOME on this 8-core machine, took 5071 s (85 minutes) by its own wall-time line, 4942 s of it in the models configuration's sign-off, and ended with SIGNOFF OPEN for armquant and SIGNOFF PASS for vsacore. The regulate bench runs uncapped in it, with a 75-minute guard on each run against a hang. The first clean-clone run with regulate uncapped, of commit dd767fa (the same benches and netlists, whose figures it matched value for value), took 5325 s from the log's start to its end and ended with SIGNOFF FAIL only because the pending list did not yet hold the two stopped ff_cold runs.
+
+The order of the rows sets the wall time more than the sum does. signoff starts the runs in row order, the locked rows first, so the regulate runs hold the eight cores for about the first 25 minutes, the offset samples follow, and the safety and late_vin runs start only after the last locked row's run has started, 71 minutes in. The late supply case then ends the sign-off. The savings that brought the regulation rows into the CI time are these. Calibration went from 57 to 39 cycles (offset runs from 33 us to about 26 us), the code-7 regulate runs end after the 100 uA window, the regulate preset sits just above the highest trip point about the ladder tap (tt code 7 ended at 48.0 us in CI against 56.0 us in a run on the same circuit with the preset taken about the ideal tap), the trim bench searches range 3 once and its mismatch samples only the centre code (45 CPU minutes in CI, against about 240 estimated from single runs of the previous bench at tt), ten level shifters lost their unused output inverter, and the safety cases stop the clock 6 us sooner. The cheaper step controls that we tried, and why each was dropped, are in the design notes (Cheaper time steps tried).
 
 ## Documents
 
