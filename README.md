@@ -55,7 +55,7 @@ Every figure below is from the schematic (hand-written transistor netlists with 
 
 CI in this table is the sign-off step of the clean-clone CI run of commit 49460a9 recorded under Simulation cost, read from its report and run folders. The regulate bench runs whole there. Ten of its twelve runs met every regulation row. The runs at ff_cold, codes 7 and 14, stopped with 'timestep too small' early in regulation (at 20.75 us, a CLK rising edge, and at 26.0 us, a CLK falling edge), so main, error_100u, error_1m, ripple_1m and recovery stand in `signoff/pending` for those two runs (design notes, Stops at ff_cold after the handover). At code 7 the regulate run ends after the 100 uA window, because main_tt and main need only that error. The code-1 trim LSB sits above the 1.2 mV that the calibration's residual budget allows at ss_hot and ss_cold, which is also listed there. The offset bench's mismatch samples are other circuits than the trim bench's samples of the same number, since ngspice draws mismatch in netlist order (design notes, Mismatch draws follow the netlist).
 
-`make crossings` runs each block's shortest bench at four corners beyond the sign-off set: ss_cold, ff_hot_3v0 (ff, 105 C, VIN 3.0 V, VDDL 1.08 V, fast passives), ss_mos_bcs_rc (slow transistors with fast passives) and ff_mos_wcs_rc (fast transistors with slow passives). It ran once on 2026-12-23 on the netlist of this commit. Every row met at every crossing (quantum 1.18 mV to 2.44 mV, evaluation at most 1.44 ns, centre-code trip point within 0.18 mV, reset pulse 11.6 ns to 15.5 ns, armed flag cleared after 0.67 us to 1.05 us, dshift at most 1.24 ns, level shifter default low, tap settling 3.75 us to 4.75 us), except two. The mid-scale tap settling missed as at the sign-off corners (6.25 us to 8.25 us), before the ladder units went to 5 kOhm. The ladder bench stopped with 'timestep too small' at 16 us at ss_mos_bcs_rc. That bench lacked the wire estimates that the sense path carries on the taps, the select lines and the controller stand-in's nets; with them it stopped in 0 of 14 step variants there, against 4 of 14 before (design notes, Crossing corners), and read 6.25 us for the mid-scale settling with the 10 kOhm units. `make crossings` was not run again after these changes.
+`make crossings` runs each block's shortest bench at four corners beyond the sign-off set: ss_cold, ff_hot_3v0 (ff, 105 C, VIN 3.0 V, VDDL 1.08 V, fast passives), ss_mos_bcs_rc (slow transistors with fast passives) and ff_mos_wcs_rc (fast transistors with slow passives). It ran on 2026-12-24 on the netlist of commit 49460a9, with both level shifters. Every row met at every crossing, and no run stopped: quantum 1.05 mV to 2.44 mV, evaluation at most 1.44 ns, centre-code trip point within 0.18 mV, reset pulse 11.6 ns to 15.5 ns, armed flag cleared after 0.67 us to 1.05 us, dshift at most 1.24 ns, both level shifters low at power-up, tap settling 2.25 us to 2.75 us from code 1 to 14 and 3.75 us to 5.25 us from code 1 to 8. The earlier run of these benches, before the 5 kOhm ladder units and the ladder bench's wire estimates, missed the mid-scale settling and stopped once (design notes, Crossing corners).
 
 ### Drawn core
 
