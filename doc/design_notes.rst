@@ -466,15 +466,112 @@ Stops at ff_cold after the handover
    runs stand in the pending list. This is the first recorded attempt on
    this circuit.
 
+   With the extracted core in the models configuration the netlist changed
+   again, and so did the stops. Run one at a time before the CI run,
+   ff_cold code 7 finished (2.09 mV at 100 uA), while code 1 stopped at
+   3.75 us and code 14 at 10.75 us, both still in calibration (signoff sim
+   regulate at ff_cold on the commit's netlist). No step control was
+   changed for the extracted core, since none has been counted on it.
+
 Comparator core layout
 ----------------------
 
-The drawn core (``make layout``, plotted in ``doc/vsacore_layout.png``) is
-524 um by 200 um. Its rows are, from the bottom: Cfb, Cdec and the vtree
-reservoir, the cal mux and sample switches, latch N, the N trim cells,
-the N and P decision gates, the P trim cells, latch P, and the fire and dec
-gates. Each row wires into a channel of Metal3 tracks above it, and nets
-that reach more than one channel join on Metal5 jumpers.
+The drawn core (``make layout``, plotted in ``doc/vsacore_layout.png``) is a
+hand-planned floorplan, 314 um by 200 um. From the bottom it holds Cfb and
+Cdec with the vtree reservoir between them, the row of sample switches and
+mux legs, latch N, a centre row with the gates that combine both latches,
+and latch P. Each latch half is drawn once and mirrored about the latch
+axis, with the input pair in common centroid. A trim array sits beside each
+latch output, the P arrays above the N arrays. The trim cell is drawn once
+and arrayed by abutment at a 16 um pitch, and its select lines run straight
+through the array in a bus under the capacitors. A Metal5 corridor on the
+axis carries vfb, vtap and the rails from block to block.
+
+The notes under The first drawing belong to the row-and-channel layout with
+a small router that the floorplan replaced.
+
+Trim cells sized with their wire
+   Every inner node of a trim cell carries the same drawn wire, so the
+   schematic's wire estimates for them are now the extraction's totals,
+   cell by cell: 9.8 fF to 11.1 fF on X and 6.1 fF to 8.3 fF on the range
+   nodes of the N cells, 11.4 fF to 13.3 fF and 7.4 fF to 9.4 fF on the P
+   cells (the half-LSB cells carry the most). Within a latch the bit cells
+   differ by under 1 %. The wire is counted inside the cell total T, and
+   a range capacitor that is switched out still adds its series value with
+   the wire on its own node, so the range capacitors grew by 2.2 to 2.9 (N)
+   and 1.3 to 1.5 (P) for the same range steps. The arrays were sized from
+   the extraction of the drawn cells and checked with the trim bench on the
+   extracted core, with two rounds of extraction each, since larger
+   capacitors lengthen the lanes.
+
+Heavy low bits from wire across the series capacitor
+   The first extracted arrays were binary only on paper: at tt, code 1, the
+   trip point at code 31 was 1.6 mV above the one at code 32. Each cell had
+   0.53 fF to 0.63 fF of wire between X and the latch output, in parallel
+   with the series capacitor, which makes a 2.2 fF bit capacitor 25 % heavier
+   but the 8.8 fF MSB capacitor only 7 % heavier. The output now leaves the
+   series capacitor straight up on TopMetal1 to a TopMetal1 bus over the
+   array, and the capacitor's bottom plate joins X on Metal5 at its lower
+   corner, away from the output. That halved the wire (0.28 fF to 0.38 fF).
+   The series capacitors are drawn smaller by 0.78 of it. The whole of it
+   over-corrects at the slow corners, where the capacitors come out larger
+   and the fixed wire weighs less, and leaves the MSB step 0.7 LSB long at
+   ss_cold; 0.78 leaves it a little short at every corner instead (0.2 mV
+   to 0.9 mV against mean steps of 0.5 mV to 1.4 mV), which keeps the trim
+   monotonic and the largest step near the mean.
+
+Input pair drains beside the tail
+   With the int halves innermost and unturned, each inf drain faced an int
+   source, which is the tail. pdf then carried 0.44 fF more to pt than pdt
+   did (0.33 fF in latch N), and the centre-code trip point read 4.8 mV at
+   tt, code 1. The int halves are now turned so that the two drains face
+   each other.
+
+Inputs beside the tail track
+   In the latch channel vfb lay next to the tail track and vtap next to the
+   drains, so vfb carried 2.7 fF to nt and 3.2 fF to pt against 0.3 fF and
+   0.5 fF on vtap. Both inputs now sit between two vss shield tracks, and
+   both are drawn to the length of the longer one. They extract within
+   0.3 fF of each other.
+
+Unequal source nodes of the sample switches
+   vsel carries the mux's vtree leg, which is off in regulation, and vtsel
+   did not, so vsel extracted at 20.3 fF against 12.3 fF. Lumped into the
+   schematic, that difference alone moved the centre-code trip point at
+   tt, code 1, from -0.1 mV to 1.7 mV. vtsel now carries an idle twin of
+   the vtree leg, and the two nodes extract at 20.3 fF and 20.0 fF.
+
+Range reach and LSB on the extracted core
+   With the steps of the schematic kept, the extracted core reached only
+   24.9 mV at code 8, ff_cold, and stepped 1.93 mV at code 14, ss_hot, so
+   the N array's range 3 was made 1.3 times coarser and its range 0 1.25
+   times finer (T of 40, 57, 91 and 108 fF for ranges 3 to 0). At code 7
+   the P latch's weight spreads by 1.28 over the corners, largest at tt and
+   smallest at ss_cold, which leaves a window of about 1 % between an LSB
+   of 1.5 mV at tt and a range of 30 mV at ss_cold. The P array's range 3
+   sits in it (T of 46, 101, 122 and 177 fF). The P array's range 0 was also
+   made finer than before, which holds the code-1 LSB under 1.2 mV. At
+   code 14 the N array's range 2 reached only 29.5 mV at ff_cold, so the
+   coarse range of code 14 is now range 3.
+
+Dummy-load fault on the drawn core
+   The planted fault that removed the NMOS half of a dummy inverter from
+   the schematic no longer reaches the simulation, because the models
+   configuration simulates the extraction of the drawn core. The fault is
+   now a width slip in the same device (1 um instead of 0.5 um), which the
+   layout script draws from the schematic, so the fault rebuilds the
+   layout, LVS still matches, and the trip point at code 14, ss_cold, moves
+   from -1.0 mV to 8.5 mV.
+
+The first drawing
+~~~~~~~~~~~~~~~~~
+
+The first drawing was 524 um by 200 um. Its rows were, from the bottom:
+Cfb, Cdec and the vtree reservoir, the cal mux and sample switches, latch
+N, the N trim cells, the N and P decision gates, the P trim cells, latch P,
+and the fire and dec gates. Each row wired into a channel of Metal3 tracks
+above it, and nets that reached more than one channel joined on Metal5
+jumpers.
 
 Open top plates on the small trim capacitors
    LVS found the top plates of the 1.16 um to 1.52 um trim capacitors open.

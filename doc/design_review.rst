@@ -180,7 +180,9 @@ has not been made yet, the entry says so and the item stands in
        and 14 the calibration chooses the range: one decision at the end
        code after the MSB shows whether the offset lies beyond the fine
        range, and then a coarser range is taken (design notes, Trim window
-       over the corners).
+       over the corners). On the drawn core the ranges were set again from
+       the trim bench on the extraction, and code 14 takes range 3 as its
+       coarse range.
      - trim_lsb and trim_range at codes 1, 7, 8 and 14 at every corner;
        the range choice in the controller's directed test
    * - R21
@@ -233,9 +235,13 @@ has not been made yet, the entry says so and the item stands in
      - high
      - Every inner node of a trim cell gets the same drawn wire, counted
        inside the cell total, and the arrays are sized again from the trim
-       bench on the extracted core.
-     - comes with the hand-planned floorplan; ``vsacore_layout`` stands in
-       ``signoff/pending``
+       bench on the extracted core. The wire between X and the output,
+       which does not scale with the MIM corner, is drawn small and taken
+       off the series capacitors, and the input pair's drains and inputs
+       get equal neighbours (design notes, Comparator core layout).
+     - trim_lsb, trim_range, trim_monotonic and offset_systematic on the
+       extracted core at every corner; offset and calibration_cycles under
+       mismatch on it
    * - R26
      - A 40-cycle calibration that keeps five-vote majorities on the lower
        bits takes 48 cycles at code 14, and noise rather than single
@@ -260,6 +266,8 @@ has not been made yet, the entry says so and the item stands in
        to 13 fF on the trim cells' inner nodes.
      - medium
      - A hand-planned floorplan, with the trim cell drawn once and arrayed
-       by abutment.
-     - comes with the drawn core's next revision; ``vsacore_layout`` stands
-       in ``signoff/pending``
+       by abutment, each latch half drawn once and mirrored, and the held
+       capacitors with their switches below as matched pairs. The models
+       configuration simulates its extraction.
+     - vsacore configuration (DRC, LVS, extracted evaluation, the Vmim
+       fault); every whole-circuit row on the extracted core

@@ -39,5 +39,5 @@ for layer, datatype, colour, name in LAYERS:
 view.zoom_fit()
 
 os.makedirs(os.path.dirname(PNG), exist_ok=True)
-view.save_image(PNG, 1400, 520)
+view.save_image(PNG, 1100, 680)
 print(PNG, os.path.getsize(PNG), "bytes")

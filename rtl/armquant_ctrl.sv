@@ -59,7 +59,7 @@ module armquant_ctrl (
     function automatic logic [1:0] coarse_of(input logic [3:0] c);
         case (c)
             4'd1:                           coarse_of = 2'd1;
-            4'd2, 4'd13, 4'd14:             coarse_of = 2'd2;
+            4'd2, 4'd13:                    coarse_of = 2'd2;
             default:                        coarse_of = 2'd3;
         endcase
     endfunction
@@ -233,9 +233,10 @@ module armquant_ctrl (
             reg_en <= 1'b0;
             cal    <= 1'b0;
             hld    <= 1'b0;
-        end else if (!echo_seen) begin
+        end else if (!echo_seen || state == Off) begin
             // A lost clock path stops regulation; calibration restarts once
-            // the echo has been seen for the whole settling count.
+            // the echo has been seen for the whole settling count. A valid
+            // code left in Off (after reset release) starts the same way.
             state  <= Settle;
             count  <= 4'd0;
             rng    <= range_of(code_taken);
@@ -317,15 +318,7 @@ module armquant_ctrl (
 
                 Regulate: reg_en <= 1'b1;
 
-                default: begin
-                    state  <= Settle;
-                    count  <= 4'd0;
-                    rng    <= range_of(code_taken);
-                    trim   <= 6'b100000;
-                    cal    <= 1'b1;
-                    hld    <= 1'b1;
-                    reg_en <= 1'b0;
-                end
+                default: state <= Off;
             endcase
         end
     end

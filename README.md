@@ -20,7 +20,7 @@ Armquant is a clocked, bias-free, digitally regulated rail for IHP SG13G2. It ho
 
 ## Results
 
-Every figure below is from the schematic (hand-written transistor netlists with wire estimates on every net) unless its source says extracted. The comparator core is drawn (`make layout`) and signed off on its own configuration, but the whole-circuit rows still simulate its schematic, because on the extracted core the trim and the centre-code trip point miss (see Drawn core). The real-number model does not exist yet. Each names the run that made it.
+The comparator core is simulated as extracted from its drawn layout in every row that holds it (source extracted). The other blocks are hand-written transistor netlists with wire estimates on every net (source schematic). The real-number model does not exist yet. Each figure names the run that made it.
 
 | Figure | Limit | Result | Run | Source |
 |---|---|---|---|---|
@@ -59,20 +59,19 @@ CI in this table is the sign-off step of the clean-clone CI run of commit 49460a
 
 ### Drawn core
 
-The comparator core is laid out by `layout/vsacore.tcl`, a Magic script that places the kit's device generators and wires them (`make layout`, about 524 um by 200 um, plotted in `doc/vsacore_layout.png` by `layout/plot.py`). Its own configuration, `signoff/vsacore.toml`, checks it alone: DRC with the kit's KLayout deck, LVS against the schematic less its wire estimates, and the evaluation row on the extracted netlist. A planted layout fault (the Vmim cut left off the three larger small trim capacitors) must fail LVS there.
+The comparator core is laid out by `layout/vsacore.tcl` (`make layout`), a hand-planned floorplan in Magic Tcl on the kit's device generators, 314 um by 201 um and plotted in `doc/vsacore_layout.png` by `layout/plot.py`. Device sizes come from the schematic, while the placement and every wire are written out in the script. Cfb and Cdec sit at the bottom as a mirrored pair with the vtree reservoir between them, and their sample switches and mux legs in the row above. Latch N, a centre row with the gates that combine both latches, and latch P follow. Each latch half is drawn once and mirrored about the latch axis, with the input pair in common centroid. A trim array stands beside each latch output. Its cell is drawn once and arrayed by abutment, its select lines run straight through the array, and its series capacitors reach the output on a TopMetal1 bus. The models configuration simulates the extraction of this layout in every row, so all the figures of the Results table that involve the core are on the drawn core. Its own configuration, `signoff/vsacore.toml`, checks DRC with the kit's KLayout deck, LVS against the schematic less its wire estimates, and the evaluation row on the extraction. A planted layout fault (no Vmim cut under the 1.34 um to 1.63 um trim capacitors) must fail LVS there.
 
 | Figure | Limit | Result | Run | Source |
 |---|---|---|---|---|
-| DRC errors | 0 | 0 | signoff run signoff/vsacore.toml, commit of this README | extracted |
-| LVS | match | 307 devices and 34 ports match | as above | extracted |
-| Evaluation at 1 mV, ss_cold | at most 40 ns | 2.78 ns (code 1), 1.65 ns (code 14) | as above | extracted |
-| Trim LSB, tt and ss_hot | at most 1.5 mV | 2.49 mV (tt, code 1), 2.35 mV and 2.32 mV (ss_hot, codes 1 and 14), missed | sim trim with the layout key in the models configuration, before the range choice | extracted |
-| Trim range, tt and ss_hot | at least 30 mV (project) | 17.5 mV to 24.7 mV at codes 7, 8 and 14 (tt), missed | as above | extracted |
-| Centre-code trip point, four corners | -2 mV to 2 mV (project) | -0.4 mV to -4.0 mV (code 1), -1.5 mV to -2.8 mV (code 14), missed in 6 of 8 | sim evaluate with the layout key | extracted |
+| DRC errors | 0 | 0 | CI, vsacore configuration | extracted |
+| LVS | match | 309 devices and 34 ports match | as above | extracted |
+| Evaluation at 1 mV, ss_cold | at most 40 ns | 2.41 ns (code 1), 1.55 ns (code 14) | as above | extracted |
+| Latch output node, wiring plus series capacitors | under 150 fF (plan) | 85.3 fF (nfb, ntap) and 73.6 fF (pfb, ptap), of which 33.2 fF to 33.8 fF is wiring; the latch devices' own capacitance comes on top | `signoff extract signoff/vsacore.toml` on the CI commit, and the schematic's capacitor sizes | extracted |
+| Trim cell inner nodes, drawn wire | equal within a latch | 9.81 fF to 9.84 fF on X of the N bit cells and 11.36 fF to 11.41 fF on X of the P bit cells; the half-LSB cells carry 11.1 fF and 13.3 fF | as above | extracted |
 
-The trim cells' inner nodes carry 9 fF to 13 fF of wiring against the 0.5 fF estimate, so the arrays need sizing again on the extracted core, and the pairs that cross the latch axis need a twist. Until then the whole-circuit rows run on the schematic core, and the drawn core stands in `signoff/pending` (design notes, Comparator core layout).
+The schematic keeps its wire estimates for LVS and for schematic runs, and they now are the extraction's totals net by net, including every trim cell's own.
 
-Two planted circuit faults are [[fault]] entries: a 16-unit charge segment drawn at the 8-unit width, which takes codes 11 to 14 below 0.6 mV at ss_hot (quantum_min), and the NMOS half of a dummy inverter lost from the N latch, which moves its centre-code trip point by 9.7 mV to 17.3 mV (the trip-point row).
+Two planted circuit faults are [[fault]] entries: a 16-unit charge segment drawn at the 8-unit width, which takes codes 11 to 14 below 0.6 mV at ss_hot (quantum_min), and the NMOS half of the N latch's dummy inverter drawn at the PMOS half's width. The second rebuilds the drawn core from the patched schematic, LVS still matches, and the centre-code trip point at code 14 moves by about 9 mV (offset_systematic).
 
 The rows that are not met, the rows that CI does not run whole, and every part that is not built yet are listed in `signoff/pending`, which CI prints.
 
