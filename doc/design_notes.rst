@@ -470,8 +470,10 @@ Stops at ff_cold after the handover
    again, and so did the stops. Run one at a time before the CI run,
    ff_cold code 7 finished (2.09 mV at 100 uA), while code 1 stopped at
    3.75 us and code 14 at 10.75 us, both still in calibration (signoff sim
-   regulate at ff_cold on the commit's netlist). No step control was
-   changed for the extracted core, since none has been counted on it.
+   regulate at ff_cold on the netlist of commit 877b087, and the same in
+   its clean-clone CI run). No step control was changed for the extracted
+   core, since none has been counted on it. No attempt at these stops was
+   made on the extracted core yet.
 
 Comparator core layout
 ----------------------
@@ -562,6 +564,26 @@ Dummy-load fault on the drawn core
    layout script draws from the schematic, so the fault rebuilds the
    layout, LVS still matches, and the trip point at code 14, ss_cold, moves
    from -1.0 mV to 8.5 mV.
+
+Residual offset of one sample on the drawn core (open)
+   In the clean-clone CI run of commit 877b087, 23 of the 24 offset samples
+   end within 0.02 mV to 0.91 mV of the ladder tap, but sample 10 at
+   code 14 ends at 1.75 mV (residual against the ideal tap 1.32 mV) after
+   38 cycles. As the run ends the trim reads 0 and the range 0, so the
+   search walked to the end of the fine range and the range check did not
+   take the coarse range. Whether the offset lies just beyond the fine
+   reach (about 23 mV at tt, code 14) and the single decision of the range
+   check went the other way, or the check itself misjudged, is not traced
+   yet. The sample stands in the pending list.
+
+Noise bench on the drawn core (open)
+   The noise bench reads the operating point of the input pair and of the
+   cross-coupled devices by their schematic names (for example
+   ``@n.xdut.xpinf.nsg13_hv_pmos[gm]``). The extracted core names its
+   devices X0, X1 and so on, so in CI every noise run stops at those
+   lookups and latch_noise and vote_residual, which are reported rows
+   without a limit, give no figure. The figures in the README are from the
+   schematic core.
 
 The first drawing
 ~~~~~~~~~~~~~~~~~

@@ -24,36 +24,36 @@ The comparator core is simulated as extracted from its drawn layout in every row
 
 | Figure | Limit | Result | Run | Source |
 |---|---|---|---|---|
-| Cycle-averaged error against the ladder tap, 100 uA, code 7 (main_tt, main) | at most 5 mV | 0.95 mV (tt), 0.65 mV (ss_hot), 0.78 mV (ss_cold); ff_cold stopped at 20.75 us | CI | schematic |
-| Same, codes 1 and 14 (error_100u) | at most 5 mV (stretch 3 mV) | code 1: 0.84, 0.59, 0.76, 1.29 mV (tt, ss_hot, ss_cold, ff_cold); code 14: 0.70, 0.15, 0.28 mV (tt, ss_hot, ss_cold); ff_cold code 14 stopped at 26.0 us | CI | schematic |
-| Cycle-averaged error, 1 mA, codes 1 and 14 (error_1m) | at most 5 mV (stretch 3 mV) | 0.03 mV to 0.60 mV (ff_cold, code 1) | CI | schematic |
-| Ripple at 1 mA, codes 1 and 14 | at most 7 mV | 0.97 mV to 3.00 mV (ff_cold, code 1) | CI | schematic |
-| Recovery after the step to 1 mA, codes 1 and 14 | at most 20 us | 0 us in every finished run (the one-limit-cycle average never leaves the 2 mV band) | CI | schematic |
-| VIN current at 100 uA, codes 1 and 14 | at most 15 uA at tt (stretch 8 uA) | 6.28 and 5.84 uA (tt); 5.97 uA at code 7, tt; 5.05 uA to 7.76 uA at the other corners | CI | schematic |
-| Kick difference, regulation against calibration, codes 1 and 14 | at most 0.3 mV (project) | 0.0004 mV to 0.025 mV over the four corners | CI | schematic |
-| Trim LSB, codes 1, 7, 8, 14 | at most 1.5 mV | 0.80 mV (ff_cold, code 14) to 1.46 mV (ss_hot, code 14); at code 1 1.22 mV (tt), 1.40 mV (ss_hot), 1.44 mV (ss_cold), 0.95 mV (ff_cold) | CI | schematic |
-| Trim range each way with the calibration's range choice, codes 1, 7, 8, 14 | at least 30 mV (project) | 31.3 mV (ff_cold, code 8) to 64.6 mV (ss_hot, code 14); at ff_cold the fine ranges of codes 1 and 14 reach 28.1 mV and 24.3 mV, and the coarse steps are 1.36 mV and 1.17 mV | CI | schematic |
-| Trip point at the centre trim code, no mismatch, codes 1 and 14 | -2 mV to 2 mV (project) | -0.25 mV to 0.02 mV over the four corners | CI | schematic |
-| Evaluation at 1 mV, ss_cold | at most 40 ns | 1.44 ns (code 1), 0.76 ns (code 14) | CI | schematic |
-| Latch input noise, rms, codes 1 and 14 (an estimate from .noise) | reported | 575 uV (code 1) at tt; 242 uV to 791 uV over the corners | CI | schematic |
-| Noise left after five votes (an estimate from .noise) | reported | 307 uV (code 1) at tt; 129 uV to 422 uV over the corners | CI | schematic |
+| Cycle-averaged error against the ladder tap, 100 uA, code 7 (main_tt, main) | at most 5 mV | 1.52 mV (tt), 0.30 mV (ss_hot), 0.43 mV (ss_cold), 2.09 mV (ff_cold) | CI | extracted |
+| Same, codes 1 and 14 (error_100u) | at most 5 mV (stretch 3 mV) | code 1: 1.02, 0.44, 0.56 mV (tt, ss_hot, ss_cold); code 14: 1.91, 0.37, 0.53 mV; ff_cold stopped at 3.75 us (code 1) and 10.75 us (code 14), in calibration | CI | extracted |
+| Cycle-averaged error, 1 mA, codes 1 and 14 (error_1m) | at most 5 mV (stretch 3 mV) | 0.08 mV (ss_cold, code 14) to 1.33 mV (tt, code 14) | CI run folders | extracted |
+| Ripple at 1 mA, codes 1 and 14 | at most 7 mV | 0.97 mV to 2.42 mV (tt, code 14) | CI run folders | extracted |
+| Recovery after the step to 1 mA, codes 1 and 14 | at most 20 us | 0 us in every finished run (the one-limit-cycle average never leaves the 2 mV band) | CI run folders | extracted |
+| VIN current at 100 uA, codes 1 and 14 | at most 15 uA at tt (stretch 8 uA) | 7.60 and 7.36 uA (tt); 7.18 uA at code 7, tt | CI | extracted |
+| Kick difference, regulation against calibration, codes 1 and 14 | at most 0.3 mV (project) | 0.0001 mV to 0.025 mV over the four corners | CI | extracted |
+| Trim LSB, codes 1, 7, 8, 14 | at most 1.5 mV (1.2 mV at code 1, project) | 0.77 mV to 1.42 mV (tt, code 7); at code 1 0.77 mV to 0.98 mV (ss_cold) | CI | extracted |
+| Trim range each way with the calibration's range choice, codes 1, 7, 8, 14 | at least 30 mV (project) | 30.8 mV (ss_cold, code 7) to 54.8 mV | CI | extracted |
+| Trip point at the centre trim code, no mismatch, codes 1 and 14 | -2 mV to 2 mV (project) | -1.35 mV (ss_hot, code 14) to 1.43 mV (tt, code 1) | CI | extracted |
+| Evaluation at 1 mV, ss_cold | at most 40 ns | 2.41 ns (code 1), 1.55 ns (code 14) | CI | extracted |
+| Latch input noise, rms, codes 1 and 14 (an estimate from .noise) | reported | no figure on the extracted core (design notes, Noise bench on the drawn core); 575 uV (code 1) at tt on the schematic core | CI of commit 49460a9 | schematic |
+| Noise left after five votes (an estimate from .noise) | reported | no figure on the extracted core; 307 uV (code 1) at tt on the schematic core | CI of commit 49460a9 | schematic |
 | Tap settling, code 1 to 14, held Cdec to 0.1 mV | at most 6 us (project) | 2.25 us to 3.25 us (ss_hot) | CI | schematic |
 | Tap settling, code 1 to 8 | at most 6 us (project) | 3.75 us to 5.25 us (ss_hot) | CI | schematic |
 | Charge quantum, every code, ss_hot | at least 0.6 mV | 0.814 mV (code 14) to 1.166 mV | CI | schematic |
 | Charge quantum, every code, ff_cold | at most 5.5 mV | 2.87 mV to 3.98 mV (code 14) | CI | schematic |
 | Reset pulse | 10 ns to 20 ns (project) | 11.5 ns (ff_cold) to 15.9 ns (ss_hot) | CI | schematic |
 | Armed flag cleared after the last edge | 0.6 us to 1.5 us (project) | 0.71 us (ff_cold) to 1.05 us | CI | schematic |
-| Residual offset under mismatch, 12 samples each at codes 1 and 14, tt | at most 1.5 mV | 0.02 mV to 0.86 mV in all 24 samples | CI | schematic |
-| Calibration length under mismatch, from reset release | at most 64 cycles | 38 to 39 cycles | CI | schematic |
-| Offset before trim, the trim bench's own mismatch samples, codes 1 and 14, tt | reported | 0.76 mV to 29.4 mV | CI | schematic |
-| VOUT rise after the clock stops low or VDDL falls first, code 7, tt | at most 1 quantum (project) | 0 quanta in both cases | CI | schematic |
-| Residual offset after VIN ramps in 50 us, reset released on arrival, code 14, tt | at most 1.5 mV (project) | 0.27 mV | CI | schematic |
+| Residual offset under mismatch, 12 samples each at codes 1 and 14, tt | at most 1.5 mV | 0.02 mV to 0.91 mV in 23 samples; sample 10 at code 14 1.75 mV, missed | CI | extracted |
+| Calibration length under mismatch, from reset release | at most 64 cycles | 38 to 39 cycles | CI | extracted |
+| Offset before trim, the trim bench's own mismatch samples, codes 1 and 14, tt | reported | 0 mV to 42.6 mV | CI | extracted |
+| VOUT rise after the clock stops low or VDDL falls first, code 7, tt | at most 1 quantum (project) | 0 quanta in both cases | CI | extracted |
+| Residual offset after VIN ramps in 50 us, reset released on arrival, code 14, tt | at most 1.5 mV (project) | 0.91 mV | CI | extracted |
 | dshift delay | at most 20 ns (project) | 0.45 ns (ff_cold) to 1.26 ns (ss_hot) | CI | schematic |
 | Level shifters at power-up with the input low, both kinds | low (project) | low at every corner | CI | schematic |
 | Controller reset test, unknown outputs | 0 | 0 | make logic-reset | RTL |
 | Calibration length in the controller's directed test | at most 40 cycles (plan) | 37 cycles (codes 6 to 10) and 39 cycles (other codes) from reset release | make test-logic | RTL |
 
-CI in this table is the sign-off step of the clean-clone CI run of commit 49460a9 recorded under Simulation cost, read from its report and run folders. The regulate bench runs whole there. Ten of its twelve runs met every regulation row. The runs at ff_cold, codes 7 and 14, stopped with 'timestep too small' early in regulation (at 20.75 us, a CLK rising edge, and at 26.0 us, a CLK falling edge), so main, error_100u, error_1m, ripple_1m and recovery stand in `signoff/pending` for those two runs (design notes, Stops at ff_cold after the handover). At code 7 the regulate run ends after the 100 uA window, because main_tt and main need only that error. The code-1 trim LSB sits above the 1.2 mV that the calibration's residual budget allows at ss_hot and ss_cold, which is also listed there. The offset bench's mismatch samples are other circuits than the trim bench's samples of the same number, since ngspice draws mismatch in netlist order (design notes, Mismatch draws follow the netlist).
+CI in this table is the sign-off step of the clean-clone CI run of commit 877b087 recorded under Simulation cost, read from its report and run folders. Blocks that did not change since commit 49460a9 read as they did there. Ten of the twelve regulate runs met every regulation row. The runs at ff_cold, codes 1 and 14, stopped with 'timestep too small' in calibration, so error_100u, error_1m, ripple_1m and recovery stand in `signoff/pending` for those two runs (design notes, Stops at ff_cold after the handover). At code 7 the regulate run ends after the 100 uA window, because main_tt and main need only that error. One of the 24 offset samples missed, which is also listed there. That run ended SIGNOFF FAIL on that sample alone, since the pending list did not yet hold it. The offset bench's mismatch samples are other circuits than the trim bench's samples of the same number, since ngspice draws mismatch in netlist order (design notes, Mismatch draws follow the netlist).
 
 `make crossings` runs each block's shortest bench at four corners beyond the sign-off set: ss_cold, ff_hot_3v0 (ff, 105 C, VIN 3.0 V, VDDL 1.08 V, fast passives), ss_mos_bcs_rc (slow transistors with fast passives) and ff_mos_wcs_rc (fast transistors with slow passives). It ran on 2026-12-24 on the netlist of commit 49460a9, with both level shifters. Every row met at every crossing, and no run stopped: quantum 1.05 mV to 2.44 mV, evaluation at most 1.44 ns, centre-code trip point within 0.18 mV, reset pulse 11.6 ns to 15.5 ns, armed flag cleared after 0.67 us to 1.05 us, dshift at most 1.24 ns, both level shifters low at power-up, tap settling 2.25 us to 2.75 us from code 1 to 14 and 3.75 us to 5.25 us from code 1 to 8. The earlier run of these benches, before the 5 kOhm ladder units and the ladder bench's wire estimates, missed the mid-scale settling and stopped once (design notes, Crossing corners).
 
@@ -65,7 +65,7 @@ The comparator core is laid out by `layout/vsacore.tcl` (`make layout`), a hand-
 |---|---|---|---|---|
 | DRC errors | 0 | 0 | CI, vsacore configuration | extracted |
 | LVS | match | 309 devices and 34 ports match | as above | extracted |
-| Evaluation at 1 mV, ss_cold | at most 40 ns | 2.41 ns (code 1), 1.55 ns (code 14) | as above | extracted |
+| Evaluation at 1 mV, ss_cold | at most 40 ns | 2.41 ns (code 1), 1.55 ns (code 14) | CI | extracted |
 | Latch output node, wiring plus series capacitors | under 150 fF (plan) | 85.3 fF (nfb, ntap) and 73.6 fF (pfb, ptap), of which 33.2 fF to 33.8 fF is wiring; the latch devices' own capacitance comes on top | `signoff extract signoff/vsacore.toml` on the CI commit, and the schematic's capacitor sizes | extracted |
 | Trim cell inner nodes, drawn wire | equal within a latch | 9.81 fF to 9.84 fF on X of the N bit cells and 11.36 fF to 11.41 fF on X of the P bit cells; the half-LSB cells carry 11.1 fF and 13.3 fF | as above | extracted |
 
@@ -103,26 +103,26 @@ The project needs the `signoff` command, ngspice 45 with the IHP SG13G2 kit unde
 
 ## Simulation cost
 
-The whole circuit holds 592 transistors, all PSP models, and ngspice spends most of its time evaluating them. It runs with gear, reltol 1e-3 and trtol 0.25, set in `benches/harness.inc`. Looser settings stop with 'timestep too small' when the Newton iterates at a clock edge or at a latch's regeneration run away to NaN (design notes, Whole circuit). A whole-circuit run costs about 27 CPU s per simulated us, and a sense-path run (offset, late_vin) about 20 s.
+The whole circuit holds 594 transistors, all PSP models, and ngspice spends most of its time evaluating them. It runs with gear, reltol 1e-3 and trtol 0.25, set in `benches/harness.inc`. Looser settings stop with 'timestep too small' when the Newton iterates at a clock edge or at a latch's regeneration run away to NaN (design notes, Whole circuit). No step control was changed for the extracted core. A whole-circuit run costs about 27 CPU s per simulated us, and a sense-path run (offset, late_vin) about 20 s.
 
-The ledger below is from the sign-off step of the clean-clone CI run of commit 49460a9, with eight simulations side by side. Each run's CPU time is taken as the time between its deck and its last output file, since every run is one single-threaded ngspice.
+The ledger below is from the sign-off step of the clean-clone CI run of commit 877b087, the first with the extracted core in every row, with eight simulations side by side. Each run's CPU time is taken as the time between its deck and its last output file, since every run is one single-threaded ngspice.
 
-| Bench | Runs | Simulated each | CPU minutes, sum | Longest run, minutes |
-|---|---|---|---|---|
-| regulate, codes 1, 7 and 14 at four corners | 12 | 39.5 us (ss_hot, code 7) to 89.5 us (ff_cold, code 1) | 291 | 41 |
-| offset, 12 samples at codes 1 and 14, tt | 24 | about 26 us | 206 | 11 |
-| trim, codes 1, 7, 8, 14 at four corners and 24 samples | 40 | | 45 | 4 |
-| kick, codes 1 and 14 at four corners | 8 | | 35 | 5 |
-| safety, two cases at tt | 2 | 35 us | 21 | 10 |
-| late_vin, code 14, tt | 1 | 78 us | 15 | 15 |
-| ladder, lshift, evaluate, noise, phase, quantum | 56 | | 27 | 2 |
-| total | 143 | | 640 | |
+| Bench | Runs | CPU minutes, sum | Longest run, minutes |
+|---|---|---|---|
+| regulate, codes 1, 7 and 14 at four corners | 12 | 295 | 41 |
+| offset, 12 samples at codes 1 and 14, tt | 24 | 204 | 9 |
+| trim, codes 1, 7, 8, 14 at four corners and 24 samples | 40 | 64 | 7 |
+| kick, codes 1 and 14 at four corners | 8 | 44 | 6 |
+| safety, two cases at tt | 2 | 24 | 13 |
+| late_vin, code 14, tt | 1 | 18 | 18 |
+| ladder, lshift, evaluate, noise, phase, quantum | 56 | 29 | 3 |
+| total | 143 | 678 | |
 
-Two of the regulate runs (ff_cold, codes 7 and 14) stopped early, at about 9 and 11 minutes. Finished, they would take about 25 and 40 minutes from the estimate of 27 s per simulated us, about 45 CPU minutes more.
+The two ff_cold regulate runs at codes 1 and 14 stopped within a few minutes. The extracted core costs about the same per run as the schematic core did (trim runs about 1.2 times longer).
 
-That run, `bash .ci/run` in a clean clone with an empty HOME on this 8-core machine, took 5071 s (85 minutes) by its own wall-time line, 4942 s of it in the models configuration's sign-off, and ended with SIGNOFF OPEN for armquant and SIGNOFF PASS for vsacore. The regulate bench runs uncapped in it, with a 75-minute guard on each run against a hang. The first clean-clone run with regulate uncapped, of commit dd767fa (the same benches and netlists, whose figures it matched value for value), took 5325 s from the log's start to its end and ended with SIGNOFF FAIL only because the pending list did not yet hold the two stopped ff_cold runs.
+That run, `bash .ci/run` in a clean clone with an empty HOME on this 8-core machine, took 5399 s (90 minutes) from the clone to the log's last line, and ended with SIGNOFF FAIL for armquant on the one offset sample that the pending list did not yet hold, and SIGNOFF PASS for vsacore. The commit after it adds that sample to the pending list and was not run again in a clean clone. The regulate bench runs uncapped, with a 75-minute guard on each run against a hang.
 
-The order of the rows sets the wall time more than the sum does. signoff starts the runs in row order, the locked rows first, so the regulate runs hold the eight cores for about the first 25 minutes, the offset samples follow, and the safety and late_vin runs start only after the last locked row's run has started, 71 minutes in. The late supply case then ends the sign-off. The savings that brought the regulation rows into the CI time are these. Calibration went from 57 to 39 cycles (offset runs from 33 us to about 26 us), the code-7 regulate runs end after the 100 uA window, the regulate preset sits just above the highest trip point about the ladder tap (tt code 7 ended at 48.0 us in CI against 56.0 us in a run on the same circuit with the preset taken about the ideal tap), the trim bench searches range 3 once and its mismatch samples only the centre code (45 CPU minutes in CI, against about 240 estimated from single runs of the previous bench at tt), ten level shifters lost their unused output inverter, and the safety cases stop the clock 6 us sooner. The cheaper step controls that we tried, and why each was dropped, are in the design notes (Cheaper time steps tried).
+The order of the rows sets the wall time more than the sum does. signoff starts the runs in row order, the locked rows first, so the regulate runs hold the eight cores for about the first 25 minutes, the offset samples follow, and the safety and late_vin runs start only after the last locked row's run has started, about 70 minutes in. The late supply case then ends the sign-off. The savings that brought the regulation rows into the CI time are these. Calibration went from 57 to 39 cycles (offset runs from 33 us to about 26 us), the code-7 regulate runs end after the 100 uA window, the regulate preset sits just above the highest trip point about the ladder tap (tt code 7 ended at 48.0 us in CI against 56.0 us in a run on the same circuit with the preset taken about the ideal tap), the trim bench searches range 3 once and its mismatch samples only the centre code (45 CPU minutes in the CI run of commit 49460a9, against about 240 estimated from single runs of the previous bench at tt), ten level shifters lost their unused output inverter, and the safety cases stop the clock 6 us sooner. The cheaper step controls that we tried, and why each was dropped, are in the design notes (Cheaper time steps tried).
 
 ## Documents
 
