@@ -1,16 +1,11 @@
-Armquant latch noise testbench
-.param vdd=3.3 vddl=1.2 code=14
+* Armquant latch noise testbench, run by scripts/noise.tcl
+* The run deck ahead of this file gives vdd, vddl, code and the cells.
 .param trim=32
 
 * range select per code, same table as the controller
 .param rgsel={code<=1 ? 0 : code<=2 ? 1 : code<=5 ? 2 : code<=10 ? 3 : code<=12 ? 2 : code<=13 ? 1 : 0}
 .param bn={code>=8 ? 1 : 0}
 .param vtapdc={code/16*3.0}
-
-.include ../spice/vsacore.spice
-.include ../spice/lshift.spice
-.include ../spice/superbuf.spice
-.include ../spice/dshift.spice
 
 * KLU breaks .noise
 .options sparse
@@ -113,6 +108,18 @@ rreference_bottom referencemid 0 1k
 .control
 set noaskquit
 
+* devices of the active latch, by role
+.include noise_devices.inc
+if bn > 0.5
+  set pair = ( $n_pair )
+  set cross = ( $n_cross )
+  set precharge = ( $n_precharge )
+else
+  set pair = ( $p_pair )
+  set cross = ( $p_cross )
+  set precharge = ( $p_precharge )
+end
+
 * results shared across plots live in the const plot
 let vin_v = 0
 let gm_peak = 0
@@ -148,18 +155,18 @@ let share = 0
 let pcheck = 0
 
 * evaluation from reset with both inputs at the tap
-* The @ device names hold on the schematic only; a drawn core needs
-* --schematic here.
+* A drawn device may be split into fingers, so the pair's gm is their sum.
 save v(vin) v(lckn) v(lckp) i(vcheck) v(xdut.vfb) v(xdut.vtap)
 save v(xdut.nfb) v(xdut.ntap) v(xdut.ndf) v(xdut.ndt) v(xdut.nt)
 save v(xdut.pfb) v(xdut.ptap) v(xdut.pdf) v(xdut.pdt) v(xdut.pt)
-save @n.xdut.xninf.nsg13_hv_nmos[gm] @n.xdut.xpinf.nsg13_hv_pmos[gm]
+foreach device $pair
+  save @{$device}[gm]
+end
 tran 0.01n 25n
 let vin_v = v(vin)[0]
-if bn > 0.5
-  let gm_pair = @n.xdut.xninf.nsg13_hv_nmos[gm]
-else
-  let gm_pair = @n.xdut.xpinf.nsg13_hv_pmos[gm]
+let gm_pair = 0 * time
+foreach device $pair
+  let gm_pair = gm_pair + @{$device}[gm]
 end
 let gm_peak = vecmax(gm_pair)
 let gm_half = gm_peak / 2
@@ -171,7 +178,9 @@ let t_on_s = t_on
 * the input pair while the half-on precharge devices hold the outputs. A step
 * counts if the outputs stay within half a threshold of their reset level, the
 * pair is saturated and its gm is still under the transient's peak. We keep
-* the last such step, since a lower gm can only overstate the noise.
+* the last such step, since a lower gm can only overstate the noise. Every
+* finger of the pair must be saturated, and the cross-coupled threshold is
+* the mean over its fingers.
 let level = 0.8
 while done < 0.5
   if bn > 0.5
@@ -181,18 +190,25 @@ while done < 0.5
     alter vlckp dc = $&hv
   end
   op
+  let gm_op = 0
+  let vdss_pair = 0
+  foreach device $pair
+    let gm_op = gm_op + @{$device}[gm]
+    let vdss_finger = @{$device}[vdss]
+    if vdss_finger > vdss_pair
+      let vdss_pair = vdss_finger
+    end
+  end
+  let vth_cross = 0
+  foreach device $cross
+    let vth_cross = vth_cross + @{$device}[vth] / $#cross
+  end
   if bn > 0.5
-    let gm_op = @n.xdut.xninf.nsg13_hv_nmos[gm]
-    let vth_cross = @n.xdut.xnxpf.nsg13_hv_pmos[vth]
     let headroom = vin_v - v(xdut.nfb)
     let vds_pair = v(xdut.ndf) - v(xdut.nt)
-    let vdss_pair = @n.xdut.xninf.nsg13_hv_nmos[vdss]
   else
-    let gm_op = @n.xdut.xpinf.nsg13_hv_pmos[gm]
-    let vth_cross = @n.xdut.xpxnf.nsg13_hv_nmos[vth]
     let headroom = v(xdut.pfb)
     let vds_pair = v(xdut.pt) - v(xdut.pdf)
-    let vdss_pair = @n.xdut.xpinf.nsg13_hv_pmos[vdss]
   end
   let valid = 0
   if headroom < vth_cross / 2
@@ -225,11 +241,13 @@ else
 end
 op
 let rtotal = 0.1 / abs(i(vcheck))
+let vth_cross = 0
+foreach device $cross
+  let vth_cross = vth_cross + @{$device}[vth] / $#cross
+end
 if bn > 0.5
-  let vth_cross = @n.xdut.xnxpf.nsg13_hv_pmos[vth]
   print v(xdut.nfb) v(xdut.ntap) v(xdut.ndf) v(xdut.ndt) v(xdut.nt)
 else
-  let vth_cross = @n.xdut.xpxnf.nsg13_hv_nmos[vth]
   print v(xdut.pfb) v(xdut.ptap) v(xdut.pdf) v(xdut.pdt) v(xdut.pt)
 end
 let gm_op_ms = gm_chosen * 1000
@@ -272,31 +290,25 @@ echo "bw_mhz = $&bw_mhz"
 * closed sample switches roll the gain from VOUT off above their Ron Cfb
 * corner, so the noise is referred to vfb instead. Their own noise reaches
 * vfb and vtap through that corner, which is the kT/C they leave as they open.
+* Each finger of a precharge device is a noise source of its own.
 save all
 if bn > 0.5
   ac dec 40 $&flow $&bw
   let h = mag((v(xdut.nfb) - v(xdut.ntap)) / v(xdut.vfb))
   let fr = real(frequency)
   noise v(xdut.nfb, xdut.ntap) vvout dec 40 $&flow $&bw 1
-  setplot previous
-  set pl = $curplot
-  let ptotal = onoise_spectrum ^ 2
-  let pout = ptotal - {$pl}.onoise_n.xdut.xnpreof.nsg13_hv_pmos ^ 2
-  let pout = pout - {$pl}.onoise_n.xdut.xnpreot.nsg13_hv_pmos ^ 2
-  let pout = pout - {$pl}.onoise_n.xdut.xnpredf.nsg13_hv_pmos ^ 2
-  let pout = pout - {$pl}.onoise_n.xdut.xnpredt.nsg13_hv_pmos ^ 2
 else
   ac dec 40 $&flow $&bw
   let h = mag((v(xdut.pfb) - v(xdut.ptap)) / v(xdut.vfb))
   let fr = real(frequency)
   noise v(xdut.pfb, xdut.ptap) vvout dec 40 $&flow $&bw 1
-  setplot previous
-  set pl = $curplot
-  let ptotal = onoise_spectrum ^ 2
-  let pout = ptotal - {$pl}.onoise_n.xdut.xppreof.nsg13_hv_nmos ^ 2
-  let pout = pout - {$pl}.onoise_n.xdut.xppreot.nsg13_hv_nmos ^ 2
-  let pout = pout - {$pl}.onoise_n.xdut.xppredf.nsg13_hv_nmos ^ 2
-  let pout = pout - {$pl}.onoise_n.xdut.xppredt.nsg13_hv_nmos ^ 2
+end
+setplot previous
+set pl = $curplot
+let ptotal = onoise_spectrum ^ 2
+let pout = ptotal
+foreach device $precharge
+  let pout = pout - {$pl}.onoise_{$device} ^ 2
 end
 let n = length(fr)
 if n <> length(pout)

@@ -472,8 +472,32 @@ Stops at ff_cold after the handover
    3.75 us and code 14 at 10.75 us, both still in calibration (signoff sim
    regulate at ff_cold on the netlist of commit 877b087, and the same in
    its clean-clone CI run). No step control was changed for the extracted
-   core, since none has been counted on it. No attempt at these stops was
-   made on the extracted core yet.
+   core, since none has been counted on it.
+
+   Three tighter settings were then tried on the extracted core. Each of
+   the two decks of that CI run (ff_cold, codes 1 and 14) was run again by
+   ngspice alone with one option line changed, seven runs at once on the
+   eight cores.
+
+   ======================================  ================  ================
+   Setting (gear)                          Code 1            Code 14
+   ======================================  ================  ================
+   reltol 1e-3, trtol 0.25 (landed)        stop at 3.75 us   stop at 10.75 us
+   reltol 1e-4, trtol 1                    finished, 52 min  finished, 58 min
+   reltol 3e-4, trtol 0.25                 finished, 55 min  finished, 63 min
+   reltol 1e-3, trtol 0.25, chgtol 1e-15   finished, 68 min  finished, 76 min
+   ======================================  ================  ================
+
+   The times are CPU minutes. The three settings agree within 0.01 mV. At
+   code 1 the error is 1.87 mV at 100 uA and 1.20 mV at 1 mA, with 3.00 mV
+   of ripple. At code 14 it is 2.53 mV and 2.00 mV, with 4.58 mV of
+   ripple. Recovery is 0 us in every run. The cheapest of the three costs
+   about twice the landed setting (ff_cold, code 7, took 26 CPU minutes in
+   that CI run). Taking it for the three ff_cold regulate runs alone would
+   add about 130 CPU minutes to the CI run, which we estimate at about
+   106 minutes against the 120 allowed. This has not been measured. So
+   the setting is not in CI yet, and the four rows stay in the pending list
+   with these figures.
 
 Comparator core layout
 ----------------------
@@ -565,25 +589,46 @@ Dummy-load fault on the drawn core
    layout, LVS still matches, and the trip point at code 14, ss_cold, moves
    from -1.0 mV to 8.5 mV.
 
-Residual offset of one sample on the drawn core (open)
+Residual offset beyond the fine range at code 14
    In the clean-clone CI run of commit 877b087, 23 of the 24 offset samples
-   end within 0.02 mV to 0.91 mV of the ladder tap, but sample 10 at
-   code 14 ends at 1.75 mV (residual against the ideal tap 1.32 mV) after
-   38 cycles. As the run ends the trim reads 0 and the range 0, so the
-   search walked to the end of the fine range and the range check did not
-   take the coarse range. Whether the offset lies just beyond the fine
-   reach (about 23 mV at tt, code 14) and the single decision of the range
-   check went the other way, or the check itself misjudged, is not traced
-   yet. The sample stands in the pending list.
+   end within 0.02 mV to 0.91 mV of the ladder tap. Sample 10 at code 14
+   ends at 1.75 mV (1.32 mV against the ideal tap) after 38 cycles. The
+   first reading of that run took the trim and range from the initial
+   operating point, which ngspice prints at time zero, and so wrongly
+   concluded that the search stayed in the fine range. The same deck, run
+   again with the trim and range saved, shows the calibration working as
+   designed. The MSB sets trim 63, the trip point is still on the same side
+   there, so range 3 is taken, and the search ends between codes 43 and 44
+   of range 3. The sample's offset is therefore about 27 mV, beyond the
+   fine reach of 23 mV at tt.
 
-Noise bench on the drawn core (open)
-   The noise bench reads the operating point of the input pair and of the
-   cross-coupled devices by their schematic names (for example
-   ``@n.xdut.xpinf.nsg13_hv_pmos[gm]``). The extracted core names its
-   devices X0, X1 and so on, so in CI every noise run stops at those
-   lookups and latch_noise and vote_residual, which are reported rows
-   without a limit, give no figure. The figures in the README are from the
-   schematic core.
+   The miss comes from the coarse step. Range 3 steps 2.40 mV at code 14,
+   tt, so half a step is already 1.2 mV before kickback and noise are
+   added. Range 2 steps 1.43 mV there, but it reached only 29.5 mV at
+   ff_cold, which is why code 14 had moved to range 3. The fix is a range 2
+   about 1.07 times coarser, with ranges 0 and 3 kept (the N array's rg0
+   capacitor adding 13.0 fF instead of 16.8 fF, and its rg1 capacitor
+   55.4 fF instead of 51.6 fF), and range 2 as code 14's coarse range
+   again. It is not in this design yet, because its trim and offset runs
+   have not been made. The sample stands in the pending list.
+
+Noise bench on the drawn core
+   The extracted core names its devices X0, X1 and so on and splits the
+   input pair into fingers, so the noise bench can no longer read the pair's
+   gm by its schematic name. scripts/noise.tcl now finds each device by its
+   model, gate and source and drain nets in the simulated netlist (the N
+   pair, for example, is every sg13_hv_nmos with its gate on vfb between
+   ndf and nt) and hands the lists to the bench. The bench sums gm over the
+   pair's fingers, takes the largest vdss and the mean threshold of the
+   cross-coupled device, and subtracts every precharge finger's noise. The
+   same script serves the schematic core, where each list holds one device,
+   and a role that finds no device stops the run.
+
+   At tt the drawn core reads 650 uV at code 1 and 307 uV at code 14
+   (schematic core 614 uV and 311 uV). The precharge share at code 1 falls
+   from 0.995 to 0.84. On the drawn core the output-side precharge devices
+   carry 27 % each of the output noise and the drain-side ones 14 % each,
+   against 50 % and 0.1 % on the schematic.
 
 The first drawing
 ~~~~~~~~~~~~~~~~~

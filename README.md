@@ -35,8 +35,8 @@ The comparator core is simulated as extracted from its drawn layout in every row
 | Trim range each way with the calibration's range choice, codes 1, 7, 8, 14 | at least 30 mV (project) | 30.8 mV (ss_cold, code 7) to 54.8 mV | CI | extracted |
 | Trip point at the centre trim code, no mismatch, codes 1 and 14 | -2 mV to 2 mV (project) | -1.35 mV (ss_hot, code 14) to 1.43 mV (tt, code 1) | CI | extracted |
 | Evaluation at 1 mV, ss_cold | at most 40 ns | 2.41 ns (code 1), 1.55 ns (code 14) | CI | extracted |
-| Latch input noise, rms, codes 1 and 14 (an estimate from .noise) | reported | no figure on the extracted core (design notes, Noise bench on the drawn core); 575 uV (code 1) at tt on the schematic core | CI of commit 49460a9 | schematic |
-| Noise left after five votes (an estimate from .noise) | reported | no figure on the extracted core; 307 uV (code 1) at tt on the schematic core | CI of commit 49460a9 | schematic |
+| Latch input noise, rms, codes 1 and 14 (an estimate from .noise) | reported | 215 uV (ff_cold, code 14) to 860 uV (ss_hot, code 1); 650 uV and 307 uV at tt | signoff sim of the noise bench at tt, ff_cold and ss_hot, outside CI, on the tree of this commit; ss_cold not run | extracted |
+| Noise left after five votes (an estimate from .noise) | reported | 114 uV (ff_cold, code 14) to 458 uV (ss_hot, code 1); 347 uV and 164 uV at tt | as above | extracted |
 | Tap settling, code 1 to 14, held Cdec to 0.1 mV | at most 6 us (project) | 2.25 us to 3.25 us (ss_hot) | CI | schematic |
 | Tap settling, code 1 to 8 | at most 6 us (project) | 3.75 us to 5.25 us (ss_hot) | CI | schematic |
 | Charge quantum, every code, ss_hot | at least 0.6 mV | 0.814 mV (code 14) to 1.166 mV | CI | schematic |
