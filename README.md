@@ -35,7 +35,7 @@ The comparator core is simulated as extracted from its drawn layout in every row
 | Trim range each way with the calibration's range choice, codes 1, 7, 8, 14 | at least 30 mV (project) | 30.8 mV (ss_cold, code 7) to 54.8 mV | CI | extracted |
 | Trip point at the centre trim code, no mismatch, codes 1 and 14 | -2 mV to 2 mV (project) | -1.35 mV (ss_hot, code 14) to 1.43 mV (tt, code 1) | CI | extracted |
 | Evaluation at 1 mV, ss_cold | at most 40 ns | 2.41 ns (code 1), 1.55 ns (code 14) | CI | extracted |
-| Latch input noise, rms, codes 1 and 14 (an estimate from .noise) | reported | 215 uV (ff_cold, code 14) to 860 uV (ss_hot, code 1); 650 uV and 307 uV at tt | signoff sim of the noise bench at tt, ff_cold and ss_hot, outside CI, on the tree of this commit; ss_cold not run | extracted |
+| Latch input noise, rms, codes 1 and 14 (an estimate from .noise) | reported | 215 uV (ff_cold, code 14) to 860 uV (ss_hot, code 1); 650 uV and 307 uV at tt | signoff sim of the noise bench outside CI: tt in a clone of commit 2fba930; ff_cold and ss_hot on a netlist whose N-array range capacitors were already resized for a finer coarse range at code 14 (Design notes, Residual offset beyond the fine range at code 14), a change not in this design, which leaves code 1's P latch as it is; ss_cold not run | extracted |
 | Noise left after five votes (an estimate from .noise) | reported | 114 uV (ff_cold, code 14) to 458 uV (ss_hot, code 1); 347 uV and 164 uV at tt | as above | extracted |
 | Tap settling, code 1 to 14, held Cdec to 0.1 mV | at most 6 us (project) | 2.25 us to 3.25 us (ss_hot) | CI | schematic |
 | Tap settling, code 1 to 8 | at most 6 us (project) | 3.75 us to 5.25 us (ss_hot) | CI | schematic |
