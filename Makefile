@@ -63,13 +63,18 @@ build/lvs/vsacore.spice: spice/vsacore.spice
 layout: build/layout/vsacore.gds build/lvs/vsacore.spice
 
 # Whole sign-off of both configurations; SIGNOFF OPEN lists only what
-# signoff/pending holds. The core's run goes ahead when the first one fails.
+# signoff/pending holds. The drawn core's configuration runs beside the
+# models configuration with one job of its own, so that its minutes are not
+# added after the last long run; its output follows when both have ended.
 CORE_CONFIG := signoff/vsacore.toml
 
 signoff: rtl layout
+	mkdir -p build
 	status=0; \
+	$(SIGNOFF) run $(CORE_CONFIG) -j 1 > build/signoff-core.log 2>&1 & core=$$!; \
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS) || status=1; \
-	$(SIGNOFF) run $(CORE_CONFIG) -j $(JOBS) || status=1; \
+	wait $$core || status=1; \
+	cat build/signoff-core.log; \
 	exit $$status
 
 pending:

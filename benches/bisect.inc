@@ -12,6 +12,7 @@ let high = 0.016
 let t_ceiling = wait_cal + (steps + 2) * 0.5e-6
 
 * Calibration
+.include step.inc
 stop when v(xsense.regen_h) > $&vin_half
 stop when time > $&wait_cal
 tran 10n $&t_ceiling

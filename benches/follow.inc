@@ -10,6 +10,7 @@ let ramp = 100e-9
 let t_ceiling = wait_cal + 2 * wait_100u + tail_after + tail_events * wait_1m + 10e-6
 
 * Calibration
+.include step.inc
 stop when v(xana.xsense.regen_h) > $&vin_half
 stop when time > $&wait_cal
 tran 10n $&t_ceiling

@@ -7,6 +7,11 @@
 * counted runs are in the design notes (Whole circuit).
 .option reltol=1e-3 trtol=0.25
 
+* Fast process at 3.6 V (ff_cold) stops at that setting; step.inc, included
+* by each control section before its transient, sets reltol 1e-4 and
+* trtol 1 there (design notes, Stops at ff_cold after the handover).
+.csparam fast_high={vdd > 3.5 && vddl > 1.3 ? 1 : 0}
+
 * Timing defaults; a deck's own later .param lines win
 .param t_rst=2u vin_start={vdd} t_vin=1n t_vin_ramp=1n
 .param t_vddl_fall=1 vddl_end=0

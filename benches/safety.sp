@@ -29,6 +29,7 @@ iload vout 0 pwl(0 100u 22u 100u 22.1u 1m)
 .control
 set wr_singlescale
 set wr_vecnames
+.include step.inc
 run
 wrdata safety.dat v(vout) v(xana.fire)
 .endc

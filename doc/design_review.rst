@@ -3,7 +3,8 @@ Design review findings
 
 The plan was read by reviewers who had no part in it, in two rounds, and the
 first circuit was read again block by block in a third. A fourth round
-worked the CPU budget and the drawn core from the measured results. Each finding was
+worked the CPU budget and the drawn core from the measured results, and a
+fifth worked the rest of the specification against the CI time. Each finding was
 worked as a concrete failing case. The table keeps what was found,
 how the design answers it, and which test or run covers it. Where the run
 has not been made yet, the entry says so and the item stands in
@@ -71,8 +72,12 @@ has not been made yet, the entry says so and the item stands in
    * - R8
      - The trim goes stale when VIN or temperature moves after calibration.
      - medium
-     - Background tracking with hold (R13).
-     - not built yet: the track bench comes with the corner work
+     - Calibration runs at reset release and at every code write, and the
+       host recalibrates through RST_N or a code write after VIN has moved.
+       Background tracking is a later mode (R32).
+     - ``make vin_step`` outside CI (calibration at 3.0 V, VIN stepped to
+       3.6 V, the trip point searched again at codes 1, 7 and 14, tt),
+       with its figures in the README
    * - R9
      - A quantum aimed at 0.8 mV at slow and hot exceeds 5.5 mV at code 14,
        fast and cold.
@@ -102,15 +107,15 @@ has not been made yet, the entry says so and the item stands in
      - Every core-facing output changes on CLK falling edges, the sample
        switch is closed through CLK low, and a vote flag captured at the
        rising edge keeps the switch off after a vote.
-     - controller test (outputs change only while CLK is low); the track
-       bench is not built yet
+     - controller test (outputs change only while CLK is low); the vote
+       itself comes with background tracking, a later mode (R32)
    * - R13
      - A tracker without a hold state steps the trim a whole LSB back and
        forth forever.
      - high
      - Votes alternate between the two half-LSB elements, and the trim steps
        only when both majorities agree.
-     - not built yet: tracking comes with the rest of the logic
+     - comes with background tracking, a later mode (R32)
    * - R14
      - A fixed half-LSB imbalance is trimmed out like any other offset, so
        the residual still lies between 0 and one LSB.
@@ -226,8 +231,7 @@ has not been made yet, the entry says so and the item stands in
      - medium
      - Drift following is a record for the model. The transistor track
        bench checks one vote in regulation.
-     - comes with background tracking and the model, both still in
-       ``signoff/pending``
+     - comes with background tracking, a later mode (R32)
    * - R25
      - The trim cells cannot absorb the extracted wiring at their present
        totals. On the first drawn core the extracted trim is not monotonic
@@ -271,3 +275,49 @@ has not been made yet, the entry says so and the item stands in
        configuration simulates its extraction.
      - vsacore configuration (DRC, LVS, extracted evaluation, the Vmim
        fault); every whole-circuit row on the extracted core
+   * - R29
+     - The complete sign-off does not fit the CI time. Built as planned it
+       needs about 1,170 CPU minutes, about 10,500 s on 8 cores in row
+       order against 7,200 s.
+     - high
+     - Tracking leaves the build (R32), the level shifters drop to six
+       transistors, the drawn core's configuration runs beside the models
+       configuration, the long project rows come first, and one step rule
+       holds at ff_cold (R30).
+     - the README ledger, with each run's start and end, from a clean-clone
+       CI run
+   * - R30
+     - The ff_cold step control has to hold every whole-circuit deck at that
+       corner, not two regulate runs alone. Most recorded ff_cold regulate
+       runs stopped at the landed setting.
+     - high
+     - Every whole-circuit deck at the fast corner at 3.6 V runs at reltol
+       1e-4 and trtol 1, set by the harness and printed with its figures,
+       and each time guard is at least 1.5 times its bench's longest
+       measured run.
+     - the counted ff_cold runs in the design notes (Stops at ff_cold after
+       the handover) and the CI's regulate runs at ff_cold
+   * - R31
+     - A circuit fault that must move a model figure, written as a fault on
+       a model row, reruns the model bench and its whole-circuit runs at four
+       corners, about 190 CPU minutes.
+     - high
+     - A command fault that applies the patch, runs the patched block sweep
+       at one corner and the model on it, and fails on the model's figure.
+     - comes with the model, still in ``signoff/pending``
+   * - R32
+     - The track bench cannot hold its rows in CI, since one trim step takes
+       320 us, and calibration at reset and at a code change is the one
+       logic job of the specification.
+     - high
+     - Background tracking becomes a later mode. The VIN drift of R8 is
+       measured outside CI and recalibration is the host's remedy.
+     - ``make vin_step`` and its figures in the README
+   * - R33
+     - The largest code-7 trim step (1.42 mV at tt) is above the 1 mV of the
+       model's agreement row, so a model that ends one trim code away fails
+       however good its loop equations are.
+     - high
+     - The agreement run is noiseless and steps through the transistors' own
+       code-7 trim transfer, and the bench prints both final trim codes.
+     - comes with the model, still in ``signoff/pending``

@@ -6,6 +6,7 @@ Offset bisection on a behavioural sense path with a known trip point
 .param tap_v={code * 3.0 / 16}
 
 .csparam code={code}
+.csparam fast_high=0
 .csparam vin_half={vdd / 2}
 .csparam t_release={t_rst}
 .csparam wait_cal={t_rst + 40u}

@@ -9,6 +9,7 @@ Regulate control flow on a behavioural loop with a known trip point
 .param t_rst=2u
 
 .csparam code={code}
+.csparam fast_high=0
 .csparam vin_half={vdd / 2}
 .csparam t_release={t_rst}
 .csparam wait_cal={t_rst + 40u}
