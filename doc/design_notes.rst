@@ -258,6 +258,31 @@ Measures in a control block
    inside the block. The phase and ladder benches measure in ``.control``
    and read the code and VIN from probe nodes.
 
+Six-transistor level shifters
+   The 23 level shifters were 210 of the 592 transistors in every
+   whole-circuit run, and ngspice spends most of its time evaluating them.
+   Both shifters now take their outputs straight from the cross-coupled
+   core behind the kit inverter, so each has six transistors and the whole
+   circuit drops to 520. The core PMOS now charges the tap tree's level-0
+   select lines (86 um2 of hv gates each) directly. xpoutb is 0.8u/0.45u and
+   settles such a line to 90 % in 13.3 ns at ss_hot, and the NMOS are 10u
+   and 12u wide so that they overpower it from a 1.08 V gate. The lshift
+   bench loads both outputs with those gates. It feeds dshift through an hv
+   inverter, because the shifter's slower edge let dshift trip before out
+   reached mid-rail (ds_rise_s came out at -0.17 ns).
+
+Floating output without VDDL
+   With VDDL absent, out is now the core's floating low node. Coupling
+   from VIN through the opposite PMOS's gate and the load's PMOS gates lifts
+   it during the VIN ramp, and only leakage brings it back. It reached
+   0.16 V to 0.54 V on light loads and about 1 V on a tap select line with
+   the ladder unpowered (lshift bench, the four sign-off corners and the
+   four crossing corners), which leaves the tap tree slightly conducting
+   until VDDL comes up. The lines whose power-up state matters (cal,
+   regen_h and the segment enables) stay at 0.16 V to 0.54 V, well below an
+   hv threshold. To keep out low, its NMOS is the wider of the pair, and in
+   the single shifter xpx is small so that out carries only a small gate.
+
 Whole circuit
 -------------
 
