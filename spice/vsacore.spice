@@ -52,8 +52,8 @@ xnpreof nfb lckn vin vin sg13_hv_pmos w=1u l=0.45u ; precharge within the 15 ns 
 xnpreot ntap lckn vin vin sg13_hv_pmos w=1u l=0.45u ; precharge within the 15 ns pulse
 xnpredf ndf lckn vin vin sg13_hv_pmos w=1u l=0.45u ; precharge within the 15 ns pulse
 xnpredt ndt lckn vin vin sg13_hv_pmos w=1u l=0.45u ; precharge within the 15 ns pulse
-cwire_nof nfb vss 33.70f ; wire estimate
-cwire_not ntap vss 33.77f ; wire estimate
+cwire_nof nfb vss 33.69f ; wire estimate
+cwire_not ntap vss 33.75f ; wire estimate
 
 * N decision inverters, real on the tap side, dummy on the feedback side
 xnblwinvp nblw ntap vin vin sg13_hv_pmos w=1u l=0.45u ; light load on the latch
@@ -93,8 +93,8 @@ xppreof pfb lckp vss vss sg13_hv_nmos w=0.5u l=0.45u ; precharge within the 15 n
 xppreot ptap lckp vss vss sg13_hv_nmos w=0.5u l=0.45u ; precharge within the 15 ns pulse
 xppredf pdf lckp vss vss sg13_hv_nmos w=0.5u l=0.45u ; precharge within the 15 ns pulse
 xppredt pdt lckp vss vss sg13_hv_nmos w=0.5u l=0.45u ; precharge within the 15 ns pulse
-cwire_pof pfb vss 33.24f ; wire estimate
-cwire_pot ptap vss 33.33f ; wire estimate
+cwire_pof pfb vss 33.23f ; wire estimate
+cwire_pot ptap vss 33.32f ; wire estimate
 
 * P decision inverters, real on the tap side, dummy on the feedback side
 xpblwinvp pblw ptap vin vin sg13_hv_pmos w=1u l=0.45u ; light load on the latch
@@ -158,106 +158,109 @@ xhldbn hldb hld vss vss sg13_hv_nmos w=0.3u l=0.45u ; static
 
 * N trim array, every cell of one latch has the same total T at X
 * T counts the drawn wire on X and on the range nodes. The range select puts
-* it at 39.8, 56.6, 91.4 or 108.2 fF (range 3, 2, 1, 0), set with the trim
+* it at 39.8, 52.8, 95.2 or 108.2 fF (range 3, 2, 1, 0), set with the trim
 * bench on the extracted core for a 30 mV reach at code 8, ff_cold, and a
-* step under 1.5 mV at code 14, ss_hot. Each series capacitor is drawn
-* smaller by 0.78 of the wire between X and the output that lies beside it.
+* step under 1.5 mV at code 14, ss_hot. Range 2 is code 14's coarse range,
+* so it must reach 30 mV there at ff_cold with a step small enough that an
+* offset beyond the fine range still ends within 1.5 mV of the tap at tt.
+* Each series capacitor is drawn smaller by 0.78 of the wire between X and
+* the output that lies beside it.
 * The N cells switch to VIN with PMOS so that a floating X, pushed down
 * by the falling output, never forward-biases a junction.
 * bit 0 twin, always out, balances the fixed load of the other side
 * cell nu0
 xcsnu0 nfb nu0x cap_cmim w=1.539u l=1.539u ; step goes as its square
-xcpnu0 nu0x vin cap_cmim w=3.107u l=3.107u ; brings the cell total to T
-xcbnu0a nu0x nu0ya cap_cmim w=3.737u l=3.737u ; rg0 low raises T by 16.8 fF
-xcbnu0b nu0x nu0yb cap_cmim w=6.172u l=6.172u ; rg1 low raises T by 51.6 fF
+xcpnu0 nu0x vin cap_cmim w=3.129u l=3.129u ; brings the cell total to T
+xcbnu0a nu0x nu0ya cap_cmim w=3.357u l=3.357u ; rg0 low raises T by 13.0 fF
+xcbnu0b nu0x nu0yb cap_cmim w=6.379u l=6.379u ; rg1 low raises T by 55.4 fF
 xswnu0 nu0x vin vin vin sg13_hv_pmos w=1u l=0.45u ; Ron T well under the regeneration time
 xswnu0a nu0ya rg0 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
 xswnu0b nu0yb rg1 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
 * cell nd0
 xcsnd0 ntap nd0x cap_cmim w=1.539u l=1.539u ; step goes as its square
-xcpnd0 nd0x vin cap_cmim w=3.102u l=3.102u ; brings the cell total to T
-xcbnd0a nd0x nd0ya cap_cmim w=3.738u l=3.738u ; rg0 low raises T by 16.8 fF
-xcbnd0b nd0x nd0yb cap_cmim w=6.173u l=6.173u ; rg1 low raises T by 51.6 fF
+xcpnd0 nd0x vin cap_cmim w=3.124u l=3.124u ; brings the cell total to T
+xcbnd0a nd0x nd0ya cap_cmim w=3.358u l=3.358u ; rg0 low raises T by 13.0 fF
+xcbnd0b nd0x nd0yb cap_cmim w=6.380u l=6.380u ; rg1 low raises T by 55.4 fF
 xswnd0 nd0x tr0 vin vin sg13_hv_pmos w=1u l=0.45u ; Ron T well under the regeneration time
 xswnd0a nd0ya rg0 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
 xswnd0b nd0yb rg1 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
 * cell nu1
 xcsnu1 nfb nu1x cap_cmim w=1.539u l=1.539u ; step goes as its square
-xcpnu1 nu1x vin cap_cmim w=3.101u l=3.101u ; brings the cell total to T
-xcbnu1a nu1x nu1ya cap_cmim w=3.739u l=3.739u ; rg0 low raises T by 16.8 fF
-xcbnu1b nu1x nu1yb cap_cmim w=6.173u l=6.173u ; rg1 low raises T by 51.6 fF
+xcpnu1 nu1x vin cap_cmim w=3.123u l=3.123u ; brings the cell total to T
+xcbnu1a nu1x nu1ya cap_cmim w=3.359u l=3.359u ; rg0 low raises T by 13.0 fF
+xcbnu1b nu1x nu1yb cap_cmim w=6.380u l=6.380u ; rg1 low raises T by 55.4 fF
 xswnu1 nu1x tr1b vin vin sg13_hv_pmos w=1u l=0.45u ; Ron T well under the regeneration time
 xswnu1a nu1ya rg0 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
 xswnu1b nu1yb rg1 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
 * cell nd1
 xcsnd1 ntap nd1x cap_cmim w=1.539u l=1.539u ; step goes as its square
-xcpnd1 nd1x vin cap_cmim w=3.101u l=3.101u ; brings the cell total to T
-xcbnd1a nd1x nd1ya cap_cmim w=3.739u l=3.739u ; rg0 low raises T by 16.8 fF
-xcbnd1b nd1x nd1yb cap_cmim w=6.173u l=6.173u ; rg1 low raises T by 51.6 fF
+xcpnd1 nd1x vin cap_cmim w=3.123u l=3.123u ; brings the cell total to T
+xcbnd1a nd1x nd1ya cap_cmim w=3.359u l=3.359u ; rg0 low raises T by 13.0 fF
+xcbnd1b nd1x nd1yb cap_cmim w=6.380u l=6.380u ; rg1 low raises T by 55.4 fF
 xswnd1 nd1x tr1 vin vin sg13_hv_pmos w=1u l=0.45u ; Ron T well under the regeneration time
 xswnd1a nd1ya rg0 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
 xswnd1b nd1yb rg1 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
 * cell nu2
 xcsnu2 nfb nu2x cap_cmim w=1.855u l=1.855u ; step goes as its square
-xcpnu2 nu2x vin cap_cmim w=2.919u l=2.919u ; brings the cell total to T
-xcbnu2a nu2x nu2ya cap_cmim w=3.738u l=3.738u ; rg0 low raises T by 16.8 fF
-xcbnu2b nu2x nu2yb cap_cmim w=6.172u l=6.172u ; rg1 low raises T by 51.6 fF
+xcpnu2 nu2x vin cap_cmim w=2.943u l=2.943u ; brings the cell total to T
+xcbnu2a nu2x nu2ya cap_cmim w=3.358u l=3.358u ; rg0 low raises T by 13.0 fF
+xcbnu2b nu2x nu2yb cap_cmim w=6.379u l=6.379u ; rg1 low raises T by 55.4 fF
 xswnu2 nu2x tr2b vin vin sg13_hv_pmos w=1u l=0.45u ; Ron T well under the regeneration time
 xswnu2a nu2ya rg0 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
 xswnu2b nu2yb rg1 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
 * cell nd2
 xcsnd2 ntap nd2x cap_cmim w=1.855u l=1.855u ; step goes as its square
-xcpnd2 nd2x vin cap_cmim w=2.919u l=2.919u ; brings the cell total to T
-xcbnd2a nd2x nd2ya cap_cmim w=3.738u l=3.738u ; rg0 low raises T by 16.8 fF
-xcbnd2b nd2x nd2yb cap_cmim w=6.172u l=6.172u ; rg1 low raises T by 51.6 fF
+xcpnd2 nd2x vin cap_cmim w=2.943u l=2.943u ; brings the cell total to T
+xcbnd2a nd2x nd2ya cap_cmim w=3.358u l=3.358u ; rg0 low raises T by 13.0 fF
+xcbnd2b nd2x nd2yb cap_cmim w=6.379u l=6.379u ; rg1 low raises T by 55.4 fF
 xswnd2 nd2x tr2 vin vin sg13_hv_pmos w=1u l=0.45u ; Ron T well under the regeneration time
 xswnd2a nd2ya rg0 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
 xswnd2b nd2yb rg1 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
 * cell nu3
 xcsnu3 nfb nu3x cap_cmim w=2.228u l=2.228u ; step goes as its square
-xcpnu3 nu3x vin cap_cmim w=2.644u l=2.644u ; brings the cell total to T
-xcbnu3a nu3x nu3ya cap_cmim w=3.739u l=3.739u ; rg0 low raises T by 16.8 fF
-xcbnu3b nu3x nu3yb cap_cmim w=6.173u l=6.173u ; rg1 low raises T by 51.6 fF
+xcpnu3 nu3x vin cap_cmim w=2.670u l=2.670u ; brings the cell total to T
+xcbnu3a nu3x nu3ya cap_cmim w=3.359u l=3.359u ; rg0 low raises T by 13.0 fF
+xcbnu3b nu3x nu3yb cap_cmim w=6.380u l=6.380u ; rg1 low raises T by 55.4 fF
 xswnu3 nu3x tr3b vin vin sg13_hv_pmos w=1u l=0.45u ; Ron T well under the regeneration time
 xswnu3a nu3ya rg0 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
 xswnu3b nu3yb rg1 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
 * cell nd3
 xcsnd3 ntap nd3x cap_cmim w=2.228u l=2.228u ; step goes as its square
-xcpnd3 nd3x vin cap_cmim w=2.644u l=2.644u ; brings the cell total to T
-xcbnd3a nd3x nd3ya cap_cmim w=3.739u l=3.739u ; rg0 low raises T by 16.8 fF
-xcbnd3b nd3x nd3yb cap_cmim w=6.173u l=6.173u ; rg1 low raises T by 51.6 fF
+xcpnd3 nd3x vin cap_cmim w=2.670u l=2.670u ; brings the cell total to T
+xcbnd3a nd3x nd3ya cap_cmim w=3.359u l=3.359u ; rg0 low raises T by 13.0 fF
+xcbnd3b nd3x nd3yb cap_cmim w=6.380u l=6.380u ; rg1 low raises T by 55.4 fF
 xswnd3 nd3x tr3 vin vin sg13_hv_pmos w=1u l=0.45u ; Ron T well under the regeneration time
 xswnd3a nd3ya rg0 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
 xswnd3b nd3yb rg1 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
 * cell nu4
 xcsnu4 nfb nu4x cap_cmim w=2.670u l=2.670u ; step goes as its square
-xcpnu4 nu4x vin cap_cmim w=2.196u l=2.196u ; brings the cell total to T
-xcbnu4a nu4x nu4ya cap_cmim w=3.738u l=3.738u ; rg0 low raises T by 16.8 fF
-xcbnu4b nu4x nu4yb cap_cmim w=6.172u l=6.172u ; rg1 low raises T by 51.6 fF
+xcpnu4 nu4x vin cap_cmim w=2.226u l=2.226u ; brings the cell total to T
+xcbnu4a nu4x nu4ya cap_cmim w=3.359u l=3.359u ; rg0 low raises T by 13.0 fF
+xcbnu4b nu4x nu4yb cap_cmim w=6.379u l=6.379u ; rg1 low raises T by 55.4 fF
 xswnu4 nu4x tr4b vin vin sg13_hv_pmos w=1u l=0.45u ; Ron T well under the regeneration time
 xswnu4a nu4ya rg0 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
 xswnu4b nu4yb rg1 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
 * cell nd4
 xcsnd4 ntap nd4x cap_cmim w=2.670u l=2.670u ; step goes as its square
-xcpnd4 nd4x vin cap_cmim w=2.196u l=2.196u ; brings the cell total to T
-xcbnd4a nd4x nd4ya cap_cmim w=3.738u l=3.738u ; rg0 low raises T by 16.8 fF
-xcbnd4b nd4x nd4yb cap_cmim w=6.172u l=6.172u ; rg1 low raises T by 51.6 fF
+xcpnd4 nd4x vin cap_cmim w=2.226u l=2.226u ; brings the cell total to T
+xcbnd4a nd4x nd4ya cap_cmim w=3.359u l=3.359u ; rg0 low raises T by 13.0 fF
+xcbnd4b nd4x nd4yb cap_cmim w=6.379u l=6.379u ; rg1 low raises T by 55.4 fF
 xswnd4 nd4x tr4 vin vin sg13_hv_pmos w=1u l=0.45u ; Ron T well under the regeneration time
 xswnd4a nd4ya rg0 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
 xswnd4b nd4yb rg1 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
 * cell nu5
 xcsnu5 nfb nu5x cap_cmim w=3.194u l=3.194u ; step goes as its square
-xcpnu5 nu5x vin cap_cmim w=1.342u l=1.342u ; brings the cell total to T
-xcbnu5a nu5x nu5ya cap_cmim w=3.738u l=3.738u ; rg0 low raises T by 16.8 fF
-xcbnu5b nu5x nu5yb cap_cmim w=6.172u l=6.172u ; rg1 low raises T by 51.6 fF
+xcpnu5 nu5x vin cap_cmim w=1.390u l=1.390u ; brings the cell total to T
+xcbnu5a nu5x nu5ya cap_cmim w=3.358u l=3.358u ; rg0 low raises T by 13.0 fF
+xcbnu5b nu5x nu5yb cap_cmim w=6.379u l=6.379u ; rg1 low raises T by 55.4 fF
 xswnu5 nu5x tr5b vin vin sg13_hv_pmos w=1u l=0.45u ; Ron T well under the regeneration time
 xswnu5a nu5ya rg0 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
 xswnu5b nu5yb rg1 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
 * cell nd5
 xcsnd5 ntap nd5x cap_cmim w=3.194u l=3.194u ; step goes as its square
-xcpnd5 nd5x vin cap_cmim w=1.342u l=1.342u ; brings the cell total to T
-xcbnd5a nd5x nd5ya cap_cmim w=3.738u l=3.738u ; rg0 low raises T by 16.8 fF
-xcbnd5b nd5x nd5yb cap_cmim w=6.172u l=6.172u ; rg1 low raises T by 51.6 fF
+xcpnd5 nd5x vin cap_cmim w=1.390u l=1.390u ; brings the cell total to T
+xcbnd5a nd5x nd5ya cap_cmim w=3.358u l=3.358u ; rg0 low raises T by 13.0 fF
+xcbnd5b nd5x nd5yb cap_cmim w=6.379u l=6.379u ; rg1 low raises T by 55.4 fF
 xswnd5 nd5x tr5 vin vin sg13_hv_pmos w=1u l=0.45u ; Ron T well under the regeneration time
 xswnd5a nd5ya rg0 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
 xswnd5b nd5yb rg1 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
@@ -266,17 +269,17 @@ xswnd5b nd5yb rg1 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
 * are the bit cells' times 1.64, the ratio that halved the measured step.
 * cell nhu, half-LSB
 xcsnhu nfb nhux cap_cmim w=1.532u l=1.532u ; step goes as its square
-xcpnhu nhux vin cap_cmim w=4.947u l=4.947u ; half the bit 0 step on the trim bench
-xcbnhua nhux nhuya cap_cmim w=4.642u l=4.642u ; rg0 low, holds the step at half
-xcbnhub nhux nhuyb cap_cmim w=7.791u l=7.791u ; rg1 low, holds the step at half
+xcpnhu nhux vin cap_cmim w=4.960u l=4.960u ; half the bit 0 step on the trim bench
+xcbnhua nhux nhuya cap_cmim w=4.150u l=4.150u ; rg0 low, holds the step at half
+xcbnhub nhux nhuyb cap_cmim w=8.059u l=8.059u ; rg1 low, holds the step at half
 xswnhu nhux hlub vin vin sg13_hv_pmos w=1u l=0.45u ; Ron T well under the regeneration time
 xswnhua nhuya rg0 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
 xswnhub nhuyb rg1 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
 * cell nhd, half-LSB
 xcsnhd ntap nhdx cap_cmim w=1.532u l=1.532u ; step goes as its square
-xcpnhd nhdx vin cap_cmim w=4.947u l=4.947u ; half the bit 0 step on the trim bench
-xcbnhda nhdx nhdya cap_cmim w=4.642u l=4.642u ; rg0 low, holds the step at half
-xcbnhdb nhdx nhdyb cap_cmim w=7.791u l=7.791u ; rg1 low, holds the step at half
+xcpnhd nhdx vin cap_cmim w=4.960u l=4.960u ; half the bit 0 step on the trim bench
+xcbnhda nhdx nhdya cap_cmim w=4.150u l=4.150u ; rg0 low, holds the step at half
+xcbnhdb nhdx nhdyb cap_cmim w=8.059u l=8.059u ; rg1 low, holds the step at half
 xswnhd nhdx hldb vin vin sg13_hv_pmos w=1u l=0.45u ; Ron T well under the regeneration time
 xswnhda nhdya rg0 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
 xswnhdb nhdyb rg1 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
@@ -444,52 +447,52 @@ cwire_dum dum vss 4.64f
 cwire_ddec ddec vss 5.45f
 
 * drawn wire, half-LSB selects along the N array
-cwire_hlub hlub vss 39.17f
-cwire_hldb hldb vss 27.99f
+cwire_hlub hlub vss 39.19f
+cwire_hldb hldb vss 28.01f
 
 * wire of the drawn trim cells, the extraction's totals cell by cell
-cwire_nu0x nu0x vss 9.81f
-cwire_nu0ya nu0ya vss 6.09f
-cwire_nu0yb nu0yb vss 7.35f
-cwire_nd0x nd0x vss 9.82f
-cwire_nd0ya nd0ya vss 6.11f
-cwire_nd0yb nd0yb vss 7.38f
-cwire_nu1x nu1x vss 9.82f
-cwire_nu1ya nu1ya vss 6.11f
-cwire_nu1yb nu1yb vss 7.38f
-cwire_nd1x nd1x vss 9.82f
-cwire_nd1ya nd1ya vss 6.11f
-cwire_nd1yb nd1yb vss 7.38f
-cwire_nu2x nu2x vss 9.83f
-cwire_nu2ya nu2ya vss 6.12f
-cwire_nu2yb nu2yb vss 7.38f
-cwire_nd2x nd2x vss 9.83f
-cwire_nd2ya nd2ya vss 6.12f
-cwire_nd2yb nd2yb vss 7.38f
-cwire_nu3x nu3x vss 9.84f
-cwire_nu3ya nu3ya vss 6.12f
-cwire_nu3yb nu3yb vss 7.38f
-cwire_nd3x nd3x vss 9.84f
-cwire_nd3ya nd3ya vss 6.12f
-cwire_nd3yb nd3yb vss 7.38f
-cwire_nu4x nu4x vss 9.84f
-cwire_nu4ya nu4ya vss 6.11f
-cwire_nu4yb nu4yb vss 7.38f
-cwire_nd4x nd4x vss 9.84f
-cwire_nd4ya nd4ya vss 6.11f
-cwire_nd4yb nd4yb vss 7.38f
-cwire_nu5x nu5x vss 9.83f
-cwire_nu5ya nu5ya vss 6.12f
-cwire_nu5yb nu5yb vss 7.38f
-cwire_nd5x nd5x vss 9.83f
-cwire_nd5ya nd5ya vss 6.12f
-cwire_nd5yb nd5yb vss 7.38f
-cwire_nhux nhux vss 11.07f
-cwire_nhuya nhuya vss 6.58f
-cwire_nhuyb nhuyb vss 8.26f
-cwire_nhdx nhdx vss 11.07f
-cwire_nhdya nhdya vss 6.58f
-cwire_nhdyb nhdyb vss 8.26f
+cwire_nu0x nu0x vss 9.77f
+cwire_nu0ya nu0ya vss 5.96f
+cwire_nu0yb nu0yb vss 7.46f
+cwire_nd0x nd0x vss 9.78f
+cwire_nd0ya nd0ya vss 5.98f
+cwire_nd0yb nd0yb vss 7.49f
+cwire_nu1x nu1x vss 9.78f
+cwire_nu1ya nu1ya vss 5.99f
+cwire_nu1yb nu1yb vss 7.49f
+cwire_nd1x nd1x vss 9.78f
+cwire_nd1ya nd1ya vss 5.99f
+cwire_nd1yb nd1yb vss 7.49f
+cwire_nu2x nu2x vss 9.79f
+cwire_nu2ya nu2ya vss 5.99f
+cwire_nu2yb nu2yb vss 7.49f
+cwire_nd2x nd2x vss 9.79f
+cwire_nd2ya nd2ya vss 5.99f
+cwire_nd2yb nd2yb vss 7.49f
+cwire_nu3x nu3x vss 9.80f
+cwire_nu3ya nu3ya vss 5.99f
+cwire_nu3yb nu3yb vss 7.49f
+cwire_nd3x nd3x vss 9.80f
+cwire_nd3ya nd3ya vss 5.99f
+cwire_nd3yb nd3yb vss 7.49f
+cwire_nu4x nu4x vss 9.80f
+cwire_nu4ya nu4ya vss 5.99f
+cwire_nu4yb nu4yb vss 7.49f
+cwire_nd4x nd4x vss 9.80f
+cwire_nd4ya nd4ya vss 5.99f
+cwire_nd4yb nd4yb vss 7.49f
+cwire_nu5x nu5x vss 9.80f
+cwire_nu5ya nu5ya vss 5.99f
+cwire_nu5yb nu5yb vss 7.49f
+cwire_nd5x nd5x vss 9.80f
+cwire_nd5ya nd5ya vss 5.99f
+cwire_nd5yb nd5yb vss 7.49f
+cwire_nhux nhux vss 11.04f
+cwire_nhuya nhuya vss 6.41f
+cwire_nhuyb nhuyb vss 8.41f
+cwire_nhdx nhdx vss 11.04f
+cwire_nhdya nhdya vss 6.41f
+cwire_nhdyb nhdyb vss 8.41f
 cwire_pu0x pu0x vss 11.37f
 cwire_pu0ya pu0ya vss 7.37f
 cwire_pu0yb pu0yb vss 7.95f
