@@ -4,7 +4,7 @@ Armquant trim testbench
 
 * range select per code, fine and coarse, same tables as the controller
 .param rgsel={code<=1 ? 0 : code<=2 ? 1 : code<=5 ? 2 : code<=10 ? 3 : code<=12 ? 2 : code<=13 ? 1 : 0}
-.param rgcoarse={code<=1 ? 1 : code<=2 ? 2 : code<=12 ? 3 : code<=13 ? 2 : 3}
+.param rgcoarse={code<=1 ? 1 : code<=2 ? 2 : code<=12 ? 3 : 2}
 .param bn={code>=8 ? 1 : 0}
 .param vtapdc={code/16*3.0}
 

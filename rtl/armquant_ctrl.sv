@@ -59,7 +59,7 @@ module armquant_ctrl (
     function automatic logic [1:0] coarse_of(input logic [3:0] c);
         case (c)
             4'd1:                           coarse_of = 2'd1;
-            4'd2, 4'd13:                    coarse_of = 2'd2;
+            4'd2, 4'd13, 4'd14:             coarse_of = 2'd2;
             default:                        coarse_of = 2'd3;
         endcase
     endfunction

@@ -99,7 +99,7 @@ module ctrl_tb;
     real offsets[8] = '{-28.0, -9.3, -0.2, 0.0, 0.3, 4.7, 17.9, 28.0};
     logic [3:0] off_codes[2] = '{4'd0, 4'd15};
     real reach_cases[6] = '{-33.0, -27.0, -12.0, 9.0, 27.0, 33.0};
-    logic [1:0] reach_ranges[6] = '{2'd3, 2'd3, 2'd0, 2'd0, 2'd3, 2'd3};
+    logic [1:0] reach_ranges[6] = '{2'd2, 2'd2, 2'd0, 2'd0, 2'd2, 2'd2};
     // Offsets that put the trip point within an LSB of the tap at the MSB trial
     real close_cases[4] = '{-1.0, -0.3, 0.4, 1.1};
     logic [5:0] clean_trim;
