@@ -6,7 +6,7 @@ JOBS ?= 8
 CORNER ?= tt
 CODE ?= 7
 
-.PHONY: all rtl synth layout test test-tcl test-logic logic-reset signoff pending check regulate bench crossings clean
+.PHONY: all rtl synth layout test test-tcl test-logic logic-reset signoff pending check regulate bench crossings vin_step clean
 
 all: rtl synth
 
@@ -120,6 +120,24 @@ crossings: rtl build/crossings.toml
 	done
 	grep -h -E '^(row|  )' build/crossings.*.log || true
 	@test ! -f build/crossings.failed || cat build/crossings.failed
+
+# Trip point's shift when VIN steps from 3.0 V to 3.6 V after calibration,
+# codes 1, 7 and 14, typical; its own configuration keeps it out of CI
+VIN_STEP_CODES := 1,7,14
+
+build/vin_step.toml: build/whole.toml
+	cp $< $@
+	printf '%s\n' '' '# VIN step bench, for make vin_step only' \
+	  '[[bench]]' 'name = "vin_step"' 'deck = "benches/vin_step.sp"' 'minutes = 40' >> $@
+
+# A run whose search failed prints no shift, so every code must show one.
+vin_step: rtl layout build/vin_step.toml
+	rm -rf build/vin_step
+	status=0; \
+	$(SIGNOFF) sim build/vin_step.toml vin_step --corner tt --at code=$(VIN_STEP_CODES) -j 3 \
+	  --out build/vin_step > build/vin_step.log 2>&1 || status=1; \
+	cat build/vin_step.log; \
+	test $$status -eq 0 && test $$(grep -c 'shift_mv=' build/vin_step.log) -eq 3
 
 clean:
 	rm -rf build
