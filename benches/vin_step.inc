@@ -19,27 +19,37 @@ let t_search = t_vin_top + t_settle
 let t_ceiling = t_search + (steps + 2) * 0.5e-6
 
 * Calibration at vin_start
+* The run pauses 200 ns after the first CLK rising edge past wait_cal, like
+* every pause of the searches, and not at the handover. At code 7 the resume
+* from a pause at the handover stopped with 'timestep too small' 0.7 ns into
+* the next rising edge.
 let vin_half = vin_start / 2
-stop when v(xsense.regen_h) > $&vin_half
-stop when time > $&wait_cal
+let t_cal_end = ceil((wait_cal - 0.45e-6) / 0.5e-6) * 0.5e-6 + 0.45e-6
+stop when time > $&t_cal_end
 tran 10n $&t_ceiling
 let last = length(time) - 1
-let t_handover = time[last]
+let t_paused = time[last]
 let failed = 0
-if v(xsense.regen_h)[last] > vin_half
-  let cal_cycles = (t_handover - t_release) / 0.5e-6
-else
-  echo "vin_step: no handover to regulation by $&t_handover s"
+if t_paused < t_cal_end
+  echo "vin_step: the transient stopped at $&t_paused s"
   let failed = 1
+else
+  if v(xsense.regen_h)[last] > vin_half
+    meas tran t_handover when v(xsense.regen_h)=$&vin_half rise=1
+    let cal_cycles = (t_handover - t_release) / 0.5e-6
+  else
+    echo "vin_step: no handover to regulation by $&t_paused s"
+    let failed = 1
+  end
 end
 
-* Searches at vin_start from the handover and at vin_end after the step
+* Searches at vin_start after calibration and at vin_end after the step
 let pass = 0
 while pass < 2
   if failed = 0
     if pass = 0
       let centre = v($tap_node)[last]
-      let start = t_handover
+      let start = t_paused
     else
       let centre = trip_start
       let start = t_search
@@ -70,6 +80,10 @@ while pass < 2
       let step = step + 1
     end
     let t_last = time[length(time) - 1]
+    if t_last < stop_at
+      echo "vin_step: the transient stopped at $&t_last s"
+      let failed = 1
+    end
 
     * A search that never turned has no trip point in its range
     if high >= span

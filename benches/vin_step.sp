@@ -9,7 +9,7 @@ Armquant VIN step: calibration at 3.0 V, a bisection of the trip point, VIN step
 
 * VIN in range from the start; the step follows the latest end of the first search
 .param vin_start=3.0 vin_end=3.6
-.param t_vin={wait_cal + 5.5u} t_vin_ramp=3u t_settle=1u
+.param t_vin={wait_cal + 6u} t_vin_ramp=3u t_settle=1u
 
 .csparam code={code}
 .csparam vin_start={vin_start}
