@@ -1,8 +1,8 @@
 package require tcltest
 namespace import ::tcltest::*
 
-# The control sections of the regulate and offset benches, run by ngspice on
-# behavioural stand-ins with a known trip point (tests/cases).
+# The control sections of the regulate, offset and VIN step benches, run by
+# ngspice on behavioural stand-ins with a known trip point (tests/cases).
 
 source [file join [file dirname [info script]] .. scripts regulate.tcl]
 
@@ -57,6 +57,26 @@ proc offset_case {name overrides} {
         }
     }
     return $found
+}
+
+proc vin_step_case {name overrides} {
+    set folder [run_case vin_step_loop.sp $name $overrides]
+    set text [log_text $folder]
+    set found [dict create log $text]
+    foreach name {residual_3v0_mv residual_3v6_mv shift_mv shift_abs_mv cal_cycles vin_cal_v vin_search_v} {
+        if {[regexp "(?m)^$name = (\\S+)" $text -> value]} {
+            dict set found $name $value
+        }
+    }
+    return $found
+}
+
+proc vin_step_figures {got} {
+    set figures {}
+    foreach name {residual_3v0_mv residual_3v6_mv shift_mv shift_abs_mv} {
+        lappend figures [format %.1f [dict get $got $name]]
+    }
+    return $figures
 }
 
 # A trip point 1 mV above the tap node and a quantum of 1 mV (0.98 mV in the
@@ -145,5 +165,38 @@ test offset-flow-5 {a calibration that never hands over prints no residual} -bod
     set got [offset_case late {t_handover=100u}]
     dict exists $got residual_mv
 } -result 0
+
+# Trip point 1.3 mV above the tap node at 3.0 V, moving 10 mV per volt of
+# VIN, so 6 mV between 3.0 V and 3.6 V.
+test vin-step-flow-1 {a trip point that rises with VIN} -body {
+    set got [vin_step_case rising {slope=10m t_handover=20.25u}]
+    concat [vin_step_figures $got] [format %.1f [dict get $got cal_cycles]] \
+        [format %.2f [dict get $got vin_cal_v]] [format %.2f [dict get $got vin_search_v]]
+} -result {1.3 7.3 6.0 6.0 38.5 3.00 3.60}
+
+test vin-step-flow-2 {a trip point that falls with VIN} -body {
+    vin_step_figures [vin_step_case falling {slope=-10m}]
+} -result {1.3 4.7 -6.0 6.0}
+
+test vin-step-flow-3 {a trip point that ignores VIN} -body {
+    vin_step_figures [vin_step_case still {slope=0}]
+} -result {1.3 1.3 0.0 0.0}
+
+test vin-step-flow-4 {a shift beyond the search range prints no figure} -body {
+    set got [vin_step_case beyond {slope=40m}]
+    list [regexp {vin_step: trip point above the range of search 1} [dict get $got log]] \
+        [dict exists $got shift_mv] [dict exists $got residual_3v0_mv]
+} -result {1 0 0}
+
+test vin-step-flow-5 {a calibration that never hands over prints no figure} -body {
+    set got [vin_step_case late {t_handover=100u}]
+    list [regexp {vin_step: no handover} [dict get $got log]] [dict exists $got shift_mv]
+} -result {1 0}
+
+test vin-step-flow-6 {a second search inside the VIN ramp prints no figure} -body {
+    set got [vin_step_case ramping {t_settle=-3u}]
+    list [regexp {vin_step: VIN averaged \S+ V in the second search} [dict get $got log]] \
+        [dict exists $got shift_mv]
+} -result {1 0}
 
 cleanupTests
