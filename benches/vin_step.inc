@@ -19,10 +19,10 @@ let t_search = t_vin_top + t_settle
 let t_ceiling = t_search + (steps + 2) * 0.5e-6
 
 * Calibration at vin_start
-* The run pauses 200 ns after the first CLK rising edge past wait_cal, like
-* every pause of the searches, and not at the handover. At code 7 the resume
-* from a pause at the handover stopped with 'timestep too small' 0.7 ns into
-* the next rising edge.
+* Calibration runs to 200 ns after the first CLK rising edge past wait_cal
+* and pauses there, not at the handover, so that every pause falls between
+* edges. A pause at the handover lands close to an edge, and the resume from
+* it logs 'Too many iterations without convergence'.
 let vin_half = vin_start / 2
 let t_cal_end = ceil((wait_cal - 0.45e-6) / 0.5e-6) * 0.5e-6 + 0.45e-6
 stop when time > $&t_cal_end
