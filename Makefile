@@ -133,16 +133,22 @@ VIN_STEP_CODES := 1,7,14
 build/vin_step.toml: build/whole.toml
 	cp $< $@
 	printf '%s\n' '' '# VIN step bench, for make vin_step only' \
-	  '[[bench]]' 'name = "vin_step"' 'deck = "benches/vin_step.sp"' 'minutes = 40' >> $@
+	  '[[bench]]' 'name = "vin_step"' 'deck = "benches/vin_step.sp"' 'minutes = 40' \
+	  '[[spec]]' 'name = "vin_step_shift"' 'figure = "vin_step.shift_abs_mv"' 'unit = "mV"' \
+	  'about = "Trip point moved by VIN stepped from 3.0 V to 3.6 V after calibration, reported"' \
+	  'at = { code = [1, 7, 14] }' 'corners = ["tt"]' 'samples = 2' 'stretch = true' \
+	  'reason = "a make target outside CI, on the sense path at typical"' >> $@
 
-# A run whose search failed prints no shift, so every code must show one.
+# Two mismatch samples at each code, so that the trim cancels a real
+# offset. A run whose search failed prints no shift, so every run must show one.
 vin_step: rtl layout build/vin_step.toml
 	rm -rf build/vin_step
 	status=0; \
-	$(SIGNOFF) sim build/vin_step.toml vin_step --corner tt --at code=$(VIN_STEP_CODES) -j 3 \
+	$(SIGNOFF) sim build/vin_step.toml vin_step --corner tt --at code=$(VIN_STEP_CODES) -j $(JOBS) \
 	  --out build/vin_step > build/vin_step.log 2>&1 || status=1; \
 	cat build/vin_step.log; \
-	test $$status -eq 0 && test $$(grep -c 'shift_mv=' build/vin_step.log) -eq 3
+	test $$status -eq 0 && \
+	  test $$(grep -c 'shift_mv=' build/vin_step.log) -eq $$(ls -d build/vin_step/spec/vin_step/*/ | wc -l)
 
 clean:
 	rm -rf build

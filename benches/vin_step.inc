@@ -23,6 +23,7 @@ let t_ceiling = t_search + (steps + 2) * 0.5e-6
 * and pauses there, not at the handover, so that every pause falls between
 * edges. A pause at the handover lands close to an edge, and the resume from
 * it logs 'Too many iterations without convergence'.
+.include step.inc
 let vin_half = vin_start / 2
 let t_cal_end = ceil((wait_cal - 0.45e-6) / 0.5e-6) * 0.5e-6 + 0.45e-6
 stop when time > $&t_cal_end

@@ -9,6 +9,7 @@ VIN step bisections on a behavioural sense path whose trip point follows VIN
 .param t_vin={wait_cal + 6u}
 
 .csparam code={code}
+.csparam fast_high=0
 .csparam vin_start={vin_start}
 .csparam vin_end={vin_end}
 .csparam t_vin={t_vin}
