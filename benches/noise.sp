@@ -3,7 +3,7 @@
 .param trim=32
 
 * range select per code, same table as the controller
-.param rgsel={code<=1 ? 0 : code<=2 ? 1 : code<=5 ? 2 : code<=10 ? 3 : code<=12 ? 2 : code<=13 ? 1 : 0}
+.param rgsel={code<=1 ? 0 : code<=2 ? 1 : code<=5 ? 2 : code<=10 ? 3 : code<=11 ? 2 : code<=13 ? 1 : 0}
 .param bn={code>=8 ? 1 : 0}
 .param vtapdc={code/16*3.0}
 
