@@ -634,8 +634,31 @@ Residual offset beyond the fine range at code 14
    about 1.07 times coarser, with ranges 0 and 3 kept (the N array's rg0
    capacitor adding 13.0 fF instead of 16.8 fF, and its rg1 capacitor
    55.4 fF instead of 51.6 fF), and range 2 as code 14's coarse range
-   again. It is not in this design yet, because its trim and offset runs
-   have not been made. The sample stands in the pending list.
+   again.
+
+   That fix is now in. The fixed capacitor of each N cell grew slightly so
+   that range 3 keeps its T, which puts T at 39.8, 52.8, 95.2 and 108.2 fF
+   for ranges 3 to 0, and the half-LSB cells take the same ratios. The sizes
+   and the wire estimates were iterated three times against the extraction,
+   until all 134 estimates equalled its totals. At code 14 the trim bench
+   on the extracted core reads a reach of 31.3 mV at ff_cold (46.1 mV at
+   tt, 52.1 mV at ss_cold, 56.1 mV at ss_hot) and a coarse step of 1.05 mV
+   to 2.51 mV (1.56 mV at tt). Offset sample 10 at code 14 now ends
+   0.38 mV from the ladder tap after 38 cycles, and samples 1 to 9 end
+   within 0.17 mV to 0.92 mV (signoff sim of the offset bench at code 14,
+   tt, on the netlist of commit e91400a, which still had the level
+   shifters with output inverters; samples 11 and 12 were not finished).
+   The level shifters of six transistors change the netlist and so the
+   mismatch draws (Mismatch draws follow the netlist), and the CI run
+   gives the figures of this design.
+
+Code 12 stepped over 1.5 mV at ss_hot
+   Range 2 is also the fine range of codes 11 and 12, and no row holds the
+   step at those codes. On the trim bench at ss_hot, code 12 stepped
+   1.52 mV before range 2 was made coarser and 1.61 mV after, against the
+   specification's 1.5 mV, while code 11 stepped 1.37 mV. Code 12 now takes
+   range 1 as its fine range, which is 1.8 times finer, with range 3 as its
+   coarse range as before.
 
 Noise bench on the drawn core
    The extracted core names its devices X0, X1 and so on and splits the
