@@ -658,7 +658,13 @@ Code 12 stepped over 1.5 mV at ss_hot
    1.52 mV before range 2 was made coarser and 1.61 mV after, against the
    specification's 1.5 mV, while code 11 stepped 1.37 mV. Code 12 now takes
    range 1 as its fine range, which is 1.8 times finer, with range 3 as its
-   coarse range as before.
+   coarse range as before. The trim bench at code 12 on the extracted core
+   (signoff sim of trim at the four corners, commit c30d8a9) then steps
+   0.58 mV (ff_cold) to 1.18 mV (ss_hot), with its smallest step 0.23 mV
+   (ff_cold), and reaches 33.3 mV (tt) to 48.9 mV (ss_hot) each way with
+   the calibration's range choice. The fine range alone reaches 17.5 mV
+   (ff_cold) to 35.2 mV, so an offset beyond it takes the coarse range,
+   which steps 1.42 mV to 2.55 mV.
 
 Noise bench on the drawn core
    The extracted core names its devices X0, X1 and so on and splits the
