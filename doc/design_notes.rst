@@ -524,6 +524,95 @@ Stops at ff_cold after the handover
    the setting is not in CI yet, and the four rows stay in the pending list
    with these figures.
 
+   The third recorded attempt takes one step rule for every whole-circuit
+   deck at ff_cold. The harness sets a parameter from the corner's
+   supplies (VIN above 3.5 V and VDDL above 1.3 V, which is the ff_cold
+   corner of the specification and no other), and ``benches/step.inc``,
+   which each control section includes before its transient, sets reltol
+   1e-4 and trtol 1 where it is set and leaves reltol 1e-3 and trtol 0.25
+   elsewhere. Each deck prints the setting beside its figures ('step
+   control: gear, reltol 1e-4, trtol 1'). The rule holds the regulate,
+   offset, safety, late_vin and VIN step decks, and the model's own
+   whole-circuit run will take it too. It is the cheapest of the three
+   settings that finished above. A deck that reruns itself at the tighter
+   setting only after a stop was not tried, since the controller's
+   co-simulation would have to restart cleanly from the stop and a second
+   run would add its whole cost where the stop came late. KLU is not in
+   the decks: only the two runs above were counted with it, against the
+   twelve regulate decks, an offset code and the safety and late_vin decks
+   that it needs first.
+
+   Only whole decks were counted, one run a deck and setting, each on its
+   own ngspice thread. The minutes of the first two rows are ngspice's CPU
+   time; the others run from the deck to its last output file, which is
+   its CPU time where the machine had a core free (the code-7 run of the
+   third row shared it with other work):
+
+   ====================  ===========  =================  =================  ========
+   Deck (regulate,       Netlist      Setting (gear)     End or stop        Minutes
+   ff_cold)
+   ====================  ===========  =================  =================  ========
+   codes 1 and 14        877b087      reltol 1e-3,       stops at 3.75 us   under 2
+                                      trtol 0.25         and 10.75 us       each
+   codes 1 and 14        877b087      the three tighter  all six finished   52 to 76
+                                      settings above
+   code 7                fc22149      reltol 1e-4,       finished           37     
+                                      trtol 1
+   codes 1, 7 and 14     0477d5f      reltol 1e-4,       all three          45.8, 28.7
+                                      trtol 1            finished           and 53.2
+   ====================  ===========  =================  =================  ========
+
+   The last row is the design as it stands, with the six-transistor level
+   shifters, code 14's coarse range 2 and code 12's fine range 1, run
+   before the clean-clone CI run (signoff sim of regulate at ff_cold, eight
+   ngspice runs on the eight cores); that CI run's own three ff_cold runs
+   are in the README's ledger. Code 1 ran to 83.5 us and code 14 to 97.0 us
+   and read 1.87 mV and 2.63 mV at 100 uA, 1.20 mV and 2.10 mV at 1 mA,
+   3.00 mV and 4.58 mV of ripple and 0 us of recovery; code 7 ran to
+   53.5 us and read 2.14 mV at 100 uA.
+
+Corner parameters follow the deck
+   The VIN step bench first ramped VIN to 3.3 V and never to 3.6 V. signoff
+   writes the corner's supplies after the deck's own parameters, and the
+   harness ramps VIN to vdd, so the deck's VIN levels were overwritten. The
+   bench now writes VIN's PWL again from its control section with
+   ``alter``, to hold vin_start through calibration and the first search
+   and ramp to vin_end in 3 us, and it fails a run whose VIN averaged more
+   than 10 mV from either level or moved more than 20 mV in a search.
+
+A stop in the nominal VIN step deck at code 7
+   The nominal deck at code 7, tt, stopped with 'timestep too small' at
+   19.2507 us, 0.7 ns into a CLK rising edge after the handover. It paused
+   at the handover then, and it stopped at the same time point when the
+   pause was moved to 200 ns after a CLK rising edge, so the pause was not
+   its cause; the same deck with KLU finished once. The bench now runs two
+   mismatch samples at each code, so that the trim cancels a real offset,
+   and each pause still falls between edges. All six sample decks finished
+   at tt (``make vin_step``). The cause of the nominal stop is not found.
+
+A stop in offset sample 12 at code 14
+   With the six-transistor level shifters the mismatch draws changed
+   (Mismatch draws follow the netlist), and mismatch sample 12 of the offset
+   bench at code 14, tt, stopped with 'timestep too small' at 0.7508 us,
+   0.8 ns into the second CLK rising edge and before reset release, at
+   gear, reltol 1e-3, trtol 0.25 (signoff sim of the offset bench at codes 1
+   and 14, tt, commit 0477d5f). The run saved to the stop shows the clock
+   edge half way up the bench's kit clock buffer input (0.49 V) and its
+   inner net just starting to fall; nothing in the sense path had moved.
+   The same deck run to 0.76 us with a 1 ns step argument instead of 10 ns
+   passed the edge, which says again that the stop moves with the step and
+   proves nothing about a setting. The whole deck at the ff_cold rule
+   (gear, reltol 1e-4, trtol 1), run by ngspice alone, finished: 0.58 mV
+   from the ladder tap after 38 cycles, in 10.9 CPU minutes against about
+   8.8 for the other samples at the landed setting. Taking that rule for
+   all 24 offset decks would add about 50 CPU minutes, some 6 minutes of
+   the CI run, which the CI time has no room for now, and it has been
+   counted on this one deck only.
+   The other 23 samples meet offset and calibration_cycles, so both rows
+   stay in the pending list for this one sample. A deck that runs itself
+   again after a stop was weighed and left out: signoff reads 'Timestep too
+   small' in a run's log as a failed run, whatever the deck does next.
+
 Comparator core layout
 ----------------------
 

@@ -186,8 +186,11 @@ has not been made yet, the entry says so and the item stands in
        code after the MSB shows whether the offset lies beyond the fine
        range, and then a coarser range is taken (design notes, Trim window
        over the corners). On the drawn core the ranges were set again from
-       the trim bench on the extraction, and code 14 takes range 3 as its
-       coarse range.
+       the trim bench on the extraction. Code 14 takes range 2 as its
+       coarse range, made coarser for it, since range 3 stepped 2.40 mV
+       there and left a mismatch sample 1.75 mV from the tap, and code 12
+       takes range 1 as its fine range (design notes, Residual offset
+       beyond the fine range at code 14).
      - trim_lsb and trim_range at codes 1, 7, 8 and 14 at every corner;
        the range choice in the controller's directed test
    * - R21
