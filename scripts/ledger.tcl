@@ -1,7 +1,7 @@
 # CPU ledger of a sign-off: each run's start and end, read from its run folder.
 #
-# signoff gives every run one folder holding run.log.cmd, written when the run
-# starts, and the run's outputs. A run is one single-threaded ngspice (or one
+# signoff gives every run one folder holding run.log.cmd (command.log.cmd for
+# a command bench), written when the run starts, and the run's outputs. A run is one single-threaded ngspice (or one
 # command), so the time from run.log.cmd to the folder's newest file is that
 # run's CPU time to within the file system's one-second stamps.
 #
@@ -28,15 +28,21 @@ proc ledger::runs {root} {
                 lappend queue $entry
             }
         }
-        set cmd [file join $folder run.log.cmd]
-        if {![file exists $cmd]} {
+        set starts {}
+        foreach name {run.log.cmd command.log.cmd} {
+            set cmd [file join $folder $name]
+            if {[file exists $cmd]} {
+                lappend starts [file mtime $cmd]
+            }
+        }
+        if {[llength $starts] == 0} {
             continue
         }
-        set start [file mtime $cmd]
+        set start [tcl::mathfunc::min {*}$starts]
         set end {}
         foreach entry [glob -nocomplain -directory $folder *] {
             file lstat $entry info
-            if {$info(type) ne "file" || [file tail $entry] eq "run.log.cmd"} {
+            if {$info(type) ne "file" || [file tail $entry] in {run.log.cmd command.log.cmd}} {
                 continue
             }
             if {$end eq {} || $info(mtime) > $end} {

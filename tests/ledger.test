@@ -74,6 +74,20 @@ test newest-1 {the end is the newest output, not the first} -setup {
     dict get [ledger::benches [ledger::runs $root]] late_vin
 } -result {runs 1 sum 18.0 longest 18.0}
 
+test command-1 {a command bench's folder counts from command.log.cmd} -setup {
+    set root [file join $scratch command]
+    set folder [file join $root spec noise tt_code_1]
+    file mkdir $folder
+    foreach {name when} {command.log.cmd 120 run.sp 125 run.log 420 command.log 480} {
+        set path [file join $folder $name]
+        close [open $path w]
+        file mtime $path [expr {$t0 + $when}]
+    }
+} -body {
+    set run [lindex [ledger::runs $root] 0]
+    list [dict get $run bench] [expr {[dict get $run start] - $t0}] [expr {[dict get $run end] - [dict get $run start]}]
+} -result {noise 120 360}
+
 test missing-1 {a missing root fails} -body {
     ledger::runs [file join $scratch nothing]
 } -returnCodes error -result "ledger: no folder [file join $scratch nothing]"
