@@ -560,16 +560,32 @@ Stops at ff_cold after the handover
                                       trtol 1
    codes 1, 7 and 14     0477d5f      reltol 1e-4,       all three          45.8, 28.7
                                       trtol 1            finished           and 53.2
+   codes 1, 7 and 14     8f3cac9      reltol 1e-4,       all three          51.0, 31.1
+   (CI)                               trtol 1            finished           and 58.1
    ====================  ===========  =================  =================  ========
 
    The last row is the design as it stands, with the six-transistor level
    shifters, code 14's coarse range 2 and code 12's fine range 1, run
    before the clean-clone CI run (signoff sim of regulate at ff_cold, eight
-   ngspice runs on the eight cores); that CI run's own three ff_cold runs
-   are in the README's ledger. Code 1 ran to 83.5 us and code 14 to 97.0 us
+   ngspice runs on the eight cores). The row after it is that CI run's own
+   three ff_cold runs, from its ledger, where the drawn core's configuration
+   ran beside the eight runs for its first minutes. Code 1 ran to 83.5 us and code 14 to 97.0 us
    and read 1.87 mV and 2.63 mV at 100 uA, 1.20 mV and 2.10 mV at 1 mA,
    3.00 mV and 4.58 mV of ripple and 0 us of recovery; code 7 ran to
    53.5 us and read 2.14 mV at 100 uA.
+
+CI time over 100 minutes
+   The clean-clone CI run of commit 8f3cac9 took 6204 s, 103.4 minutes,
+   against the 100 that a measured run may take. Its 171 runs summed to 799
+   CPU minutes, 100 minutes on the eight cores by themselves, of which the
+   three ff_cold regulate runs at the tighter step rule took 140 (README,
+   Simulation cost). The late supply case, a project row that signoff
+   starts only after every locked row's runs have started, began at minute
+   81.8 and ran 20.1 minutes, and the planted faults ran after it. So the
+   time must come out of the runs' sum, not out of their order. The fix is
+   not in yet. KLU, which saves about 8 % of a transient, is being counted
+   on the twelve regulate decks, the 12 offset samples at code 14 and the
+   safety and late_vin decks before any deck takes it (the next entry).
 
 Corner parameters follow the deck
    The VIN step bench first ramped VIN to 3.3 V and never to 3.6 V. signoff
@@ -588,7 +604,9 @@ A stop in the nominal VIN step deck at code 7
    its cause; the same deck with KLU finished once. The bench now runs two
    mismatch samples at each code, so that the trim cancels a real offset,
    and each pause still falls between edges. All six sample decks finished
-   at tt (``make vin_step``). The cause of the nominal stop is not found.
+   at tt (signoff sim of the VIN step bench at codes 1, 7 and 14 on the
+   netlist of commit 0477d5f, as ``make vin_step`` runs it). The cause of
+   the nominal stop is not found.
 
 A stop in offset sample 12 at code 14
    With the six-transistor level shifters the mismatch draws changed

@@ -24,38 +24,39 @@ The comparator core is simulated as extracted from its drawn layout in every row
 
 | Figure | Limit | Result | Run | Source |
 |---|---|---|---|---|
-| Cycle-averaged error against the ladder tap, 100 uA, code 7 (main_tt, main) | at most 5 mV | 1.52 mV (tt), 0.30 mV (ss_hot), 0.43 mV (ss_cold), 2.09 mV (ff_cold) | CI | extracted |
-| Same, codes 1 and 14 (error_100u) | at most 5 mV (stretch 3 mV) | code 1: 1.02, 0.44, 0.56 mV (tt, ss_hot, ss_cold); code 14: 1.91, 0.37, 0.53 mV; ff_cold stopped at 3.75 us (code 1) and 10.75 us (code 14), in calibration | CI | extracted |
-| Cycle-averaged error, 1 mA, codes 1 and 14 (error_1m) | at most 5 mV (stretch 3 mV) | 0.08 mV (ss_cold, code 14) to 1.33 mV (tt, code 14) | CI run folders | extracted |
-| Ripple at 1 mA, codes 1 and 14 | at most 7 mV | 0.97 mV to 2.42 mV (tt, code 14) | CI run folders | extracted |
-| Recovery after the step to 1 mA, codes 1 and 14 | at most 20 us | 0 us in every finished run (the one-limit-cycle average never leaves the 2 mV band) | CI run folders | extracted |
-| VIN current at 100 uA, codes 1 and 14 | at most 15 uA at tt (stretch 8 uA) | 7.60 and 7.36 uA (tt); 7.18 uA at code 7, tt | CI | extracted |
-| Kick difference, regulation against calibration, codes 1 and 14 | at most 0.3 mV (project) | 0.0001 mV to 0.025 mV over the four corners | CI | extracted |
-| Trim LSB, codes 1, 7, 8, 14 | at most 1.5 mV (1.2 mV at code 1, project) | 0.77 mV to 1.42 mV (tt, code 7); at code 1 0.77 mV to 0.98 mV (ss_cold) | CI | extracted |
-| Trim range each way with the calibration's range choice, codes 1, 7, 8, 14 | at least 30 mV (project) | 30.8 mV (ss_cold, code 7) to 54.8 mV | CI | extracted |
-| Trip point at the centre trim code, no mismatch, codes 1 and 14 | -2 mV to 2 mV (project) | -1.35 mV (ss_hot, code 14) to 1.43 mV (tt, code 1) | CI | extracted |
+| Cycle-averaged error against the ladder tap, 100 uA, code 7 (main_tt, main) | at most 5 mV | 1.57 mV (tt), 0.25 mV (ss_hot), 0.43 mV (ss_cold), 2.14 mV (ff_cold) | CI | extracted |
+| Same, codes 1 and 14 (error_100u) | at most 5 mV (stretch 3 mV) | code 1: 1.02, 0.44, 0.56, 1.87 mV (tt, ss_hot, ss_cold, ff_cold); code 14: 2.01, 0.45, 0.58, 2.63 mV | CI | extracted |
+| Cycle-averaged error, 1 mA, codes 1 and 14 (error_1m) | at most 5 mV (stretch 3 mV) | 0.05 mV (ss_hot, code 14) to 2.10 mV (ff_cold, code 14) | CI | extracted |
+| Ripple at 1 mA, codes 1 and 14 | at most 7 mV | 0.97 mV (ss_hot, code 14) to 4.58 mV (ff_cold, code 14) | CI | extracted |
+| Recovery after the step to 1 mA, codes 1 and 14 | at most 20 us | 0 us in every run (the one-limit-cycle average never leaves the 2 mV band) | CI | extracted |
+| VIN current at 100 uA, codes 1 and 14 | at most 15 uA at tt (stretch 8 uA) | 7.61 and 7.36 uA (tt) | CI | extracted |
+| Kick difference, regulation against calibration, codes 1 and 14 | at most 0.3 mV (project) | 0.004 mV to 0.023 mV over the four corners | CI | extracted |
+| Trim LSB, codes 1, 7, 8, 14 | at most 1.5 mV (1.2 mV at code 1, project) | 0.52 mV (ff_cold, code 14) to 1.41 mV (tt, code 7); at code 1 0.78 mV to 0.98 mV (ss_cold) | CI | extracted |
+| Smallest trim step, codes 1, 7, 8, 14 | above 0.05 mV (project) | 0.17 mV (ff_cold, code 14) to 0.94 mV | CI | extracted |
+| Trim range each way with the calibration's range choice, codes 1, 7, 8, 14 | at least 30 mV (project) | 30.8 mV (ss_cold, code 7) to 56.1 mV | CI | extracted |
+| Trip point at the centre trim code, no mismatch, codes 1 and 14 | -2 mV to 2 mV (project) | -1.31 mV (ss_hot, code 14) to 1.43 mV (tt and ss_hot, code 1) | CI | extracted |
 | Evaluation at 1 mV, ss_cold | at most 40 ns | 2.41 ns (code 1), 1.55 ns (code 14) | CI | extracted |
-| Latch input noise, rms, codes 1 and 14 (an estimate from .noise) | reported | 215 uV (ff_cold, code 14) to 860 uV (ss_hot, code 1); 650 uV and 307 uV at tt | signoff sim of the noise bench outside CI: tt in a clone of commit 2fba930; ff_cold and ss_hot on a netlist whose N-array range capacitors were already resized for a finer coarse range at code 14 (Design notes, Residual offset beyond the fine range at code 14), a change not in this design, which leaves code 1's P latch as it is; ss_cold not run | extracted |
-| Noise left after five votes (an estimate from .noise) | reported | 114 uV (ff_cold, code 14) to 458 uV (ss_hot, code 1); 347 uV and 164 uV at tt | as above | extracted |
+| Latch input noise, rms, codes 1 and 14 (an estimate from .noise) | reported | 215 uV (ff_cold, code 14) to 860 uV (ss_hot, code 1); 650 uV and 307 uV at tt | CI | extracted |
+| Noise left after five votes (an estimate from .noise) | reported | 114 uV (ff_cold, code 14) to 458 uV (ss_hot, code 1); 347 uV and 164 uV at tt | CI | extracted |
 | Tap settling, code 1 to 14, held Cdec to 0.1 mV | at most 6 us (project) | 2.25 us to 3.25 us (ss_hot) | CI | schematic |
-| Tap settling, code 1 to 8 | at most 6 us (project) | 3.75 us to 5.25 us (ss_hot) | CI | schematic |
+| Tap settling, code 1 to 8 | at most 6 us (project) | 3.75 us to 5.25 us (ss_hot and ss_cold) | CI | schematic |
 | Charge quantum, every code, ss_hot | at least 0.6 mV | 0.814 mV (code 14) to 1.166 mV | CI | schematic |
 | Charge quantum, every code, ff_cold | at most 5.5 mV | 2.87 mV to 3.98 mV (code 14) | CI | schematic |
 | Reset pulse | 10 ns to 20 ns (project) | 11.5 ns (ff_cold) to 15.9 ns (ss_hot) | CI | schematic |
 | Armed flag cleared after the last edge | 0.6 us to 1.5 us (project) | 0.71 us (ff_cold) to 1.05 us | CI | schematic |
-| Residual offset under mismatch, 12 samples each at codes 1 and 14, tt | at most 1.5 mV | 0.02 mV to 0.91 mV in 23 samples; sample 10 at code 14 1.75 mV, missed | CI | extracted |
-| Calibration length under mismatch, from reset release | at most 64 cycles | 38 to 39 cycles | CI | extracted |
-| Offset before trim, the trim bench's own mismatch samples, codes 1 and 14, tt | reported | 0 mV to 42.6 mV | CI | extracted |
+| Residual offset under mismatch, 12 samples each at codes 1 and 14, tt | at most 1.5 mV | 0.01 mV to 1.13 mV in 23 samples; sample 12 at code 14 stopped with 'timestep too small' at 0.75 us and gave no figure, unmet (pending) | CI | extracted |
+| Calibration length under mismatch, from reset release | at most 64 cycles | 38 to 39 cycles in the same 23 samples; sample 12 at code 14 as above | CI | extracted |
+| Offset before trim, the trim bench's own mismatch samples, codes 1 and 14, tt | reported | 1.27 mV to 36.5 mV | CI | extracted |
 | VOUT rise after the clock stops low or VDDL falls first, code 7, tt | at most 1 quantum (project) | 0 quanta in both cases | CI | extracted |
-| Residual offset after VIN ramps in 50 us, reset released on arrival, code 14, tt | at most 1.5 mV (project) | 0.91 mV | CI | extracted |
-| dshift delay | at most 20 ns (project) | 0.45 ns (ff_cold) to 1.26 ns (ss_hot) | CI | schematic |
+| Residual offset after VIN ramps in 50 us, reset released on arrival, code 14, tt | at most 1.5 mV (project) | 1.06 mV | CI | extracted |
+| dshift delay | at most 20 ns (project) | 0.53 ns (ff_cold) to 1.47 ns (ss_hot) | CI | schematic |
 | Level shifters at power-up with the input low, both kinds | low (project) | low at every corner | CI | schematic |
-| Controller reset test, unknown outputs | 0 | 0 | make logic-reset | RTL |
-| Calibration length in the controller's directed test | at most 40 cycles (plan) | 37 cycles (codes 6 to 10) and 39 cycles (other codes) from reset release | make test-logic | RTL |
+| Controller reset test, unknown outputs | 0 | 0 | CI | RTL |
+| Calibration length in the controller's directed test | at most 40 cycles (plan) | 37 cycles (codes 6 to 10) and 39 cycles (other codes) from reset release | CI (make test) | RTL |
 
-CI in this table is the sign-off step of the clean-clone CI run of commit 877b087 recorded under Simulation cost, read from its report and run folders. Blocks that did not change since commit 49460a9 read as they did there. Ten of the twelve regulate runs met every regulation row. The runs at ff_cold, codes 1 and 14, stopped with 'timestep too small' in calibration, so error_100u, error_1m, ripple_1m and recovery stand in `signoff/pending` for those two runs (design notes, Stops at ff_cold after the handover). At code 7 the regulate run ends after the 100 uA window, because main_tt and main need only that error. One of the 24 offset samples missed, which is also listed there. That run ended SIGNOFF FAIL on that sample alone, since the pending list did not yet hold it. The offset bench's mismatch samples are other circuits than the trim bench's samples of the same number, since ngspice draws mismatch in netlist order (design notes, Mismatch draws follow the netlist).
+CI in this table is the clean-clone CI run of commit 8f3cac9 recorded under Simulation cost, read from its sign-off report and run folders. All twelve regulate runs finished and met every regulation row, the three at ff_cold with that corner's tighter step rule (Simulation cost). One of the 24 offset runs, mismatch sample 12 at code 14, stopped with 'timestep too small' at a CLK rising edge 0.75 us in, before reset release, so offset and calibration_cycles stand in `signoff/pending` with the figures of the other 23 samples; the same deck at the ff_cold step rule, run by ngspice alone, finished 0.58 mV from the tap after 38 cycles (design notes, A stop in offset sample 12 at code 14). The run ended with SIGNOFF OPEN for armquant, open on those two rows and the rows of the model, the logic bench and the flow, and SIGNOFF PASS for vsacore. The offset bench's mismatch samples are other circuits than the trim bench's samples of the same number, since ngspice draws mismatch in netlist order (design notes, Mismatch draws follow the netlist).
 
-`make crossings` runs each block's shortest bench at four corners beyond the sign-off set: ss_cold, ff_hot_3v0 (ff, 105 C, VIN 3.0 V, VDDL 1.08 V, fast passives), ss_mos_bcs_rc (slow transistors with fast passives) and ff_mos_wcs_rc (fast transistors with slow passives). It ran on 2026-12-24 on the netlist of commit 49460a9, with both level shifters. Every row met at every crossing, and no run stopped: quantum 1.05 mV to 2.44 mV, evaluation at most 1.44 ns, centre-code trip point within 0.18 mV, reset pulse 11.6 ns to 15.5 ns, armed flag cleared after 0.67 us to 1.05 us, dshift at most 1.24 ns, both level shifters low at power-up, tap settling 2.25 us to 2.75 us from code 1 to 14 and 3.75 us to 5.25 us from code 1 to 8. The earlier run of these benches, before the 5 kOhm ladder units and the ladder bench's wire estimates, missed the mid-scale settling and stopped once (design notes, Crossing corners).
+`make crossings` runs each block's shortest bench at four corners beyond the sign-off set: ss_cold, ff_hot_3v0 (ff, 105 C, VIN 3.0 V, VDDL 1.08 V, fast passives), ss_mos_bcs_rc (slow transistors with fast passives) and ff_mos_wcs_rc (fast transistors with slow passives). It ran once, on 2026-12-24, on the netlist of commit 49460a9, with the schematic core and the level shifters of that commit. Every row met at every crossing, and no run stopped: quantum 1.05 mV to 2.44 mV, evaluation at most 1.44 ns, centre-code trip point within 0.18 mV, reset pulse 11.6 ns to 15.5 ns, armed flag cleared after 0.67 us to 1.05 us, dshift at most 1.24 ns, both level shifters low at power-up, tap settling 2.25 us to 2.75 us from code 1 to 14 and 3.75 us to 5.25 us from code 1 to 8. It has not been run again since the drawn core, the six-transistor level shifters and code 14's range 2 came in, so these figures are of that earlier netlist. The earlier run of these benches, before the 5 kOhm ladder units and the ladder bench's wire estimates, missed the mid-scale settling and stopped once (design notes, Crossing corners).
 
 ### Drawn core
 
@@ -66,10 +67,10 @@ The comparator core is laid out by `layout/vsacore.tcl` (`make layout`), a hand-
 | DRC errors | 0 | 0 | CI, vsacore configuration | extracted |
 | LVS | match | 309 devices and 34 ports match | as above | extracted |
 | Evaluation at 1 mV, ss_cold | at most 40 ns | 2.41 ns (code 1), 1.55 ns (code 14) | CI | extracted |
-| Latch output node, wiring plus series capacitors | under 150 fF (plan) | 85.3 fF (nfb, ntap) and 73.6 fF (pfb, ptap), of which 33.2 fF to 33.8 fF is wiring; the latch devices' own capacitance comes on top | `signoff extract signoff/vsacore.toml` on the CI commit, and the schematic's capacitor sizes | extracted |
-| Trim cell inner nodes, drawn wire | equal within a latch | 9.81 fF to 9.84 fF on X of the N bit cells and 11.36 fF to 11.41 fF on X of the P bit cells; the half-LSB cells carry 11.1 fF and 13.3 fF | as above | extracted |
+| Latch output node, wiring plus series capacitors | under 150 fF (plan) | 85.3 fF (nfb, ntap) and 73.6 fF (pfb, ptap), of which 33.2 fF to 33.8 fF is wiring; the latch devices' own capacitance comes on top | the schematic's capacitor sizes and its wire estimates, which equal the totals of `signoff extract signoff/vsacore.toml` net by net (extraction of commit be63752, the last change of the layout and the core's schematic) | extracted |
+| Trim cell inner nodes, drawn wire | equal within a latch | 9.77 fF to 9.80 fF on X of the N bit cells and 11.36 fF to 11.41 fF on X of the P bit cells; the half-LSB cells carry 11.04 fF and 13.30 fF | as above | extracted |
 
-The schematic keeps its wire estimates for LVS and for schematic runs, and they now are the extraction's totals net by net, including every trim cell's own.
+The schematic keeps its wire estimates for its own runs, and they are the extraction's totals net by net, including every trim cell's own; LVS takes the schematic without them.
 
 Two planted circuit faults are [[fault]] entries: a 16-unit charge segment drawn at the 8-unit width, which takes codes 11 to 14 below 0.6 mV at ss_hot (quantum_min), and the NMOS half of the N latch's dummy inverter drawn at the PMOS half's width. The second rebuilds the drawn core from the patched schematic, LVS still matches, and the centre-code trip point at code 14 moves by about 9 mV (offset_systematic).
 
@@ -89,6 +90,8 @@ The rows that are not met, the rows that CI does not run whole, and every part t
 
 Calibration runs after reset release and after every code change. It takes 39 clock cycles from reset release in the controller's directed test, or 37 at codes 6 to 10, where the fine trim range is also the coarse one and the range check is skipped. The six trim bits are decided once each, and majorities of seven votes at the final code and at the code above it then move the trim by one LSB where both point, so a wrong upper-bit decision close to the trip point costs at most that LSB step. The calibration takes the coarse trim range only when the offset lies beyond the fine range's reach. A code glitch shorter than two samples is ignored, a reset or code change during calibration restarts it, and a lost clock echo drops regulation until the echo returns and calibration has run again.
 
+The trim is set at the VIN of the calibration and is not tracked afterwards. `make vin_step` calibrates at VIN 3.0 V, searches the trip point, steps VIN to 3.6 V in 3 us and searches it again with the trim unchanged, at two mismatch samples at each of codes 1, 7 and 14, tt. The trip point moved by +1.84 mV and -0.66 mV at code 1, -0.47 mV and +0.91 mV at code 7, and -7.09 mV and -3.66 mV at code 14 (signoff sim of the VIN step bench at tt on the netlist of commit 0477d5f, the same runs as `make vin_step`). After the step the trip point lies 0.50 mV to 1.81 mV from the tap at code 1, 0.50 mV to 1.31 mV at code 7 and 3.0 mV to 7.4 mV at code 14, against the 1.5 mV that calibration holds. So the host recalibrates through RST_N or a code write after VIN has moved. Tracking in the background is a later mode and is not built.
+
 ## Building and testing
 
 The project needs the `signoff` command, ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, Magic for the drawn core, Icarus Verilog 13, Yosys with read_slang, tclsh 8.6 with tcltest and GNU make. `signoff` is the project's sign-off; only a run whose last line reads SIGNOFF PASS is signed off.
@@ -100,30 +103,32 @@ The project needs the `signoff` command, ngspice 45 with the IHP SG13G2 kit unde
 | `make test` | the tcltest and Icarus tests alone |
 | `make bench BENCH=trim CORNER=ss_cold` | one bench at one corner, with longer time guards than CI |
 | `make crossings` | each block's shortest bench at the crossing corners, results under build/crossings |
+| `make vin_step` | the VIN step bench at codes 1, 7 and 14, tt, outside CI, results under build/vin_step |
+| `tclsh scripts/ledger.tcl -origin SECONDS DIR...` | the CPU ledger of run folders: each run's start, end and minutes, and a sum a bench |
 
 ## Simulation cost
 
-The whole circuit holds 594 transistors, all PSP models, and ngspice spends most of its time evaluating them. It runs with gear, reltol 1e-3 and trtol 0.25, set in `benches/harness.inc`. Looser settings stop with 'timestep too small' when the Newton iterates at a clock edge or at a latch's regeneration run away to NaN (design notes, Whole circuit). No step control was changed for the extracted core. A whole-circuit run costs about 27 CPU s per simulated us, and a sense-path run (offset, late_vin) about 20 s.
+The whole circuit holds 520 transistors, all PSP models, and ngspice spends most of its time evaluating them. Every whole-circuit deck (regulate, offset, safety, late_vin and the VIN step bench) runs with gear. `benches/harness.inc` sets reltol 1e-3 and trtol 0.25, and `benches/step.inc`, which each deck's control section includes before its transient, sets reltol 1e-4 and trtol 1 at ff_cold, the one corner with VIN above 3.5 V and VDDL above 1.3 V. Each deck prints its setting beside its figures. At ff_cold the first setting stopped with 'timestep too small' in calibration at codes 1 and 14, and the second finished every ff_cold regulate run counted with it, at about twice the cost (design notes, Stops at ff_cold after the handover, which lists each counted run). Looser settings stop elsewhere too (design notes, Whole circuit). One offset sample at tt still stops at the first setting (Results). KLU is not in the decks.
 
-The ledger below is from the sign-off step of the clean-clone CI run of commit 877b087, the first with the extracted core in every row, with eight simulations side by side. Each run's CPU time is taken as the time between its deck and its last output file, since every run is one single-threaded ngspice.
+The ledger is from the clean-clone CI run of commit 8f3cac9: `bash .ci/run` in a clean clone with an empty HOME on this 8-core machine, nothing else running, on 2026-12-25. It took 6204 s (103.4 minutes) from the start of `.ci/run` to its last line, over the 100 minutes that the CI time allows a measured run, and ended SIGNOFF OPEN for armquant and SIGNOFF PASS for vsacore. Each run's CPU time is the time from its command file to its last output file, since every run is one single-threaded ngspice. `doc/ci_ledger.txt` holds every run's start and end in minutes from the start of `.ci/run`, written by `tclsh scripts/ledger.tcl` from that clone's run folders.
 
-| Bench | Runs | CPU minutes, sum | Longest run, minutes |
-|---|---|---|---|
-| regulate, codes 1, 7 and 14 at four corners | 12 | 295 | 41 |
-| offset, 12 samples at codes 1 and 14, tt | 24 | 204 | 9 |
-| trim, codes 1, 7, 8, 14 at four corners and 24 samples | 40 | 64 | 7 |
-| kick, codes 1 and 14 at four corners | 8 | 44 | 6 |
-| safety, two cases at tt | 2 | 24 | 13 |
-| late_vin, code 14, tt | 1 | 18 | 18 |
-| ladder, lshift, evaluate, noise, phase, quantum | 56 | 29 | 3 |
-| total | 143 | 678 | |
+| Bench | Runs | CPU minutes, sum | Longest run, minutes | First start, minute | Last end, minute |
+|---|---|---|---|---|---|
+| regulate, codes 1, 7 and 14 at four corners | 12 | 388.0 | 58.1 (ff_cold, code 14) | 0.2 | 62.2 |
+| offset, 12 samples at codes 1 and 14, tt | 24 | 204.9 | 9.4 | 34.0 | 78.7 |
+| trim, codes 1, 7, 8, 14 at four corners and 24 samples | 40 | 65.0 | 5.9 | 70.8 | 84.7 |
+| kick, codes 1 and 14 at four corners | 8 | 49.2 | 6.4 | 84.8 | 98.4 |
+| safety, two cases at tt | 2 | 26.6 | 13.3 | 81.5 | 94.8 |
+| late_vin, code 14, tt | 1 | 20.1 | 20.1 | 81.8 | 101.9 |
+| evaluate, both configurations and the faults | 18 | 15.0 | 2.1 | 0.2 | 103.4 |
+| ladder, lshift, noise, phase, quantum, logic, faults | 66 | 30.2 | 3.0 | 2.4 | 103.4 |
+| total | 171 | 799.1 | | | 103.4 |
 
-The two ff_cold regulate runs at codes 1 and 14 stopped within a few minutes. The extracted core costs about the same per run as the schematic core did (trim runs about 1.2 times longer).
+The ff_cold regulate runs at codes 1 and 14 took 51.0 and 58.1 minutes at the tighter setting, against 45.8 and 53.2 when run before CI with eight runs on the eight cores (design notes, Stops at ff_cold after the handover); code 7 at ff_cold took 31.1. The regulate bench runs uncapped, with a 90-minute guard on each run against a hang, 1.5 times its longest run; offset has 25 minutes, safety 40 and late_vin 50.
 
-That run, `bash .ci/run` in a clean clone with an empty HOME on this 8-core machine, took 5399 s (90 minutes) from the clone to the log's last line, and ended with SIGNOFF FAIL for armquant on the one offset sample that the pending list did not yet hold, and SIGNOFF PASS for vsacore. The commit after it adds that sample to the pending list and was not run again in a clean clone. The regulate bench runs uncapped, with a 75-minute guard on each run against a hang.
+The ledger shows the critical path. signoff starts the runs in row order, the locked rows first, so the twelve regulate runs share the cores from the start, the offset samples follow from minute 34, the trim runs from minute 71 and the quantum runs from minute 81, and the project's safety and late_vin runs can start only after the last locked row's runs have started, at minute 81.5. The late supply case then ends at minute 101.9, and the planted faults of the models configuration, run after its rows, end the sign-off at 103.4. The sum of 799 CPU minutes is 100 minutes on the eight cores, so a better packing alone would not bring the run under 100 minutes. The savings that brought the regulation rows into the CI time so far are these. Calibration went from 57 to 39 cycles, the code-7 regulate runs end after the 100 uA window, the regulate preset sits just above the highest trip point about the ladder tap, the trim bench searches range 3 once and its mismatch samples only the centre code, the 23 level shifters have six transistors each (the whole circuit went from 592 to 520 transistors), and the safety cases stop the clock 6 us sooner. The cheaper step controls that we tried, and why each was dropped, are in the design notes (Cheaper time steps tried).
 
-The order of the rows sets the wall time more than the sum does. signoff starts the runs in row order, the locked rows first, so the regulate runs hold the eight cores for about the first 25 minutes, the offset samples follow, and the safety and late_vin runs start only after the last locked row's run has started, about 70 minutes in. The late supply case then ends the sign-off. The savings that brought the regulation rows into the CI time are these. Calibration went from 57 to 39 cycles (offset runs from 33 us to about 26 us), the code-7 regulate runs end after the 100 uA window, the regulate preset sits just above the highest trip point about the ladder tap (tt code 7 ended at 48.0 us in CI against 56.0 us in a run on the same circuit with the preset taken about the ideal tap), the trim bench searches range 3 once and its mismatch samples only the centre code (45 CPU minutes in the CI run of commit 49460a9, against about 240 estimated from single runs of the previous bench at tt), ten level shifters lost their unused output inverter, and the safety cases stop the clock 6 us sooner. The cheaper step controls that we tried, and why each was dropped, are in the design notes (Cheaper time steps tried).
-
+The complete sign-off adds the model's bench to this run, projected from the ledger above. The model's own whole-circuit run at code 7 to the end of the 100 uA window is the code-7 regulate run at each corner, 84.5 CPU minutes over the four (16.9 tt, 16.6 ss_hot, 19.9 ss_cold, 31.1 ff_cold). Its block sweeps (the trip point at the 14 taps, the code-7 trim transfer, the charge of one window at the 14 taps and against VIN, the energy of one cycle) are about 20 CPU minutes a corner, estimated from the evaluate, trim and quantum runs above, so about 80 in all. The logic bench and the stock flow at two corners are estimated at about 15. That takes the sum to about 980 CPU minutes, about 122 minutes on eight cores, over the 120 allowed; KLU's 8 % would leave about 113. The complete sign-off does not fit the CI time as it stands, and more time must come out of the whole-circuit runs before the model's runs go in.
 ## Documents
 
 - `doc/design_review.rst`: the findings of the plan's review and the test or run that covers each.
