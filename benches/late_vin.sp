@@ -1,6 +1,12 @@
 Armquant late VIN: VIN ramps from 0 V, reset is released on arrival, then calibration and a bisection of the trip point
 .param vdd=3.3 vddl=1.2 code=14
 .include harness.inc
+
+* KLU solves this deck's matrix. Counted on whole decks, it ran the offset
+* decks about 15 % and the late_vin deck about 26 % faster than Sparse; the
+* regulate and safety decks keep Sparse, where it stopped one run or ran
+* slower (design notes, KLU counted on whole decks).
+.options klu
 .param vin_start=0 t_vin=1u t_vin_ramp=50u t_rst=52u
 .param tap_v={code * 3.0 / 16}
 
@@ -25,6 +31,7 @@ resr stiff vout 20m
 .save v(vout) v(vin) v(xsense.dec) v(xsense.regen_h)
 
 .control
+echo "linear solver: KLU"
 .include bisect.inc
 .endc
 .end

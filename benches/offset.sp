@@ -1,6 +1,12 @@
 Armquant offset: calibration of the sense path with VOUT held at the tap, then a bisection of the trip point
 .param vdd=3.3 vddl=1.2 code=14
 .include harness.inc
+
+* KLU solves this deck's matrix. Counted on whole decks, it ran the offset
+* decks about 15 % and the late_vin deck about 26 % faster than Sparse; the
+* regulate and safety decks keep Sparse, where it stopped one run or ran
+* slower (design notes, KLU counted on whole decks).
+.options klu
 .param t_rst=1u
 .param tap_v={code * 3.0 / 16}
 
@@ -27,6 +33,7 @@ resr stiff vout 20m
 .save v(vout) v(xsense.dec) v(xsense.regen_h)
 
 .control
+echo "linear solver: KLU"
 .include bisect.inc
 .endc
 .end

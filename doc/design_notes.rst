@@ -388,7 +388,7 @@ Cheaper time steps tried
    two clock edges and the end of the reset pulse.
 
    ==============================  ========  ========  ======  ===========
-   Setting (reltol 1e-3 unless      Accepted  Rejected  CPU s   Stop in
+   Setting (reltol 1e-3 unless     Accepted  Rejected  CPU s   Stop in
    given)                                                       5 us
    ==============================  ========  ========  ======  ===========
    gear, trtol 0.25                5180      2073      78      no
@@ -582,10 +582,57 @@ CI time over 100 minutes
    Simulation cost). The late supply case, a project row that signoff
    starts only after every locked row's runs have started, began at minute
    81.8 and ran 20.1 minutes, and the planted faults ran after it. So the
-   time must come out of the runs' sum, not out of their order. The fix is
-   not in yet. KLU, which saves about 8 % of a transient, is being counted
-   on the twelve regulate decks, the 12 offset samples at code 14 and the
-   safety and late_vin decks before any deck takes it (the next entry).
+   time must come out of the runs' sum, not out of their order. KLU, which
+   saves about 8 % of a transient in a profile, was counted on the twelve
+   regulate decks, the 12 offset samples at code 14 and the safety and
+   late_vin decks before any deck took it, and went into the offset and
+   late_vin decks (the next entry).
+
+KLU counted on whole decks
+   Each deck below ran whole with ``.options klu`` after the harness's
+   option line and nothing else changed, on the netlist of commit 8f3cac9
+   (signoff sim of regulate at the four corners and codes 1, 7 and 14 with
+   five jobs, of offset at code 14, tt, with two, and of safety and then
+   late_vin at tt with one, side by side, so that eight or nine ngspice
+   runs shared the eight cores as in a CI run). Minutes run from a run's
+   first file to its last; the Sparse column is the same deck's run in the
+   clean-clone CI run of commit 8f3cac9 (CPU ledger).
+
+   ==========================  ======================  ==========  ==========
+   Deck (at tt unless named)   End or stop with KLU    KLU min     Sparse min
+   ==========================  ======================  ==========  ==========
+   regulate, tt, codes 1/7/14  all three finished      26.2, 13.7  33.8, 16.9
+                                                       and 31.0    and 39.3
+   regulate, ss_hot, 1/7/14    all three finished      22.6, 13.4  29.9, 16.6
+                                                       and 20.7    and 26.9
+   regulate, ss_cold, code 7   stops at 3.25 us        1.0         19.9
+                               ('timestep too small')              (finished)
+   regulate, ss_cold, 1/14     both finished           26.7, 23.1  33.6, 30.9
+   regulate, ff_cold, 1/7/14   all three finished      41.5, 25.8  51.0, 31.1
+                               (ff_cold step rule)     and 47.0    and 58.1
+   offset, code 14, 12         11 finished; sample 12  6.9 to 8.0  8.4 to 9.3
+   samples                     stops at 0.7508 us as
+                               with Sparse
+   safety, cases 1 and 2       both finished           21.0, 21.1  13.2, 13.3
+   late_vin, code 14           finished                14.8        20.1
+   ==========================  ======================  ==========  ==========
+
+   With KLU the regulate decks that finished ran 17 % to 25 % faster and
+   gave the error at 100 uA of the CI run to the 0.01 mV of the README's
+   Results, but the ss_cold code-7 deck, which finishes with Sparse,
+   stopped in calibration: KLU moves a stop as the step rules do (Stops at
+   ff_cold after the handover). The safety decks ran 60 % slower; the
+   cause was not looked for. The offset decks ran about 15 % faster,
+   stopped where Sparse stops, and gave 0.01 mV to 1.13 mV and 38 to 39
+   cycles, inside the spread of the CI run's samples. The late_vin deck ran
+   26 % faster and read 1.00 mV against 1.06 mV. So KLU went into the
+   offset and late_vin decks only, set in each deck after the harness, and
+   they print 'linear solver: KLU' beside their figures; the regulate,
+   safety and VIN step decks keep Sparse. The late_vin deck as committed
+   was run once more (signoff sim of late_vin, tt) and read 1.00 mV again
+   in 15.1 minutes. KLU was the third recorded attempt at sample 12 of the
+   offset bench at code 14, after range 3 at commit 877b087 and range 2:
+   the stop stayed.
 
 Corner parameters follow the deck
    The VIN step bench first ramped VIN to 3.3 V and never to 3.6 V. signoff
