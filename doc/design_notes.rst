@@ -586,7 +586,11 @@ CI time over 100 minutes
    saves about 8 % of a transient in a profile, was counted on the twelve
    regulate decks, the 12 offset samples at code 14 and the safety and
    late_vin decks before any deck took it, and went into the offset and
-   late_vin decks (the next entry).
+   late_vin decks (the next entry). With it the clean-clone CI run of
+   commit f2ce9de took 5441 s, 90.7 minutes, and its runs summed to 717
+   CPU minutes (README, Simulation cost). The model's bench is projected
+   to take the complete sign-off to about 112 minutes, so more must still
+   come out of the runs before it goes in.
 
 KLU counted on whole decks
    Each deck below ran whole with ``.options klu`` after the harness's
