@@ -1,9 +1,10 @@
 # CPU ledger of a sign-off: each run's start and end, read from its run folder.
 #
 # signoff gives every run one folder holding run.log.cmd (command.log.cmd for
-# a command bench), written when the run starts, and the run's outputs. A run is one single-threaded ngspice (or one
-# command), so the time from run.log.cmd to the folder's newest file is that
-# run's CPU time to within the file system's one-second stamps.
+# a command bench), written when the run starts, and the run's outputs. A run
+# is one single-threaded ngspice (or one command), so the time from that file
+# to the folder's newest file is that run's CPU time to within the file
+# system's one-second stamps.
 #
 #   tclsh scripts/ledger.tcl ?-origin SECONDS? ROOT ?ROOT ...?
 #
