@@ -112,8 +112,12 @@ destroy all
 * VOUT sits exactly on the tree's operating point, so only the kicks and the switch charge differ
 alter vvout dc = $&vt
 
+* Both transients step at most 0.5 ns. At 0.1 ns the bench read the same
+* kick difference to 0.1 uV at code 1 and 6 uV at code 14 in three times
+* the CPU (design notes, Kick bench step).
+
 * calibration: cal high, regen low
-tran 0.1n 1.85u
+tran 0.5n 1.85u
 if code_v > 7.5
   let sep = abs(v(xsense.xcore.nfb) - v(xsense.xcore.ntap))
 else
@@ -130,7 +134,7 @@ destroy all
 * regulation: cal low, regen high, VOUT at the tap
 alter vcal dc = 0
 alter vregen dc = $&vddl_v
-tran 0.1n 1.85u
+tran 0.5n 1.85u
 if code_v > 7.5
   let sep = abs(v(xsense.xcore.nfb) - v(xsense.xcore.ntap))
 else

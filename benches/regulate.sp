@@ -29,6 +29,14 @@ Armquant regulate: calibration, 100 uA until the second charge event, step to 1 
 .csparam tail_events={tail_events}
 .csparam load_step={load_step}
 
+* Linear solver by supply. Counted on whole decks, KLU finished every
+* regulate deck at tt, ss_hot and ff_cold 17 % to 25 % faster than Sparse
+* and stopped the ss_cold code-7 deck in calibration, where Sparse finishes
+* (design notes, KLU counted on whole decks). The slow corners share one
+* supply, so both keep Sparse; tt and ff_cold take KLU, set in the control
+* section before the first analysis builds the matrix.
+.csparam klu_supply={vdd > 3.2 ? 1 : 0}
+
 * Analog top
 xana vref vout vin vins vddl 0 clk tap0 tap1 tap2 tap3 trim0 trim1 trim2 trim3 trim4 trim5
 + rng0 rng1 seg0 seg1 seg2 seg3 seg4 cal hlu hld seln selp regen dec_l echo_l armquant_ana
@@ -54,6 +62,12 @@ iload vout 0 pwl(0 0 1 0)
 .control
 set wr_singlescale
 set wr_vecnames
+if klu_supply > 0.5
+  option klu
+  echo "linear solver: KLU"
+else
+  echo "linear solver: Sparse"
+end
 .include follow.inc
 .endc
 .end

@@ -638,6 +638,35 @@ KLU counted on whole decks
    offset bench at code 14, after range 3 at commit 877b087 and range 2:
    the stop stayed.
 
+KLU in the regulate decks at tt and ff_cold
+   The clean-clone CI run of commit f2ce9de took 90.7 minutes. The late
+   supply case, which starts once every locked row's runs have started,
+   set its end, so only CPU time taken out of the locked rows moves it. The
+   six regulate decks at tt and ff_cold all finished with KLU in the counts
+   above and took 45 CPU minutes more with Sparse. The regulate deck now
+   sets KLU from its control section, before its first analysis builds the
+   matrix, where the supply is above 3.2 V (tt at 3.3 V and ff_cold at
+   3.6 V), and keeps Sparse at the two slow corners, which share 3.0 V, so
+   that ss_cold, where KLU stopped code 7, keeps the solver that finishes
+   it; ss_hot keeps Sparse with it, though KLU finished it, because the
+   deck sees the corner only through its supplies. The deck prints the
+   solver beside its figures. ``option klu`` in the control section
+   runs the same solver as ``.options klu`` in the netlist: signoff sim of
+   regulate at tt, code 7 (the deck as now committed, netlists of commit
+   1a99557) read
+   1.5715 mV at 100 uA, handover at 20.005 us and 7.1724 uA from VIN,
+   the figures of the counted KLU run, in 12.2 minutes by itself.
+
+Kick bench step
+   The kick bench ran both its transients at a 0.1 ns step, about 5 CPU
+   minutes a run and 40 for its eight runs in the clean-clone CI run of
+   commit f2ce9de, which read 0.01817 mV at code 1 and 0.00870 mV at
+   code 14, tt, against the 0.3 mV limit. At a 0.5 ns step, signoff sim of
+   kick at tt (the bench as now committed, netlists of commit 1a99557)
+   read 0.01817 mV and 0.00876 mV in 1.7 minutes a run, two runs side by
+   side. The bench now steps at 0.5 ns; the CPU it frees is wanted for the
+   model's bench.
+
 Corner parameters follow the deck
    The VIN step bench first ramped VIN to 3.3 V and never to 3.6 V. signoff
    writes the corner's supplies after the deck's own parameters, and the

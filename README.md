@@ -108,7 +108,7 @@ The project needs the `signoff` command, ngspice 45 with the IHP SG13G2 kit unde
 
 ## Simulation cost
 
-The whole circuit holds 520 transistors, all PSP models, and ngspice spends most of its time evaluating them. Every whole-circuit deck (regulate, offset, safety, late_vin and the VIN step bench) runs with gear. `benches/harness.inc` sets reltol 1e-3 and trtol 0.25, and `benches/step.inc`, which each deck's control section includes before its transient, sets reltol 1e-4 and trtol 1 at ff_cold, the one corner with VIN above 3.5 V and VDDL above 1.3 V. Each deck prints its setting beside its figures. At ff_cold the first setting stopped with 'timestep too small' in calibration at codes 1 and 14, and the second finished every ff_cold regulate run counted with it, at about twice the cost (design notes, Stops at ff_cold after the handover, which lists each counted run). Looser settings stop elsewhere too (design notes, Whole circuit). One offset sample at tt still stops at the first setting (Results). The offset and late_vin decks solve with KLU, which ran them about 15 % and 26 % faster when counted on whole decks, and print 'linear solver: KLU'; the regulate, safety and VIN step decks keep Sparse, since with KLU one ss_cold regulate deck stopped in calibration and the safety decks ran slower (design notes, KLU counted on whole decks).
+The whole circuit holds 520 transistors, all PSP models, and ngspice spends most of its time evaluating them. Every whole-circuit deck (regulate, offset, safety, late_vin and the VIN step bench) runs with gear. `benches/harness.inc` sets reltol 1e-3 and trtol 0.25, and `benches/step.inc`, which each deck's control section includes before its transient, sets reltol 1e-4 and trtol 1 at ff_cold, the one corner with VIN above 3.5 V and VDDL above 1.3 V. Each deck prints its setting beside its figures. At ff_cold the first setting stopped with 'timestep too small' in calibration at codes 1 and 14, and the second finished every ff_cold regulate run counted with it, at about twice the cost (design notes, Stops at ff_cold after the handover, which lists each counted run). Looser settings stop elsewhere too (design notes, Whole circuit). One offset sample at tt still stops at the first setting (Results). The offset and late_vin decks solve with KLU, which ran them about 15 % and 26 % faster when counted on whole decks. The regulate deck takes KLU at tt and ff_cold, whose six decks all finished with it 17 % to 25 % faster, and keeps Sparse at the two slow corners, which share the 3.0 V supply by which the deck tells a corner, since with KLU the ss_cold code-7 deck stopped in calibration. The safety and VIN step decks keep Sparse; the safety decks ran slower with KLU. Each deck prints its solver beside its figures (design notes, KLU counted on whole decks; KLU in the regulate decks at tt and ff_cold).
 
 The ledger is from the clean-clone CI run of commit f2ce9de: `bash .ci/run` in a clean clone with an empty HOME on this 8-core machine, nothing else running, on 2026-12-25. It took 5441 s (90.7 minutes) from the start of `.ci/run` to its last line, under the 100 minutes that the CI time allows a measured run, and ended SIGNOFF OPEN for armquant and SIGNOFF PASS for vsacore. The run before it, of commit 8f3cac9 with Sparse in every deck, took 6204 s (103.4 minutes). Each run's CPU time is the time from its command file to its last output file, since every run is one single-threaded ngspice. `doc/ci_ledger.txt` holds every run's start and end in minutes from the start of `.ci/run`, written by `tclsh scripts/ledger.tcl` from that clone's run folders.
 
