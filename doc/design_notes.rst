@@ -588,9 +588,15 @@ CI time over 100 minutes
    late_vin decks before any deck took it, and went into the offset and
    late_vin decks (the next entry). With it the clean-clone CI run of
    commit f2ce9de took 5441 s, 90.7 minutes, and its runs summed to 717
-   CPU minutes (README, Simulation cost). The model's bench is projected
-   to take the complete sign-off to about 112 minutes, so more must still
-   come out of the runs before it goes in.
+   CPU minutes. With KLU in the regulate decks at tt and ff_cold and the
+   kick bench at a 0.5 ns step (the entries after the next), the
+   clean-clone CI run of commit f1ce352 took 4270 s, 71.2 minutes, and its
+   runs summed to 544 CPU minutes, the late supply case starting at minute
+   58.5. Part of that is a spread between runs: the decks that did not
+   change ran 14 % to 23 % faster too (README, Simulation cost). The model's
+   bench is projected to take the complete sign-off to about 83 minutes,
+   or about 100 at the slower pace, if its block sweeps stay near 10 CPU
+   minutes a corner.
 
 KLU counted on whole decks
    Each deck below ran whole with ``.options klu`` after the harness's

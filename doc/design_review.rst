@@ -286,12 +286,13 @@ has not been made yet, the entry says so and the item stands in
      - Tracking leaves the build (R32), the level shifters drop to six
        transistors, the drawn core's configuration runs beside the models
        configuration, the long project rows come first, and one step rule
-       holds at ff_cold (R30), and the offset and late_vin decks solve
-       with KLU. The clean-clone CI run of commit f2ce9de took 90.7
-       minutes before the model is in; with the model's bench the complete
-       sign-off is projected at about 112 minutes, over the 100 that a
-       measured run may take, so this item is open (design notes, CI time
-       over 100 minutes).
+       holds at ff_cold (R30), the offset and late_vin decks solve with
+       KLU, and so do the regulate decks at tt and ff_cold. The clean-clone
+       CI run of commit f1ce352 took 71.2 minutes before the model is in;
+       with the model's bench, its block sweeps held to about 10 CPU
+       minutes a corner, the complete sign-off is projected at about 83
+       minutes, and at about 100 at the pace of the slower run before it
+       (design notes, CI time over 100 minutes).
      - the README ledger, with each run's start and end, from a clean-clone
        CI run
    * - R30

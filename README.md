@@ -54,7 +54,7 @@ The comparator core is simulated as extracted from its drawn layout in every row
 | Controller reset test, unknown outputs | 0 | 0 | CI | RTL |
 | Calibration length in the controller's directed test | at most 40 cycles (plan) | 37 cycles (codes 6 to 10) and 39 cycles (other codes) from reset release | CI (make test) | RTL |
 
-CI in this table is the clean-clone CI run of commit f2ce9de recorded under Simulation cost, read from its sign-off report and run folders. Its netlists are those of commit 8f3cac9, whose CI run gave the same figures in every row but the two that moved to KLU (offset and the late supply case). All twelve regulate runs finished and met every regulation row, the three at ff_cold with that corner's tighter step rule (Simulation cost). One of the 24 offset runs, mismatch sample 12 at code 14, stopped with 'timestep too small' at a CLK rising edge 0.75 us in, before reset release, so offset and calibration_cycles stand in `signoff/pending` with the figures of the other 23 samples; the same deck at the ff_cold step rule, run by ngspice alone, finished 0.58 mV from the tap after 38 cycles (design notes, A stop in offset sample 12 at code 14). The run ended with SIGNOFF OPEN for armquant, open on those two rows and the rows of the model, the logic bench and the flow, and SIGNOFF PASS for vsacore. The offset bench's mismatch samples are other circuits than the trim bench's samples of the same number, since ngspice draws mismatch in netlist order (design notes, Mismatch draws follow the netlist).
+CI in this table is the clean-clone CI run of commit f1ce352 recorded under Simulation cost, read from its sign-off report and run folders. It gave the figures of the run of commit f2ce9de in every row, to the table's precision; that commit had the same netlists and the regulate decks on Sparse at every corner and the kick bench at a 0.1 ns step. All twelve regulate runs finished and met every regulation row, the three at ff_cold with that corner's tighter step rule (Simulation cost). One of the 24 offset runs, mismatch sample 12 at code 14, stopped with 'timestep too small' at a CLK rising edge 0.75 us in, before reset release, so offset and calibration_cycles stand in `signoff/pending` with the figures of the other 23 samples; the same deck at the ff_cold step rule, run by ngspice alone, finished 0.58 mV from the tap after 38 cycles (design notes, A stop in offset sample 12 at code 14). The run ended with SIGNOFF OPEN for armquant, open on those two rows and the rows of the model, the logic bench and the flow, and SIGNOFF PASS for vsacore. The offset bench's mismatch samples are other circuits than the trim bench's samples of the same number, since ngspice draws mismatch in netlist order (design notes, Mismatch draws follow the netlist).
 
 `make crossings` runs each block's shortest bench at four corners beyond the sign-off set: ss_cold, ff_hot_3v0 (ff, 105 C, VIN 3.0 V, VDDL 1.08 V, fast passives), ss_mos_bcs_rc (slow transistors with fast passives) and ff_mos_wcs_rc (fast transistors with slow passives). It ran once, on 2026-12-24, on the netlist of commit 49460a9, with the schematic core and the level shifters of that commit. Every row met at every crossing, and no run stopped: quantum 1.05 mV to 2.44 mV, evaluation at most 1.44 ns, centre-code trip point within 0.18 mV, reset pulse 11.6 ns to 15.5 ns, armed flag cleared after 0.67 us to 1.05 us, dshift at most 1.24 ns, both level shifters low at power-up, tap settling 2.25 us to 2.75 us from code 1 to 14 and 3.75 us to 5.25 us from code 1 to 8. It has not been run again since the drawn core, the six-transistor level shifters and code 14's range 2 came in, so these figures are of that earlier netlist. The earlier run of these benches, before the 5 kOhm ladder units and the ladder bench's wire estimates, missed the mid-scale settling and stopped once (design notes, Crossing corners).
 
@@ -110,25 +110,27 @@ The project needs the `signoff` command, ngspice 45 with the IHP SG13G2 kit unde
 
 The whole circuit holds 520 transistors, all PSP models, and ngspice spends most of its time evaluating them. Every whole-circuit deck (regulate, offset, safety, late_vin and the VIN step bench) runs with gear. `benches/harness.inc` sets reltol 1e-3 and trtol 0.25, and `benches/step.inc`, which each deck's control section includes before its transient, sets reltol 1e-4 and trtol 1 at ff_cold, the one corner with VIN above 3.5 V and VDDL above 1.3 V. Each deck prints its setting beside its figures. At ff_cold the first setting stopped with 'timestep too small' in calibration at codes 1 and 14, and the second finished every ff_cold regulate run counted with it, at about twice the cost (design notes, Stops at ff_cold after the handover, which lists each counted run). Looser settings stop elsewhere too (design notes, Whole circuit). One offset sample at tt still stops at the first setting (Results). The offset and late_vin decks solve with KLU, which ran them about 15 % and 26 % faster when counted on whole decks. The regulate deck takes KLU at tt and ff_cold, whose six decks all finished with it 17 % to 25 % faster, and keeps Sparse at the two slow corners, which share the 3.0 V supply by which the deck tells a corner, since with KLU the ss_cold code-7 deck stopped in calibration. The safety and VIN step decks keep Sparse; the safety decks ran slower with KLU. Each deck prints its solver beside its figures (design notes, KLU counted on whole decks; KLU in the regulate decks at tt and ff_cold).
 
-The ledger is from the clean-clone CI run of commit f2ce9de: `bash .ci/run` in a clean clone with an empty HOME on this 8-core machine, nothing else running, on 2026-12-25. It took 5441 s (90.7 minutes) from the start of `.ci/run` to its last line, under the 100 minutes that the CI time allows a measured run, and ended SIGNOFF OPEN for armquant and SIGNOFF PASS for vsacore. The run before it, of commit 8f3cac9 with Sparse in every deck, took 6204 s (103.4 minutes). Each run's CPU time is the time from its command file to its last output file, since every run is one single-threaded ngspice. `doc/ci_ledger.txt` holds every run's start and end in minutes from the start of `.ci/run`, written by `tclsh scripts/ledger.tcl` from that clone's run folders.
+The ledger is from the clean-clone CI run of commit f1ce352: `bash .ci/run` in a clean clone with an empty HOME on this 8-core machine, nothing else running, on 2026-12-25. It took 4270 s (71.2 minutes) from the start of `.ci/run` to its last line and ended SIGNOFF OPEN for armquant and SIGNOFF PASS for vsacore. The run before it, of commit f2ce9de, took 5441 s (90.7 minutes), and the one before that, of commit 8f3cac9 with Sparse in every deck, 6204 s (103.4 minutes). Each run's CPU time is the time from its command file to its last output file, since every run is one single-threaded ngspice. `doc/ci_ledger.txt` holds every run's start and end in minutes from the start of `.ci/run`, written by `tclsh scripts/ledger.tcl` from that clone's run folders.
 
 | Bench | Runs | CPU minutes, sum | Longest run, minutes | First start, minute | Last end, minute |
 |---|---|---|---|---|---|
-| regulate, codes 1, 7 and 14 at four corners | 12 | 380.4 | 57.0 (ff_cold, code 14) | 0.3 | 60.0 |
-| offset, 12 samples at codes 1 and 14, tt (KLU) | 24 | 164.1 | 7.7 | 33.0 | 72.1 |
-| trim, codes 1, 7, 8, 14 at four corners and 24 samples | 40 | 56.7 | 5.5 | 65.8 | 77.8 |
-| kick, codes 1 and 14 at four corners | 8 | 40.2 | 5.3 | 77.8 | 88.4 |
-| safety, two cases at tt | 2 | 22.6 | 11.3 | 74.8 | 86.1 |
-| late_vin, code 14, tt (KLU) | 1 | 14.4 | 14.4 | 74.8 | 89.2 |
-| evaluate, both configurations and the faults | 18 | 12.3 | 1.6 | 0.9 | 90.7 |
-| ladder, lshift, noise, phase, quantum, logic, faults | 66 | 26.3 | 2.6 | 2.5 | 90.7 |
-| total | 171 | 717.1 | | | 90.7 |
+| regulate, codes 1, 7 and 14 at four corners (KLU at tt and ff_cold) | 12 | 288.5 | 41.2 (ff_cold, code 14) | 0.2 | 45.2 |
+| offset, 12 samples at codes 1 and 14, tt (KLU) | 24 | 134.4 | 6.3 | 27.3 | 56.5 |
+| trim, codes 1, 7, 8, 14 at four corners and 24 samples | 40 | 47.4 | 4.4 | 51.1 | 61.0 |
+| safety, two cases at tt | 2 | 17.5 | 8.8 | 58.4 | 67.3 |
+| late_vin, code 14, tt (KLU) | 1 | 11.6 | 11.6 | 58.5 | 70.0 |
+| kick, codes 1 and 14 at four corners | 8 | 11.3 | 1.5 | 61.0 | 64.5 |
+| evaluate, both configurations and the faults | 18 | 10.8 | 1.6 | 0.2 | 71.2 |
+| ladder, lshift, noise, phase, quantum, logic, faults | 66 | 22.7 | 2.2 | 1.8 | 71.2 |
+| total | 171 | 544.2 | | | 71.2 |
 
-The ff_cold regulate runs at codes 1, 7 and 14 took 50.5, 30.3 and 57.0 minutes at the tighter setting. The regulate bench runs uncapped, with a 90-minute guard on each run against a hang, 1.5 times its longest run; offset has 25 minutes, safety 40 and late_vin 50.
+The ff_cold regulate runs at codes 1, 7 and 14 took 36.1, 21.9 and 41.2 minutes at the tighter setting. The regulate bench runs uncapped, with a 90-minute guard on each run against a hang, over 1.5 times its longest run in any CI run so far (57.0 minutes); offset has 25 minutes, safety 40 and late_vin 50.
 
-The ledger shows the critical path. signoff starts the runs in row order, the locked rows first, so the twelve regulate runs share the cores from the start, the offset samples follow from minute 33, the trim runs from minute 66 and the quantum runs from minute 74.5, and the project's safety and late_vin runs can start only after the last locked row's runs have started, at minute 74.8. The late supply case then ends at minute 89.2, and the planted faults of the models configuration, run after its rows, end the sign-off at 90.7. The sum of 717 CPU minutes is 89.6 minutes on the eight cores, so the run is packed to within about a minute, and what comes off it must come out of the runs' sum. Against the run of commit 8f3cac9, KLU took 41 CPU minutes off the offset decks and 6 off the late supply case, which also started 7 minutes sooner; the other benches ran 3 to 9 CPU minutes faster with the same netlists and figures, a spread between two runs on this machine whose cause we did not look into. The savings that brought the regulation rows into the CI time before are these. Calibration went from 57 to 39 cycles, the code-7 regulate runs end after the 100 uA window, the regulate preset sits just above the highest trip point about the ladder tap, the trim bench searches range 3 once and its mismatch samples only the centre code, the 23 level shifters have six transistors each (the whole circuit went from 592 to 520 transistors), and the safety cases stop the clock 6 us sooner. The cheaper step controls that we tried, and why each was dropped, are in the design notes (Cheaper time steps tried), and KLU's count on every whole-circuit deck is in the design notes too (KLU counted on whole decks).
+The ledger shows the critical path. signoff starts the runs in row order, the locked rows first, so the twelve regulate runs share the cores from the start, the offset samples follow from minute 27, the trim runs from minute 51 and the quantum runs from minute 58, and the project's safety and late_vin runs can start only after the last locked row's runs have started, at minute 58.5. The late supply case then ends at minute 70.0, and the planted faults of the models configuration, run after its rows, end the sign-off at 71.2. The sum of 544 CPU minutes is 68 minutes on the eight cores, so the run is packed to within about three minutes.
 
-The complete sign-off adds the model's bench to this run, projected from the ledger above, and it does not fit. The model's own whole-circuit run at code 7 to the end of the 100 uA window is the code-7 regulate run at each corner, 85.4 CPU minutes over the four (17.8 tt, 17.2 ss_hot, 20.1 ss_cold, 30.3 ff_cold). Its block sweeps (the trip point at the 14 taps, the code-7 trim transfer, the charge of one window at the 14 taps and against VIN, the energy of one cycle) are about 20 CPU minutes a corner, estimated from the evaluate, trim and quantum runs above, so about 80 in all. The logic bench and the stock flow at two corners are estimated at about 15. That takes the sum to about 900 CPU minutes, about 112 minutes on eight cores, over the 100 that a measured run may take though under the 120 allowed. The runs that do not fit are the model's four whole-circuit runs: they repeat the code-7 regulate decks, which no cheaper setting has finished at every corner (KLU stopped one at ss_cold), so about 100 CPU minutes must come out of the other runs or the model's comparison must read the code-7 regulate runs themselves before the model goes in.
+Two things took the 173 CPU minutes off against the run of commit f2ce9de, and they cannot be told apart in full. KLU in the six regulate decks at tt and ff_cold and the kick bench's 0.5 ns step (design notes, KLU in the regulate decks at tt and ff_cold; Kick bench step) changed those runs only. But the decks that did not change ran faster too: the six regulate decks at ss_hot and ss_cold, on Sparse in both runs, by 14 % to 21 %, the offset decks by 18 % and the safety decks by 23 %, with the same netlists and figures. That is a spread between two runs on this machine whose cause we did not look into, and a CI run of commit 1a99557, with the netlists and decks of commit f2ce9de, took 5099 s (85 minutes). The regulate decks that took KLU ran 28 % to 32 % faster, about 10 % beyond that spread, as the counted runs led us to expect. The savings that brought the regulation rows into the CI time before are these. Calibration went from 57 to 39 cycles, the code-7 regulate runs end after the 100 uA window, the regulate preset sits just above the highest trip point about the ladder tap, the trim bench searches range 3 once and its mismatch samples only the centre code, the 23 level shifters have six transistors each (the whole circuit went from 592 to 520 transistors), and the safety cases stop the clock 6 us sooner. The cheaper step controls that we tried, and why each was dropped, are in the design notes (Cheaper time steps tried), and KLU's count on every whole-circuit deck is in the design notes too (KLU counted on whole decks).
+
+The complete sign-off adds the model's bench to this run, projected from the ledger above. The model's own whole-circuit run at code 7 to the end of the 100 uA window is the code-7 regulate deck at each corner, 66.1 CPU minutes over the four in this run (12.3 tt, 14.8 ss_hot, 17.1 ss_cold, 21.9 ff_cold). Its block sweeps (the trip point at the 14 taps, the code-7 trim transfer, the charge of one window at the 14 taps and against VIN, the energy of one cycle) are held to about 10 CPU minutes a corner, 40 in all, and the logic bench and the stock flow at two corners are estimated at about 15. That takes the sum to about 665 CPU minutes, about 83 minutes on eight cores, since the model's rows follow the regulation rows and its long runs start early. At the pace of the run of commit f2ce9de, about 20 % slower, the same sum would take about 100 minutes, so the block sweeps' budget has no room to grow, and the first CI run with the model will tell which pace holds.
 ## Documents
 
 - `doc/design_review.rst`: the findings of the plan's review and the test or run that covers each.
