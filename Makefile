@@ -6,7 +6,7 @@ JOBS ?= 8
 CORNER ?= tt
 CODE ?= 7
 
-.PHONY: all rtl synth layout test test-tcl test-logic logic-reset signoff pending check regulate bench crossings vin_step clean
+.PHONY: all rtl synth layout test test-tcl test-logic logic-reset signoff pending check regulate bench crossings vin_step plots clean
 
 all: rtl synth
 
@@ -149,6 +149,13 @@ vin_step: rtl layout build/vin_step.toml
 	cat build/vin_step.log; \
 	test $$status -eq 0 && \
 	  test $$(grep -c 'shift_mv=' build/vin_step.log) -eq $$(ls -d build/vin_step/spec/vin_step/*/ | wc -l)
+
+# Datasheet curves from a sign-off run folder, titled with the run's name:
+# make plots SPEC=/path/build/signoff/armquant/spec RUN="clean-clone CI run of commit abc1234"
+plots:
+	test -n "$(SPEC)" && test -n "$(RUN)"
+	tclsh scripts/plots.tcl load_step $(SPEC) "$(RUN)" doc/load_step.png
+	tclsh scripts/plots.tcl quantum $(SPEC) "$(RUN)" doc/quantum.png
 
 clean:
 	rm -rf build

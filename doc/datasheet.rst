@@ -1,0 +1,290 @@
+==================
+Armquant datasheet
+==================
+
+Armquant is a digitally regulated rail for IHP SG13G2. It holds an
+external 1 uF tank (20 mOhm ESR) within 5 mV, cycle-averaged, of one of
+14 taps of a 3.0 V reference, from 0.1875 V (code 1) to 2.625 V
+(code 14). Once per 2 MHz clock cycle a clocked latch compares the rail
+with the selected tap, and if the rail is low a PMOS switch from VIN adds
+one charge quantum in the second half of the cycle. Nothing is biased, so
+the VIN current is the switching charge of the latch, the level shifters
+and the switch gate, about 7.5 uA at tt with 100 uA of load.
+
+The latch's offset moves with common mode, and the load on its outputs
+adds to it, so a controller trims it at the selected tap after every reset
+and every code change. A 6-bit capacitive trim on the latch outputs, with
+a 2-bit range, is searched from the MSB down with both latch inputs on the
+tap, and majority votes at the end place the trip point within about half
+an LSB of the tap.
+
+Ports
+=====
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 20 66
+
+   * - Port
+     - Level
+     - Function
+   * - VIN
+     - 3.0 V to 3.6 V
+     - supply of the high-voltage devices and of the charge switch
+   * - VDDL
+     - 1.08 V to 1.32 V
+     - controller, low side of the level shifters, return shifters
+   * - VREF
+     - 3.0 V
+     - reference string only
+   * - VOUT
+     - the tap voltage
+     - regulated rail, to an external 1 uF tank with its ESR
+   * - CLK
+     - VDDL
+     - 2 MHz; high is setup and evaluate, low is the charge window
+   * - RST_N
+     - VDDL
+     - active low; released only once VIN and VDDL are in range
+   * - CODE[3:0]
+     - VDDL
+     - tap select; 0 and 15 turn the rail off
+
+Power-up
+========
+
+VIN and VDDL come up with RST_N held low and the clock running. The level
+shifters that drive the regulation enable and the calibration select come
+up low without VDDL, so the switch stays off. The host releases RST_N
+once VIN has reached 3.0 V and VDDL is in range. Calibration then takes
+39 clock cycles (37 at codes 6 to 10) and regulation starts. A code
+change recalibrates the same way, and a glitch on CODE shorter than two
+samples is ignored. If the clock stops or VDDL falls before VIN, the
+switch stops within about 1 us, and the safety runs at tt saw no charge
+after the stop.
+
+The trim holds the offset at the VIN of the calibration. A step of VIN
+from 3.0 V to 3.6 V afterwards moves the trip point by up to 7.1 mV at
+code 14 (the VIN step bench at tt, README, Using it), so the host
+recalibrates through RST_N or a code write after VIN has moved.
+
+Performance
+===========
+
+Every figure names its corner, its source and the run that made it. CI is
+the clean-clone CI run of commit f1ce352. Extracted figures come from the
+drawn comparator core's extraction inside the whole circuit, schematic
+figures from the hand-written netlists with wire estimates, and RTL
+figures from the controller in Icarus. Noise figures are estimates from
+.noise, since ngspice's transient is noiseless.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 36 8 12
+
+   * - Figure
+     - Limit
+     - Result
+     - Run
+     - Source
+   * - Cycle-averaged error against the ladder tap, 100 uA, code 7 (main_tt, main)
+     - at most 5 mV
+     - 1.57 mV (tt), 0.25 mV (ss_hot), 0.43 mV (ss_cold), 2.14 mV (ff_cold)
+     - CI
+     - extracted
+   * - Same, codes 1 and 14 (error_100u)
+     - at most 5 mV (stretch 3 mV)
+     - code 1: 1.02, 0.44, 0.56, 1.87 mV (tt, ss_hot, ss_cold, ff_cold); code 14: 2.01, 0.45, 0.58, 2.63 mV
+     - CI
+     - extracted
+   * - Cycle-averaged error, 1 mA, codes 1 and 14 (error_1m)
+     - at most 5 mV (stretch 3 mV)
+     - 0.05 mV (ss_hot, code 14) to 2.10 mV (ff_cold, code 14)
+     - CI
+     - extracted
+   * - Ripple at 1 mA, codes 1 and 14
+     - at most 7 mV
+     - 0.97 mV (ss_hot, code 14) to 4.58 mV (ff_cold, code 14)
+     - CI
+     - extracted
+   * - Recovery after the step to 1 mA, codes 1 and 14
+     - at most 20 us
+     - 0 us in every run (the one-limit-cycle average never leaves the 2 mV band)
+     - CI
+     - extracted
+   * - VIN current at 100 uA, codes 1 and 14
+     - at most 15 uA at tt (stretch 8 uA)
+     - 7.61 and 7.36 uA (tt)
+     - CI
+     - extracted
+   * - Kick difference, regulation against calibration, codes 1 and 14
+     - at most 0.3 mV (project)
+     - 0.004 mV to 0.023 mV over the four corners
+     - CI
+     - extracted
+   * - Trim LSB, codes 1, 7, 8, 14
+     - at most 1.5 mV (1.2 mV at code 1, project)
+     - 0.52 mV (ff_cold, code 14) to 1.41 mV (tt, code 7); at code 1 0.78 mV to 0.98 mV (ss_cold)
+     - CI
+     - extracted
+   * - Smallest trim step, codes 1, 7, 8, 14
+     - above 0.05 mV (project)
+     - 0.17 mV (ff_cold, code 14) to 0.94 mV
+     - CI
+     - extracted
+   * - Trim range each way with the calibration's range choice, codes 1, 7, 8, 14
+     - at least 30 mV (project)
+     - 30.8 mV (ss_cold, code 7) to 56.1 mV
+     - CI
+     - extracted
+   * - Trip point at the centre trim code, no mismatch, codes 1 and 14
+     - -2 mV to 2 mV (project)
+     - -1.31 mV (ss_hot, code 14) to 1.43 mV (tt and ss_hot, code 1)
+     - CI
+     - extracted
+   * - Evaluation at 1 mV, ss_cold
+     - at most 40 ns
+     - 2.41 ns (code 1), 1.55 ns (code 14)
+     - CI
+     - extracted
+   * - Latch input noise, rms, codes 1 and 14 (an estimate from .noise)
+     - reported
+     - 215 uV (ff_cold, code 14) to 860 uV (ss_hot, code 1); 650 uV and 307 uV at tt
+     - CI
+     - extracted
+   * - Noise left after five votes (an estimate from .noise)
+     - reported
+     - 114 uV (ff_cold, code 14) to 458 uV (ss_hot, code 1); 347 uV and 164 uV at tt
+     - CI
+     - extracted
+   * - Tap settling, code 1 to 14, held Cdec to 0.1 mV
+     - at most 6 us (project)
+     - 2.25 us to 3.25 us (ss_hot)
+     - CI
+     - schematic
+   * - Tap settling, code 1 to 8
+     - at most 6 us (project)
+     - 3.75 us to 5.25 us (ss_hot and ss_cold)
+     - CI
+     - schematic
+   * - Charge quantum, every code, ss_hot
+     - at least 0.6 mV
+     - 0.814 mV (code 14) to 1.166 mV
+     - CI
+     - schematic
+   * - Charge quantum, every code, ff_cold
+     - at most 5.5 mV
+     - 2.87 mV to 3.98 mV (code 14)
+     - CI
+     - schematic
+   * - Reset pulse
+     - 10 ns to 20 ns (project)
+     - 11.5 ns (ff_cold) to 15.9 ns (ss_hot)
+     - CI
+     - schematic
+   * - Armed flag cleared after the last edge
+     - 0.6 us to 1.5 us (project)
+     - 0.71 us (ff_cold) to 1.05 us
+     - CI
+     - schematic
+   * - Residual offset under mismatch, 12 samples each at codes 1 and 14, tt
+     - at most 1.5 mV
+     - 0.01 mV to 1.13 mV in 23 samples; sample 12 at code 14 stopped with 'timestep too small' at 0.75 us and gave no figure, unmet (pending)
+     - CI
+     - extracted
+   * - Calibration length under mismatch, from reset release
+     - at most 64 cycles
+     - 38 to 39 cycles in the same 23 samples; sample 12 at code 14 as above
+     - CI
+     - extracted
+   * - Offset before trim, the trim bench's own mismatch samples, codes 1 and 14, tt
+     - reported
+     - 1.27 mV to 36.5 mV
+     - CI
+     - extracted
+   * - VOUT rise after the clock stops low or VDDL falls first, code 7, tt
+     - at most 1 quantum (project)
+     - 0 quanta in both cases
+     - CI
+     - extracted
+   * - Residual offset after VIN ramps in 50 us, reset released on arrival, code 14, tt
+     - at most 1.5 mV (project)
+     - 1.00 mV
+     - CI
+     - extracted
+   * - dshift delay
+     - at most 20 ns (project)
+     - 0.53 ns (ff_cold) to 1.47 ns (ss_hot)
+     - CI
+     - schematic
+   * - Level shifters at power-up with the input low, both kinds
+     - low (project)
+     - low at every corner
+     - CI
+     - schematic
+   * - Controller reset test, unknown outputs
+     - 0
+     - 0
+     - CI
+     - RTL
+   * - Calibration length in the controller's directed test
+     - at most 40 cycles (plan)
+     - 37 cycles (codes 6 to 10) and 39 cycles (other codes) from reset release
+     - CI (make test)
+     - RTL
+   * - Model: worst cycle-averaged error, codes 1 to 14 at 10 uA, 100 uA and 1 mA
+     - at most 5 mV (stretch 3 mV)
+     - unmet: the model is not built yet
+     - none
+     - model
+   * - Model against transistors, cycle-averaged output, code 7, 100 uA
+     - at most 1 mV
+     - unmet: the model is not built yet
+     - none
+     - model
+   * - Model: start-up from 0 V to within 5 mV of the tap, slowest code
+     - reported
+     - not built yet
+     - none
+     - model
+   * - Controller's self-checking bench around the model, failures
+     - 0
+     - unmet: the bench is not built yet
+     - none
+     - RTL
+   * - Controller after the stock flow: setup and hold slack at the slow and fast corners with a 5 % derate, routing violations
+     - at least 0 ns, at least 0 ns, 0
+     - unmet: the controller has not been through the flow yet
+     - none
+     - layout
+
+The offset and calibration-length rows are unmet. One of the 24 mismatch
+runs, sample 12 at code 14, stops with 'timestep too small' before reset
+release and gives no figure, after three recorded attempts to finish it.
+The figures given are those of the other 23 samples, and the same deck at
+a tighter step rule, run by itself, finished 0.58 mV from the tap after 38
+cycles.
+
+Curves
+======
+
+.. figure:: load_step.png
+
+   VOUT against the ladder tap through a load step from 100 uA to 1 mA,
+   code 14, tt, drawn by ``make plots`` from the regulate run of the
+   clean-clone CI run of commit f1ce352. The spikes are the charge and
+   sampling currents on the ESR; the red trace is the average over one
+   clock cycle.
+
+.. figure:: quantum.png
+
+   Charge quantum against code at the two corners of its limits, from the
+   quantum runs of the clean-clone CI run of commit f1ce352, drawn by
+   ``make plots``.
+
+.. figure:: vsacore_layout.png
+
+   The drawn comparator core, 314 um by 201 um, from ``layout/plot.py``.
+
+The error against code and load from the model and the code-7 trim
+transfer will be drawn from the model's bench, which is not built yet.

@@ -1,0 +1,241 @@
+# Datasheet plots from named sign-off runs, drawn by gnuplot
+
+namespace eval plots {
+    variable number {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$}
+}
+
+proc plots::read_text {path} {
+    if {![file readable $path]} {
+        error "plots: cannot read $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc plots::write_text {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# One printed figure, 'name = value'
+proc plots::figure {text name} {
+    variable number
+    if {![regexp -line "^\\s*$name\\s*=\\s*(\\S+)\\s*$" $text -> value]} {
+        error "plots: no line '$name = number'"
+    }
+    if {![regexp $number $value]} {
+        error "plots: $name is not a number: $value"
+    }
+    return [expr {double($value)}]
+}
+
+# Quantum against code at one corner, from the quantum bench's run folders
+proc plots::quantum_rows {spec corner} {
+    set rows {}
+    foreach folder [glob -nocomplain -directory [file join $spec quantum] -type d ${corner}_code_*] {
+        if {![regexp {_code_(\d+)$} $folder -> code]} {
+            error "plots: cannot read the code of $folder"
+        }
+        set log [plots::read_text [file join $folder run.log]]
+        if {[catch {plots::figure $log step_mv} step]} {
+            error "$step in [file join $folder run.log]"
+        }
+        lappend rows [list $code $step]
+    }
+    if {[llength $rows] != 14} {
+        error "plots: [llength $rows] quantum runs at $corner, not 14"
+    }
+    return [lsort -integer -index 0 $rows]
+}
+
+# Rows of an ngspice wrdata table between two times, selected columns by name.
+# Every row is kept, so the edges of the charge windows survive.
+proc plots::window {text columns t_from t_to} {
+    variable number
+    set lines [split [string trim $text] \n]
+    set header [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {[lindex $header 0] ne "time"} {
+        error "plots: the table has no time column"
+    }
+    set picks {}
+    foreach name $columns {
+        set index [lsearch -exact $header $name]
+        if {$index < 0} {
+            error "plots: the table has no column $name"
+        }
+        lappend picks $index
+    }
+    set rows {}
+    foreach line [lrange $lines 1 end] {
+        set values [regexp -all -inline {\S+} $line]
+        if {[llength $values] != [llength $header]} {
+            error "plots: a row has [llength $values] values, not [llength $header]"
+        }
+        foreach value $values {
+            if {![regexp $number $value]} {
+                error "plots: not a number in the table: $value"
+            }
+        }
+        set time [lindex $values 0]
+        if {$time < $t_from || $time > $t_to} {
+            continue
+        }
+        set row [list $time]
+        foreach index $picks {
+            lappend row [lindex $values $index]
+        }
+        lappend rows $row
+    }
+    if {![llength $rows]} {
+        error "plots: no rows between $t_from and $t_to"
+    }
+    return $rows
+}
+
+# Average over one period ending at each output time, from a non-uniform
+# series of {time value}, by the trapezoid integral
+proc plots::cycle_average {rows period spacing} {
+    set times {}
+    set values {}
+    set integral {}
+    set sum 0.0
+    set previous {}
+    foreach row $rows {
+        lassign $row time value
+        if {[llength $previous]} {
+            lassign $previous time0 value0
+            if {$time < $time0} {
+                error "plots: times go backwards at $time"
+            }
+            set sum [expr {$sum + ($time - $time0) * ($value + $value0) / 2.0}]
+        }
+        lappend times $time
+        lappend values $value
+        lappend integral $sum
+        set previous $row
+    }
+    set first [lindex $times 0]
+    set last [lindex $times end]
+    if {$last - $first < $period} {
+        error "plots: the series is shorter than one period"
+    }
+    set averages {}
+    for {set t [expr {$first + $period}]} {$t <= $last + 1e-15} {set t [expr {$t + $spacing}]} {
+        set at_end [plots::integral_at $times $values $integral $t]
+        set at_start [plots::integral_at $times $values $integral [expr {$t - $period}]]
+        lappend averages [list $t [expr {($at_end - $at_start) / $period}]]
+    }
+    return $averages
+}
+
+# The running integral at any time, exact for a series linear between samples
+proc plots::integral_at {times values integral t} {
+    set low 0
+    set high [expr {[llength $times] - 1}]
+    if {$t <= [lindex $times 0]} {
+        return [lindex $integral 0]
+    }
+    if {$t >= [lindex $times $high]} {
+        return [lindex $integral $high]
+    }
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $t} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set t0 [lindex $times $low]
+    set t1 [lindex $times $high]
+    set v0 [lindex $values $low]
+    set v1 [lindex $values $high]
+    set v [expr {$t1 > $t0 ? $v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0) : $v1}]
+    return [expr {[lindex $integral $low] + ($t - $t0) * ($v0 + $v) / 2.0}]
+}
+
+proc plots::gnuplot {script} {
+    if {[auto_execok gnuplot] eq ""} {
+        error "plots: gnuplot is not installed (Debian package gnuplot-nox)"
+    }
+    exec gnuplot << $script
+}
+
+proc plots::terminal {png} {
+    return "set terminal pngcairo size 640,400 font 'sans,10'\nset output '$png'\nset grid\n"
+}
+
+# VOUT against the tap through the load step, code 14, tt
+proc plots::load_step {spec run png} {
+    set folder [file join $spec regulate tt_code_14]
+    set log [plots::read_text [file join $folder run.log]]
+    set t_step [plots::figure $log t_step]
+    set t_tail [plots::figure $log t_tail]
+    set rows [plots::window [plots::read_text [file join $folder regulate.dat]] \
+        {v(vout) v(xana.xsense.t14)} [expr {$t_step - 8e-6}] [expr {$t_tail + 4e-6}]]
+
+    set error {}
+    set data {}
+    foreach row $rows {
+        lassign $row time vout tap
+        lappend error [list $time [expr {($vout - $tap) * 1e3}]]
+        append data [format "%.4f %.4f\n" [expr {($time - $t_step) * 1e6}] [lindex $error end 1]]
+    }
+    append data "\n\n"
+    foreach row [plots::cycle_average $error 0.5e-6 0.05e-6] {
+        lassign $row time average
+        append data [format "%.4f %.4f\n" [expr {($time - $t_step) * 1e6}] $average]
+    }
+    set table [file rootname $png].txt
+    plots::write_text $table $data
+    plots::gnuplot "[plots::terminal $png]
+set title 'Load step 100 uA to 1 mA, code 14, tt ($run)' noenhanced
+set xlabel 'time from the step (us)'
+set ylabel 'VOUT minus ladder tap (mV)'
+plot '$table' index 0 using 1:2 with lines lw 1 lc rgb '#b0b0b0' title 'VOUT - tap', \\
+     '' index 1 using 1:2 with lines lw 2 lc rgb '#c00000' title 'average over one clock cycle'
+"
+    file delete $table
+}
+
+# Quantum against code at the two corners of its limits
+proc plots::quantum {spec run png} {
+    set table [file rootname $png].txt
+    set data {}
+    foreach corner {ss_hot ff_cold} {
+        append data "# $corner\n"
+        foreach row [plots::quantum_rows $spec $corner] {
+            append data "[join $row { }]\n"
+        }
+        append data "\n\n"
+    }
+    plots::write_text $table $data
+    plots::gnuplot "[plots::terminal $png]
+set title 'Charge quantum per code ($run)' noenhanced
+set xlabel 'code'
+set ylabel 'tank step per charge window (mV)'
+set xrange \[0.5:14.5\]
+set yrange \[0:6\]
+set xtics 1
+set key left center
+plot '$table' index 0 using 1:2 with linespoints title 'ss\\_hot, VIN 3.0 V', \\
+     '' index 1 using 1:2 with linespoints title 'ff\\_cold, VIN 3.6 V', \\
+     0.6 with lines dt 2 title 'limits', 5.5 with lines dt 2 notitle
+"
+    file delete $table
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 4 || [lindex $argv 0] ni {load_step quantum}} {
+        puts stderr "usage: tclsh [file tail [info script]] load_step|quantum SPEC_DIR RUN OUT.png"
+        exit 2
+    }
+    lassign $argv plot spec run png
+    if {[catch {plots::$plot $spec $run $png} message]} {
+        puts stderr "error: $message"
+        exit 1
+    }
+}

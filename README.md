@@ -20,41 +20,9 @@ Armquant is a clocked, bias-free, digitally regulated rail for IHP SG13G2. It ho
 
 ## Results
 
-The comparator core is simulated as extracted from its drawn layout in every row that holds it (source extracted). The other blocks are hand-written transistor netlists with wire estimates on every net (source schematic). The real-number model does not exist yet. Each figure names the run that made it.
+The comparator core is simulated as extracted from its drawn layout in every row that holds it (source extracted). The other blocks are hand-written transistor netlists with wire estimates on every net (source schematic). The real-number model does not exist yet. The datasheet (`doc/datasheet.rst`, Performance) holds the table of every row with its figure, corner, source and the run that made it, and its curves.
 
-| Figure | Limit | Result | Run | Source |
-|---|---|---|---|---|
-| Cycle-averaged error against the ladder tap, 100 uA, code 7 (main_tt, main) | at most 5 mV | 1.57 mV (tt), 0.25 mV (ss_hot), 0.43 mV (ss_cold), 2.14 mV (ff_cold) | CI | extracted |
-| Same, codes 1 and 14 (error_100u) | at most 5 mV (stretch 3 mV) | code 1: 1.02, 0.44, 0.56, 1.87 mV (tt, ss_hot, ss_cold, ff_cold); code 14: 2.01, 0.45, 0.58, 2.63 mV | CI | extracted |
-| Cycle-averaged error, 1 mA, codes 1 and 14 (error_1m) | at most 5 mV (stretch 3 mV) | 0.05 mV (ss_hot, code 14) to 2.10 mV (ff_cold, code 14) | CI | extracted |
-| Ripple at 1 mA, codes 1 and 14 | at most 7 mV | 0.97 mV (ss_hot, code 14) to 4.58 mV (ff_cold, code 14) | CI | extracted |
-| Recovery after the step to 1 mA, codes 1 and 14 | at most 20 us | 0 us in every run (the one-limit-cycle average never leaves the 2 mV band) | CI | extracted |
-| VIN current at 100 uA, codes 1 and 14 | at most 15 uA at tt (stretch 8 uA) | 7.61 and 7.36 uA (tt) | CI | extracted |
-| Kick difference, regulation against calibration, codes 1 and 14 | at most 0.3 mV (project) | 0.004 mV to 0.023 mV over the four corners | CI | extracted |
-| Trim LSB, codes 1, 7, 8, 14 | at most 1.5 mV (1.2 mV at code 1, project) | 0.52 mV (ff_cold, code 14) to 1.41 mV (tt, code 7); at code 1 0.78 mV to 0.98 mV (ss_cold) | CI | extracted |
-| Smallest trim step, codes 1, 7, 8, 14 | above 0.05 mV (project) | 0.17 mV (ff_cold, code 14) to 0.94 mV | CI | extracted |
-| Trim range each way with the calibration's range choice, codes 1, 7, 8, 14 | at least 30 mV (project) | 30.8 mV (ss_cold, code 7) to 56.1 mV | CI | extracted |
-| Trip point at the centre trim code, no mismatch, codes 1 and 14 | -2 mV to 2 mV (project) | -1.31 mV (ss_hot, code 14) to 1.43 mV (tt and ss_hot, code 1) | CI | extracted |
-| Evaluation at 1 mV, ss_cold | at most 40 ns | 2.41 ns (code 1), 1.55 ns (code 14) | CI | extracted |
-| Latch input noise, rms, codes 1 and 14 (an estimate from .noise) | reported | 215 uV (ff_cold, code 14) to 860 uV (ss_hot, code 1); 650 uV and 307 uV at tt | CI | extracted |
-| Noise left after five votes (an estimate from .noise) | reported | 114 uV (ff_cold, code 14) to 458 uV (ss_hot, code 1); 347 uV and 164 uV at tt | CI | extracted |
-| Tap settling, code 1 to 14, held Cdec to 0.1 mV | at most 6 us (project) | 2.25 us to 3.25 us (ss_hot) | CI | schematic |
-| Tap settling, code 1 to 8 | at most 6 us (project) | 3.75 us to 5.25 us (ss_hot and ss_cold) | CI | schematic |
-| Charge quantum, every code, ss_hot | at least 0.6 mV | 0.814 mV (code 14) to 1.166 mV | CI | schematic |
-| Charge quantum, every code, ff_cold | at most 5.5 mV | 2.87 mV to 3.98 mV (code 14) | CI | schematic |
-| Reset pulse | 10 ns to 20 ns (project) | 11.5 ns (ff_cold) to 15.9 ns (ss_hot) | CI | schematic |
-| Armed flag cleared after the last edge | 0.6 us to 1.5 us (project) | 0.71 us (ff_cold) to 1.05 us | CI | schematic |
-| Residual offset under mismatch, 12 samples each at codes 1 and 14, tt | at most 1.5 mV | 0.01 mV to 1.13 mV in 23 samples; sample 12 at code 14 stopped with 'timestep too small' at 0.75 us and gave no figure, unmet (pending) | CI | extracted |
-| Calibration length under mismatch, from reset release | at most 64 cycles | 38 to 39 cycles in the same 23 samples; sample 12 at code 14 as above | CI | extracted |
-| Offset before trim, the trim bench's own mismatch samples, codes 1 and 14, tt | reported | 1.27 mV to 36.5 mV | CI | extracted |
-| VOUT rise after the clock stops low or VDDL falls first, code 7, tt | at most 1 quantum (project) | 0 quanta in both cases | CI | extracted |
-| Residual offset after VIN ramps in 50 us, reset released on arrival, code 14, tt | at most 1.5 mV (project) | 1.00 mV | CI | extracted |
-| dshift delay | at most 20 ns (project) | 0.53 ns (ff_cold) to 1.47 ns (ss_hot) | CI | schematic |
-| Level shifters at power-up with the input low, both kinds | low (project) | low at every corner | CI | schematic |
-| Controller reset test, unknown outputs | 0 | 0 | CI | RTL |
-| Calibration length in the controller's directed test | at most 40 cycles (plan) | 37 cycles (codes 6 to 10) and 39 cycles (other codes) from reset release | CI (make test) | RTL |
-
-CI in this table is the clean-clone CI run of commit f1ce352 recorded under Simulation cost, read from its sign-off report and run folders. It gave the figures of the run of commit f2ce9de in every row, to the table's precision; that commit had the same netlists and the regulate decks on Sparse at every corner and the kick bench at a 0.1 ns step. All twelve regulate runs finished and met every regulation row, the three at ff_cold with that corner's tighter step rule (Simulation cost). One of the 24 offset runs, mismatch sample 12 at code 14, stopped with 'timestep too small' at a CLK rising edge 0.75 us in, before reset release, so offset and calibration_cycles stand in `signoff/pending` with the figures of the other 23 samples; the same deck at the ff_cold step rule, run by ngspice alone, finished 0.58 mV from the tap after 38 cycles (design notes, A stop in offset sample 12 at code 14). The run ended with SIGNOFF OPEN for armquant, open on those two rows and the rows of the model, the logic bench and the flow, and SIGNOFF PASS for vsacore. The offset bench's mismatch samples are other circuits than the trim bench's samples of the same number, since ngspice draws mismatch in netlist order (design notes, Mismatch draws follow the netlist).
+The figures are from the clean-clone CI run of commit f1ce352 recorded under Simulation cost, read from its sign-off report and run folders. It gave the figures of the run of commit f2ce9de in every row, to the table's precision; that commit had the same netlists and the regulate decks on Sparse at every corner and the kick bench at a 0.1 ns step. All twelve regulate runs finished and met every regulation row, the three at ff_cold with that corner's tighter step rule (Simulation cost). One of the 24 offset runs, mismatch sample 12 at code 14, stopped with 'timestep too small' at a CLK rising edge 0.75 us in, before reset release, so offset (best figure 1.13 mV) and calibration_cycles (best figure 39 cycles) stand in `signoff/pending` as unmet with the figures of the other 23 samples; the same deck at the ff_cold step rule, run by ngspice alone, finished 0.58 mV from the tap after 38 cycles (design notes, A stop in offset sample 12 at code 14). The run ended with SIGNOFF OPEN for armquant, open on those two rows and the rows of the model, the logic bench and the flow, and SIGNOFF PASS for vsacore. The offset bench's mismatch samples are other circuits than the trim bench's samples of the same number, since ngspice draws mismatch in netlist order (design notes, Mismatch draws follow the netlist).
 
 `make crossings` runs each block's shortest bench at four corners beyond the sign-off set: ss_cold, ff_hot_3v0 (ff, 105 C, VIN 3.0 V, VDDL 1.08 V, fast passives), ss_mos_bcs_rc (slow transistors with fast passives) and ff_mos_wcs_rc (fast transistors with slow passives). It ran once, on 2026-12-24, on the netlist of commit 49460a9, with the schematic core and the level shifters of that commit. Every row met at every crossing, and no run stopped: quantum 1.05 mV to 2.44 mV, evaluation at most 1.44 ns, centre-code trip point within 0.18 mV, reset pulse 11.6 ns to 15.5 ns, armed flag cleared after 0.67 us to 1.05 us, dshift at most 1.24 ns, both level shifters low at power-up, tap settling 2.25 us to 2.75 us from code 1 to 14 and 3.75 us to 5.25 us from code 1 to 8. It has not been run again since the drawn core, the six-transistor level shifters and code 14's range 2 came in, so these figures are of that earlier netlist. The earlier run of these benches, before the 5 kOhm ladder units and the ladder bench's wire estimates, missed the mid-scale settling and stopped once (design notes, Crossing corners).
 
@@ -104,6 +72,7 @@ The project needs the `signoff` command, ngspice 45 with the IHP SG13G2 kit unde
 | `make bench BENCH=trim CORNER=ss_cold` | one bench at one corner, with longer time guards than CI |
 | `make crossings` | each block's shortest bench at the crossing corners, results under build/crossings |
 | `make vin_step` | the VIN step bench at codes 1, 7 and 14, tt, outside CI, results under build/vin_step |
+| `make plots SPEC=DIR RUN="name"` | the datasheet's curves in doc/ from a sign-off run folder (build/signoff/armquant/spec of a CI clone), each titled with the run's name; needs gnuplot (Debian package gnuplot-nox), which CI does not use |
 | `tclsh scripts/ledger.tcl -origin SECONDS DIR...` | the CPU ledger of run folders: each run's start, end and minutes, and a sum a bench |
 
 ## Simulation cost
@@ -133,6 +102,7 @@ Two things took the 173 CPU minutes off against the run of commit f2ce9de, and t
 The complete sign-off adds the model's bench to this run, projected from the ledger above. The model's own whole-circuit run at code 7 to the end of the 100 uA window is the code-7 regulate deck at each corner, 66.1 CPU minutes over the four in this run (12.3 tt, 14.8 ss_hot, 17.1 ss_cold, 21.9 ff_cold). Its block sweeps (the trip point at the 14 taps, the code-7 trim transfer, the charge of one window at the 14 taps and against VIN, the energy of one cycle) are held to about 10 CPU minutes a corner, 40 in all, and the logic bench and the stock flow at two corners are estimated at about 15. That takes the sum to about 665 CPU minutes, about 83 minutes on eight cores, since the model's rows follow the regulation rows and its long runs start early. At the pace of the run of commit f2ce9de, about 20 % slower, the same sum would take about 100 minutes, so the block sweeps' budget has no room to grow, and the first CI run with the model will tell which pace holds.
 ## Documents
 
+- `doc/datasheet.rst`: what Armquant is, its ports and power-up, every row with its figure, corner, source and run, and its curves.
 - `doc/design_review.rst`: the findings of the plan's review and the test or run that covers each.
 - `doc/design_notes.rst`: design failures met on the way, with cause and fix.
 - References, cited by title: "Low Power Reference Voltages for Stepwise Display Drivers" (Saas, Schwarzenbeck and Nossek), Section III, for the clocked voltage sense amplifier, its complementary twin and the dummy loads; "Circuit Techniques for Low-Power Data Drivers of TFT-LCDs" (Choi and Kwon), Section II, for stepwise charging from tank capacitors.
