@@ -1,5 +1,7 @@
 # Datasheet plots from named sign-off runs, drawn by gnuplot
 
+source [file join [file dirname [file normalize [info script]]] wave.tcl]
+
 namespace eval plots {
     variable number {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$}
 }
@@ -51,43 +53,19 @@ proc plots::quantum_rows {spec corner} {
     return [lsort -integer -index 0 $rows]
 }
 
-# Rows of an ngspice wrdata table between two times, selected columns by name.
+# Rows of an ngspice wrdata table between two times, columns picked by name.
 # Every row is kept, so the edges of the charge windows survive.
-proc plots::window {text columns t_from t_to} {
-    variable number
-    set lines [split [string trim $text] \n]
-    set header [regexp -all -inline {\S+} [lindex $lines 0]]
-    if {[lindex $header 0] ne "time"} {
-        error "plots: the table has no time column"
-    }
-    set picks {}
-    foreach name $columns {
-        set index [lsearch -exact $header $name]
-        if {$index < 0} {
-            error "plots: the table has no column $name"
-        }
-        lappend picks $index
-    }
+proc plots::window {path columns t_from t_to} {
+    set table [wave::read $path]
+    set times [wave::column $table time]
+    set picked [lmap name $columns {wave::column $table $name}]
     set rows {}
-    foreach line [lrange $lines 1 end] {
-        set values [regexp -all -inline {\S+} $line]
-        if {[llength $values] != [llength $header]} {
-            error "plots: a row has [llength $values] values, not [llength $header]"
-        }
-        foreach value $values {
-            if {![regexp $number $value]} {
-                error "plots: not a number in the table: $value"
-            }
-        }
-        set time [lindex $values 0]
+    for {set index 0} {$index < [llength $times]} {incr index} {
+        set time [lindex $times $index]
         if {$time < $t_from || $time > $t_to} {
             continue
         }
-        set row [list $time]
-        foreach index $picks {
-            lappend row [lindex $values $index]
-        }
-        lappend rows $row
+        lappend rows [list $time {*}[lmap column $picked {lindex $column $index}]]
     }
     if {![llength $rows]} {
         error "plots: no rows between $t_from and $t_to"
@@ -95,33 +73,22 @@ proc plots::window {text columns t_from t_to} {
     return $rows
 }
 
-# Average over one period ending at each output time, from a non-uniform
-# series of {time value}, by the trapezoid integral
+# Average over one period ending at each output time, from a series of
+# {time value} pairs taken as linear between samples
 proc plots::cycle_average {rows period spacing} {
-    set times {}
-    set values {}
-    set integral {}
-    set sum 0.0
-    set previous {}
-    foreach row $rows {
-        lassign $row time value
-        if {[llength $previous]} {
-            lassign $previous time0 value0
-            if {$time < $time0} {
-                error "plots: times go backwards at $time"
-            }
-            set sum [expr {$sum + ($time - $time0) * ($value + $value0) / 2.0}]
+    set times [lmap row $rows {lindex $row 0}]
+    set values [lmap row $rows {lindex $row 1}]
+    for {set index 1} {$index < [llength $times]} {incr index} {
+        if {[lindex $times $index] < [lindex $times $index-1]} {
+            error "plots: times go backwards at [lindex $times $index]"
         }
-        lappend times $time
-        lappend values $value
-        lappend integral $sum
-        set previous $row
     }
     set first [lindex $times 0]
     set last [lindex $times end]
     if {$last - $first < $period} {
         error "plots: the series is shorter than one period"
     }
+    set integral [wave::integral $times $values]
     set averages {}
     for {set t [expr {$first + $period}]} {$t <= $last + 1e-15} {set t [expr {$t + $spacing}]} {
         set at_end [plots::integral_at $times $values $integral $t]
@@ -131,29 +98,18 @@ proc plots::cycle_average {rows period spacing} {
     return $averages
 }
 
-# The running integral at any time, exact for a series linear between samples
+# The running integral at any time, exact between samples
 proc plots::integral_at {times values integral t} {
-    set low 0
-    set high [expr {[llength $times] - 1}]
     if {$t <= [lindex $times 0]} {
         return [lindex $integral 0]
     }
-    if {$t >= [lindex $times $high]} {
-        return [lindex $integral $high]
+    if {$t >= [lindex $times end]} {
+        return [lindex $integral end]
     }
-    while {$high - $low > 1} {
-        set middle [expr {($low + $high) / 2}]
-        if {[lindex $times $middle] <= $t} {
-            set low $middle
-        } else {
-            set high $middle
-        }
-    }
+    set low [wave::below $times $t]
     set t0 [lindex $times $low]
-    set t1 [lindex $times $high]
     set v0 [lindex $values $low]
-    set v1 [lindex $values $high]
-    set v [expr {$t1 > $t0 ? $v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0) : $v1}]
+    set v [wave::at $times $values $t]
     return [expr {[lindex $integral $low] + ($t - $t0) * ($v0 + $v) / 2.0}]
 }
 
@@ -174,7 +130,7 @@ proc plots::load_step {spec run png} {
     set log [plots::read_text [file join $folder run.log]]
     set t_step [plots::figure $log t_step]
     set t_tail [plots::figure $log t_tail]
-    set rows [plots::window [plots::read_text [file join $folder regulate.dat]] \
+    set rows [plots::window [file join $folder regulate.dat] \
         {v(vout) v(xana.xsense.t14)} [expr {$t_step - 8e-6}] [expr {$t_tail + 4e-6}]]
 
     set error {}

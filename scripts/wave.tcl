@@ -59,17 +59,10 @@ proc wave::column {table name} {
     return [lindex [dict get $table data] $index]
 }
 
-# Value of y at time t, linear between samples
-proc wave::at {times values t} {
-    set n [llength $times]
-    if {$t <= [lindex $times 0]} {
-        return [lindex $values 0]
-    }
-    if {$t >= [lindex $times end]} {
-        return [lindex $values end]
-    }
+# Index of the last sample at or before t, for t inside the record
+proc wave::below {times t} {
     set low 0
-    set high [expr {$n - 1}]
+    set high [expr {[llength $times] - 1}]
     while {$high - $low > 1} {
         set middle [expr {($low + $high) / 2}]
         if {[lindex $times $middle] <= $t} {
@@ -78,6 +71,19 @@ proc wave::at {times values t} {
             set high $middle
         }
     }
+    return $low
+}
+
+# Value of y at time t, linear between samples
+proc wave::at {times values t} {
+    if {$t <= [lindex $times 0]} {
+        return [lindex $values 0]
+    }
+    if {$t >= [lindex $times end]} {
+        return [lindex $values end]
+    }
+    set low [wave::below $times $t]
+    set high [expr {$low + 1}]
     set t0 [lindex $times $low]
     set t1 [lindex $times $high]
     set y0 [lindex $values $low]

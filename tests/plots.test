@@ -48,7 +48,12 @@ test quantum-3 {a run without its figure fails} -body {
 } -returnCodes error -match glob -result {*no line 'step_mv = number'*code_5*}
 
 # Tables
-set table "time a b c\n0 1 2 3\n1e-6 4 5 6\n2e-6 7 8 9\n3e-6 10 11 12\n"
+proc table_file {name text} {
+    set path [file join $::scratch $name]
+    plots::write_text $path $text
+    return $path
+}
+set table [table_file t1.dat "time a b c\n0 1 2 3\n1e-6 4 5 6\n2e-6 7 8 9\n3e-6 10 11 12\n"]
 
 test window-1 {columns by name, in the order asked} -body {
     plots::window $table {c a} 0.5e-6 2.5e-6
@@ -59,16 +64,20 @@ test window-2 {a missing column fails} -body {
 } -returnCodes error -match glob -result {*no column d*}
 
 test window-3 {a short row fails} -body {
-    plots::window "time a\n0 1\n1e-6\n" {a} 0 1
-} -returnCodes error -match glob -result {*a row has 1 values, not 2*}
+    plots::window [table_file t3.dat "time a\n0 1\n1e-6\n2e-6 3\n"] {a} 0 1
+} -returnCodes error -match glob -result {*line 3 has 1 fields, not 2*}
 
 test window-4 {an empty window fails} -body {
     plots::window $table {a} 5e-6 6e-6
 } -returnCodes error -match glob -result {*no rows*}
 
 test window-5 {a garbled number fails} -body {
-    plots::window "time a\n0 1\n1e-6 x\n" {a} 0 1
-} -returnCodes error -match glob -result {*not a number*}
+    plots::window [table_file t5.dat "time a\n0 1\n1e-6 x\n2e-6 3\n"] {a} 0 1
+} -returnCodes error -match glob -result {*'x' is not a number*}
+
+test window-6 {a missing table fails} -body {
+    plots::window [file join $scratch none.dat] {a} 0 1
+} -returnCodes error -match glob -result {*no table*}
 
 # Cycle average
 test average-1 {a ramp averages to its value half a period back} -body {
