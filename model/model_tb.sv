@@ -206,6 +206,9 @@ module model_tb;
         if ($value$plusargs("noise=%d", noise)) noisy = noise != 0;
         model.load_params(path, errors);
         if (errors != 0) stop($sformatf("%0d errors in %s", errors, path));
+
+        // The flops see the reset only as an edge after time 0.
+        #1;
         if (run == "sweep") sweep();
         else if (run == "startup") startup();
         else if (run == "agreement") agreement();
