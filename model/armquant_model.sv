@@ -102,8 +102,8 @@ module armquant_model #(
     endfunction
 
     // Trip point against the tap. Code 7 takes the transistors' own trim
-    // transfer, so its search walks their trip points (R33 of the design
-    // review). Another code takes the same transfer shifted so that it
+    // transfer, so its search walks their trip points and ends on the trim
+    // code that they reach. Another code takes the same transfer shifted so that it
     // passes through that code's own centre-code offset: its steps are
     // code 7's, since the sweeps give no other code's steps, and code 7
     // has the largest trim step that the trim bench measures at tt. Each
@@ -438,8 +438,13 @@ module armquant_model #(
         if (vin_corner <= 0.0) begin $display("model: %s: vin %g V", path, vin_corner); errors++; end
         if (half7_v <= 0.0) begin $display("model: %s: half7 %g mV is not a step down", path, half7_v * 1e3); errors++; end
         if (noise_v < 0.0) begin $display("model: %s: noise_uv %g", path, noise_v * 1e6); errors++; end
-        for (int c = 1; c <= 14; c++)
+        for (int c = 1; c <= 14; c++) begin
             if (charge_c[c] <= 0.0) begin $display("model: %s: charge %g C at code %0d", path, charge_c[c], c); errors++; end
+            if (energy_charge_j[c] < charge_c[c] * vin_corner) begin
+                $display("model: %s: energy_charge at code %0d is below its charge times vin", path, c);
+                errors++;
+            end
+        end
         for (int i = 0; i < 14; i++)
             if (vout_charge[i] <= 0.0) begin $display("model: %s: charge_vout %g C", path, vout_charge[i]); errors++; end
         for (int i = 0; i < 3; i++)

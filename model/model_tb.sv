@@ -83,6 +83,7 @@ module model_tb;
     // Cycle-averaged VOUT, ripple and core VIN current from one charge to a
     // later one, at least WindowEvents charges and WindowCycles cycles apart
     real window_mean, window_ripple, window_iin, window_length;
+    int  window_charges;
 
     task automatic measure_window();
         real t_from, integral_from, energy_from, t_to;
@@ -97,6 +98,7 @@ module model_tb;
             events++;
         end
         t_to = model.fire_time;
+        window_charges = events;
         window_length = t_to - t_from;
         window_mean = (model.fire_integral - integral_from) / window_length;
         window_ripple = model.vout_max - model.vout_min;
@@ -123,9 +125,9 @@ module model_tb;
                 load = loads[i];
                 measure_window();
                 error_v = window_mean - model.tap_v(c);
-                $display("sweep code %0d, %0.0f uA: error %.3f mV, residual %.3f mV, ripple %.3f mV, VIN current %.2f uA over %.1f us, trim %0d",
+                $display("sweep code %0d, %0.0f uA: error %.3f mV, residual %.3f mV, ripple %.3f mV, VIN current %.2f uA, %0d charges in %.1f us, trim %0d",
                          c, loads[i] * 1e6, error_v * 1e3, model.regulation_offset_v() * 1e3,
-                         window_ripple * 1e3, window_iin * 1e6, window_length * 1e6, trim);
+                         window_ripple * 1e3, window_iin * 1e6, window_charges, window_length * 1e6, trim);
                 if (model.unmodelled != 0) stop("the controller drove a state that the records do not hold");
                 if (magnitude(error_v) > worst) begin
                     worst = magnitude(error_v);
@@ -138,7 +140,8 @@ module model_tb;
         $display("error_max_mv = %.4f", worst * 1e3);
     endtask
 
-    // Start-up from 0 V at 100 uA, every code; the slowest one is the figure
+    // Start-up from 0 V with 100 uA drawn from reset release, every code; the
+    // slowest one is the figure
     task automatic startup();
         real slowest = 0.0;
         real taken_s;

@@ -130,7 +130,12 @@ test params-3 {a garbled number or an unknown record fails} -body {
     set found
 } -result {1 1 1 1 1 1}
 
-test params-4 {a missing file fails} -body {
+test params-4 {a charging energy below the switch charge times VIN fails} -body {
+    lassign [run [params cheap [dict create "energy_charge 5" 1.0e-09]] agreement] status output
+    list $status [regexp {energy_charge at code 5 is below} $output]
+} -result {1 1}
+
+test params-5 {a missing file fails} -body {
     lassign [run [file join $scratch none.txt] agreement] status output
     list $status [regexp {cannot read the parameter file} $output]
 } -result {1 1}
