@@ -90,7 +90,9 @@ test sweep-1 {the worst error is named, whichever code carries it} -body {
     set found {}
     foreach code {3 12} {
         set charge [lindex [lsearch -inline [read_lines $example] "charge $code *"] 2]
-        set path [params double$code [dict create "charge $code" [expr {3 * $charge}]]]
+        set energy [lindex [lsearch -inline [read_lines $example] "energy_charge $code *"] 2]
+        set path [params triple$code [dict create "charge $code" [expr {3 * $charge}] \
+            "energy_charge $code" [expr {3 * $energy}]]]
         lassign [run $path sweep +noise=0] status output
         regexp -line {^worst at code (\d+),} $output -> worst
         lappend found $status $worst [expr {[figure $output error_max_mv] > 2.0}]
