@@ -103,9 +103,9 @@ module armquant_model #(
 
     // Trip point against the tap. Code 7 takes the transistors' own trim
     // transfer, so its search walks their trip points and ends on the trim
-    // code that they reach. Another code takes the same transfer shifted so that it
-    // passes through that code's own centre-code offset: its steps are
-    // code 7's, since the sweeps give no other code's steps, and code 7
+    // code that they reach. Another code takes the same transfer shifted so
+    // that it passes through that code's own centre-code offset. Its steps
+    // are code 7's, since the sweeps give no other code's steps, and code 7
     // has the largest trim step that the trim bench measures at tt. Each
     // half-LSB element moves the trip point by half7, down for hld and up
     // for hlu.
@@ -232,8 +232,8 @@ module armquant_model #(
         else if (!modelled(tap, selp, seln, rng)) begin
             // The records hold no trip point for this state.
             if (unmodelled == 0)
-                $display("model: at %0t ns no record holds tap %0d with selp %b, seln %b, range %0d",
-                         $time, tap, selp, seln, rng);
+                $display("model: at %.2f us no record holds tap %0d with selp %b, seln %b, range %0d",
+                         $realtime / 1000.0, tap, selp, seln, rng);
             unmodelled++;
             decision = 1'bx;
         end else begin
