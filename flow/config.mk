@@ -28,7 +28,7 @@ export PLACE_DENSITY = 0.6
 
 # Clock tree within Liberty's fanout limit of 8
 export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+export CTS_BUF_DISTANCE = 50
 
 # Port budgets follow the tree, so timing is repaired after the SDC is read again
 export SKIP_CTS_REPAIR_TIMING = 1
