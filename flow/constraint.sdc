@@ -22,8 +22,9 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports {clk rst_n code[*]}]
 set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {dec echo}]
 
-# The host drives RST_N and CODE from CLK rising edges, and both are
-# synchronised on the falling edge after
+# RST_N and CODE come from the host and are synchronised on falling edges.
+# We budget them as launched at CLK rising edges, which keeps the first
+# synchroniser stage's path short even when the host is asynchronous.
 set_input_delay -clock clk -max 100 [get_ports {rst_n code[*]}]
 set_input_delay -clock clk -min 0 [get_ports {rst_n code[*]}]
 
@@ -38,9 +39,12 @@ set core_outputs [all_outputs]
 set_output_delay -clock clk -max 200 $core_outputs
 set_output_delay -clock clk -min 0 $core_outputs
 
-# Each output drives one level shifter input: the kit inverter and a hv NMOS gate
-set_load 0.03 $core_outputs
+# Each output drives one level shifter. Their inputs take 30 fF (lshift) and
+# 9 fF (lshift_single) over a 1.2 V step at tt, and 10 fF of wire is added.
+set_load 0.04 [get_ports {tap[*] trim[*] rng[*] cal}]
+set_load 0.02 [get_ports {seg[*] hlu hld seln selp reg_en}]
 
-# 5 % derate, early and late, on cells and nets at both corners
+# 5 % derate, early and late, on cells and nets at both corners; the flow
+# carries it into every stage's SDC
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
