@@ -30,7 +30,7 @@ export PLACE_DENSITY = 0.6
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 50
 
-# Port budgets follow the tree, so timing is repaired after the SDC is read again
+# Timing is repaired once the tree is built, with the SDC read again on it
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 

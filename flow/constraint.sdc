@@ -44,7 +44,7 @@ set_output_delay -clock clk -min 0 $core_outputs
 set_load 0.04 [get_ports {tap[*] trim[*] rng[*] cal}]
 set_load 0.02 [get_ports {seg[*] hlu hld seln selp reg_en}]
 
-# 5 % derate, early and late, on cells and nets at both corners; the flow
-# carries it into every stage's SDC
+# 5 % derate, early and late, on cells and nets at both corners. The flow
+# writes it into every stage's SDC.
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
