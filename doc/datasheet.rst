@@ -234,28 +234,38 @@ figures from the controller in Icarus. Noise figures are estimates from
      - RTL
    * - Model: worst cycle-averaged error, codes 1 to 14 at 10 uA, 100 uA and 1 mA
      - at most 5 mV (stretch 3 mV)
-     - unmet: the model is not built yet
+     - unmet: the model is built, but its bench, which gives it the block sweeps of each corner, is not in the sign-off yet
      - none
      - model
    * - Model against transistors, cycle-averaged output, code 7, 100 uA
      - at most 1 mV
-     - unmet: the model is not built yet
+     - unmet: the model's bench is not in the sign-off yet
      - none
      - model
    * - Model: start-up from 0 V to within 5 mV of the tap, slowest code
      - reported
-     - not built yet
+     - not measured: the model's bench is not in the sign-off yet
      - none
      - model
    * - Controller's self-checking bench around the model, failures
      - 0
-     - unmet: the bench is not built yet
-     - none
+     - 0, on the model with the hand-written tt parameters of tests/cases
+     - ``make logic-bench``, commit 9c075df
      - RTL
-   * - Controller after the stock flow: setup and hold slack at the slow and fast corners with a 5 % derate, routing violations
-     - at least 0 ns, at least 0 ns, 0
-     - unmet: the controller has not been through the flow yet
-     - none
+   * - Controller after the stock flow, worst setup slack at the slow and fast corners with a 5 % derate
+     - at least 0 ns
+     - 48.47 ns
+     - ``make flow``, commit 9c075df
+     - layout
+   * - Same, worst hold slack
+     - at least 0 ns
+     - 0.125 ns
+     - as above
+     - layout
+   * - Same, detailed-routing violations
+     - 0
+     - 0
+     - as above
      - layout
 
 The offset and calibration-length rows are unmet. One of the 24 mismatch

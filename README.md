@@ -20,9 +20,9 @@ Armquant is a clocked, bias-free, digitally regulated rail for IHP SG13G2. It ho
 
 ## Results
 
-The comparator core is simulated as extracted from its drawn layout in every row that holds it (source extracted). The other blocks are hand-written transistor netlists with wire estimates on every net (source schematic). The real-number model does not exist yet. The datasheet (`doc/datasheet.rst`, Performance) holds the table of every row with its figure, corner, source and the run that made it, and its curves.
+The comparator core is simulated as extracted from its drawn layout in every row that holds it (source extracted). The other blocks are hand-written transistor netlists with wire estimates on every net (source schematic). The real-number model of the loop (`model/`) and the controller's self-checking bench around it are built; the model's bench, which gives the model each corner's block sweeps and compares it with the transistors, is not in the sign-off yet. The datasheet (`doc/datasheet.rst`, Performance) holds the table of every row with its figure, corner, source and the run that made it, and its curves.
 
-The figures are from the clean-clone CI run of commit f1ce352 recorded under Simulation cost, read from its sign-off report and run folders. It gave the figures of the run of commit f2ce9de in every row, to the table's precision; that commit had the same netlists and the regulate decks on Sparse at every corner and the kick bench at a 0.1 ns step. All twelve regulate runs finished and met every regulation row, the three at ff_cold with that corner's tighter step rule (Simulation cost). One of the 24 offset runs, mismatch sample 12 at code 14, stopped with 'timestep too small' at a CLK rising edge 0.75 us in, before reset release, so offset (best figure 1.13 mV) and calibration_cycles (best figure 39 cycles) stand in `signoff/pending` as unmet with the figures of the other 23 samples; the same deck at the ff_cold step rule, run by ngspice alone, finished 0.58 mV from the tap after 38 cycles (design notes, A stop in offset sample 12 at code 14). The run ended with SIGNOFF OPEN for armquant, open on those two rows and the rows of the model, the logic bench and the flow, and SIGNOFF PASS for vsacore. The offset bench's mismatch samples are other circuits than the trim bench's samples of the same number, since ngspice draws mismatch in netlist order (design notes, Mismatch draws follow the netlist).
+The figures are from the clean-clone CI run of commit f1ce352 recorded under Simulation cost, read from its sign-off report and run folders. It gave the figures of the run of commit f2ce9de in every row, to the table's precision; that commit had the same netlists and the regulate decks on Sparse at every corner and the kick bench at a 0.1 ns step. All twelve regulate runs finished and met every regulation row, the three at ff_cold with that corner's tighter step rule (Simulation cost). One of the 24 offset runs, mismatch sample 12 at code 14, stopped with 'timestep too small' at a CLK rising edge 0.75 us in, before reset release, so offset (best figure 1.13 mV) and calibration_cycles (best figure 39 cycles) stand in `signoff/pending` as unmet with the figures of the other 23 samples; the same deck at the ff_cold step rule, run by ngspice alone, finished 0.58 mV from the tap after 38 cycles (design notes, A stop in offset sample 12 at code 14). The run ended with SIGNOFF OPEN for armquant, open on those two rows and the rows of the model, the logic bench and the flow, and SIGNOFF PASS for vsacore. The logic bench and the flow came in after it, and their figures are from `make logic-bench` and `make flow` (datasheet, Performance); no clean-clone CI run has included them yet. The offset bench's mismatch samples are other circuits than the trim bench's samples of the same number, since ngspice draws mismatch in netlist order (design notes, Mismatch draws follow the netlist).
 
 `make crossings` runs each block's shortest bench at four corners beyond the sign-off set: ss_cold, ff_hot_3v0 (ff, 105 C, VIN 3.0 V, VDDL 1.08 V, fast passives), ss_mos_bcs_rc (slow transistors with fast passives) and ff_mos_wcs_rc (fast transistors with slow passives). It ran once, on 2026-12-24, on the netlist of commit 49460a9, with the schematic core and the level shifters of that commit. Every row met at every crossing, and no run stopped: quantum 1.05 mV to 2.44 mV, evaluation at most 1.44 ns, centre-code trip point within 0.18 mV, reset pulse 11.6 ns to 15.5 ns, armed flag cleared after 0.67 us to 1.05 us, dshift at most 1.24 ns, both level shifters low at power-up, tap settling 2.25 us to 2.75 us from code 1 to 14 and 3.75 us to 5.25 us from code 1 to 8. It has not been run again since the drawn core, the six-transistor level shifters and code 14's range 2 came in, so these figures are of that earlier netlist. The earlier run of these benches, before the 5 kOhm ladder units and the ladder bench's wire estimates, missed the mid-scale settling and stopped once (design notes, Crossing corners).
 
@@ -69,6 +69,10 @@ The project needs the `signoff` command, ngspice 45 with the IHP SG13G2 kit unde
 | `make regulate` | the main job: the regulate bench at code 7, typical corner, run whole (`CORNER=` and `CODE=` select others); at code 7 the run ends after the 100 uA window, at other codes it goes on through the load step and the 1 mA tail |
 | `make check` | the test command: builds the controller, synthesises it, runs the tcltest and Icarus tests, runs `signoff run` whole on `signoff/armquant.toml` and prints `signoff/pending` |
 | `make test` | the tcltest and Icarus tests alone |
+| `make model PARAMS=FILE` | the real-number model's code-by-load sweep, start-up from 0 V and noiseless code-7 run on one parameter file |
+| `make logic-bench` | the controller's self-checking bench around the model, printing its failures |
+| `make logic-fault` | the same bench on a copy of the controller with the planted logic fault, which must fail |
+| `make flow` | the controller through the stock OpenROAD flow in build/flow, printing setup and hold slack and routing violations |
 | `make bench BENCH=trim CORNER=ss_cold` | one bench at one corner, with longer time guards than CI |
 | `make crossings` | each block's shortest bench at the crossing corners, results under build/crossings |
 | `make vin_step` | the VIN step bench at codes 1, 7 and 14, tt, outside CI, results under build/vin_step |
