@@ -132,6 +132,7 @@ proc regulate::figures {table log} {
     set iin [wave::average $times [wave::column $table i(vsense_core)] $from $to]
     set iddl [wave::average $times [wave::column $table i(vsense_vddl)] $from $to]
     set found [dict create \
+        vout_100u_v [wave::average $times $vout $from $to] \
         error_100u_mv $error_low \
         error_100u_ideal_mv $error_low_ideal \
         iin_100u_ua [expr {abs($iin) * 1e6}] \

@@ -286,6 +286,12 @@ test short-1 {a run that ends after the 100 uA window gives only its figures} -b
         [format %.2f [dict get $got iin_100u_ua]] [dict exists $got error_1m_mv] [dict exists $got recovery_us]
 } -result {1.40 20.00 5.00 0 0}
 
+test short-5 {the rail's own average over the 100 uA window, above its tap node} -body {
+    short_run [file join $scratch short.dat] [file join $scratch short.log] 52e-6
+    set got [regulate::figures [wave::read [file join $scratch short.dat]] [file join $scratch short.log]]
+    format %.5f [dict get $got vout_100u_v]
+} -result 1.31470
+
 test short-2 {a run that ends after one charge event at 100 uA fails} -body {
     short_run [file join $scratch short.dat] [file join $scratch short.log] 40e-6
     regulate::figures [wave::read [file join $scratch short.dat]] [file join $scratch short.log]
