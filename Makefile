@@ -6,7 +6,7 @@ JOBS ?= 8
 CORNER ?= tt
 CODE ?= 7
 
-.PHONY: all rtl synth layout test test-tcl test-logic logic-reset signoff pending check regulate bench crossings vin_step clean
+.PHONY: all rtl synth layout test test-tcl test-logic logic-reset signoff pending check regulate bench crossings vin_step model_sweep clean
 
 all: rtl synth
 
@@ -149,6 +149,19 @@ vin_step: rtl layout build/vin_step.toml
 	cat build/vin_step.log; \
 	test $$status -eq 0 && \
 	  test $$(grep -c 'shift_mv=' build/vin_step.log) -eq $$(ls -d build/vin_step/spec/vin_step/*/ | wc -l)
+
+# Block sweeps that give the model its parameters, one corner a call:
+# make model_sweep CORNER=ff_cold. The parameter file is written into the
+# run folder as model_parameters.txt.
+build/model_sweep.toml: build/whole.toml
+	cp $< $@
+	printf '%s\n' '' '# Block sweeps of the model, for make model_sweep only' \
+	  '[[bench]]' 'name = "model_sweep"' 'command = "tclsh scripts/model_sweep.tcl"' \
+	  'cell = ["vsacore", "ladder", "tapmux", "lshift", "lshift_single", "phase", "dshift", "superbuf", "pswitch", "sg13g2_buf_4"]' \
+	  'minutes = 30' >> $@
+
+model_sweep: rtl layout build/model_sweep.toml
+	$(SIGNOFF) sim build/model_sweep.toml model_sweep --corner $(CORNER) -j 1 --out build/model_sweep/$(CORNER)
 
 clean:
 	rm -rf build
