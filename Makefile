@@ -6,7 +6,7 @@ JOBS ?= 8
 CORNER ?= tt
 CODE ?= 7
 
-.PHONY: all rtl synth layout test test-tcl test-logic logic-reset logic-bench logic-fault model flow signoff pending check regulate bench crossings vin_step plots clean
+.PHONY: all rtl synth layout test test-tcl test-logic logic-reset logic-bench logic-fault model model_sweep flow signoff pending check regulate bench crossings vin_step plots clean
 
 all: rtl synth
 
@@ -204,6 +204,19 @@ plots:
 	test -n "$(SPEC)" && test -n "$(RUN)"
 	tclsh scripts/plots.tcl load_step $(SPEC) "$(RUN)" doc/load_step.png
 	tclsh scripts/plots.tcl quantum $(SPEC) "$(RUN)" doc/quantum.png
+
+# Block sweeps that give the model its parameters, one corner a call:
+# make model_sweep CORNER=ff_cold. The parameter file is written into the
+# run folder as model_parameters.txt.
+build/model_sweep.toml: build/whole.toml
+	cp $< $@
+	printf '%s\n' '' '# Block sweeps of the model, for make model_sweep only' \
+	  '[[bench]]' 'name = "model_sweep"' 'command = "tclsh scripts/model_sweep.tcl"' \
+	  'cell = ["vsacore", "ladder", "tapmux", "lshift", "lshift_single", "phase", "dshift", "superbuf", "pswitch", "sg13g2_buf_4"]' \
+	  'minutes = 30' >> $@
+
+model_sweep: rtl layout build/model_sweep.toml
+	$(SIGNOFF) sim build/model_sweep.toml model_sweep --corner $(CORNER) -j 1 --out build/model_sweep/$(CORNER)
 
 clean:
 	rm -rf build
