@@ -6,7 +6,7 @@ JOBS ?= 8
 CORNER ?= tt
 CODE ?= 7
 
-.PHONY: all rtl synth layout test test-tcl test-logic logic-reset logic-bench logic-fault model model_sweep flow signoff pending check regulate bench crossings vin_step plots clean
+.PHONY: all rtl synth layout test test-tcl test-logic logic-reset logic-bench logic-fault model model-bench model_sweep flow signoff pending check regulate bench crossings vin_step plots clean
 
 all: rtl synth
 
@@ -88,6 +88,11 @@ model: build/model/model_tb.vvp
 	  cat build/model/$$run.log; \
 	  test $$status -eq 0 || { echo "model: the $$run run failed"; exit 1; }; \
 	done
+
+# The model's bench for signoff: block sweeps, the model on them and the
+# whole circuit at code 7, at the corner that signoff gives
+model-bench: rtl build/model/model_tb.vvp
+	tclsh scripts/model_bench.tcl
 
 # Controller through the stock flow in build/flow: prints setup_slack_ns,
 # hold_slack_ns and route_violations

@@ -139,7 +139,9 @@ proc model_sweep::records {corner vin vddl points noise_uv} {
         set trip [point $points trim7 $trim]
         lappend records [list trim7 $trim [format %.6g [expr {$trip * 1e3}]]]
     }
-    set half [expr {[point $points trim7 32] - [point $points offset 7]}]
+    # half7 is how far the lower element pulls the trip point down, as the
+    # model takes it
+    set half [expr {[point $points offset 7] - [point $points trim7 32]}]
     lappend records [list half7 [format %.6g [expr {$half * 1e3}]]]
 
     # charge of one window

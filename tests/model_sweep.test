@@ -8,7 +8,7 @@ set here [file dirname [file normalize [info script]]]
 # Points of every sweep with known answers. Offsets are code x 0.1 mV, and
 # 0.7 mV at code 7. The code-7 transfer steps 1.2 mV a code, but 0.7 mV
 # from code 15 to 16 and 1.5 mV from 47 to 48, and lies at -0.4 mV at
-# code 32, so the half-LSB element moves the trip by -1.1 mV.
+# code 32, so the half-LSB element pulls the trip down by 1.1 mV.
 proc known_log {{skip {}}} {
     set lines {}
     for {set code 1} {$code <= 14} {incr code} {
@@ -131,9 +131,9 @@ test records-2 {trim transfer in mV at both ends and the centre} -body {
     list [record $records trim7 0] [record $records trim7 32] [record $records trim7 63]
 } -result {-38.3 -0.4 37.1}
 
-test records-3 {the half-LSB step is the centre code with the element in less the offset without it} -body {
+test records-3 {the half-LSB step is the offset without the element less the centre code with it} -body {
     record [known_records] half7
-} -result -1.1
+} -result 1.1
 
 test records-4 {charge against VOUT is keyed by the tap voltage} -body {
     set records [known_records]
@@ -197,9 +197,9 @@ test file-1 {written and read back} -body {
 
 test file-2 {comments and blank lines are skipped} -body {
     set text [model_sweep::format_parameters [known_records] {}]
-    set text "# head\n\n[string map {"half7 -1.1" "half7 -1.1   # half-LSB step"} $text]"
+    set text "# head\n\n[string map {"half7 1.1" "half7 1.1   # half-LSB step"} $text]"
     dict get [model_sweep::parse_parameters $text] half7
-} -result -1.1
+} -result 1.1
 
 test file-3 {a missing record} -body {
     set text [model_sweep::format_parameters [known_records] {}]
@@ -273,7 +273,7 @@ test offset-1 {offset of the largest magnitude, negative, in both orders} -body 
 
 test summary-1 {summary figures of the known records} -body {
     model_sweep::summary [model_sweep::parse_parameters [model_sweep::format_parameters [known_records] {}]]
-} -result {offset_max_mv 1.4 offset_max_code 14 trim7_step_max_mv 1.5 trim7_step_max_code 47 trim7_step_min_mv 0.7 half7_mv -1.1 charge_1_pc 100 charge_14_pc 1400 energy_idle_pj 11.22 energy_charge_7_nj 2.312 noise_uv 650.1}
+} -result {offset_max_mv 1.4 offset_max_code 14 trim7_step_max_mv 1.5 trim7_step_max_code 47 trim7_step_min_mv 0.7 half7_mv 1.1 charge_1_pc 100 charge_14_pc 1400 energy_idle_pj 11.22 energy_charge_7_nj 2.312 noise_uv 650.1}
 
 # CPU time and decks
 
@@ -384,7 +384,7 @@ test run-1 {a whole run writes the parameter file and prints its summary} -body 
     set folder [sweep_run clean]
     set parameters [model_sweep::parse_parameters [model_sweep::read_text [file join $folder model_parameters.txt]]]
     list [dict get $parameters half7] [dict get $parameters charge_vout 1.3125] [file exists [file join $folder trip.sp]]
-} -match glob -output {*trim7_step_max_mv = 1.5*noise_uv = 650.1*cpu_trip_min = *cpu_min = *} -result {-1.1 1.3e-09 1}
+} -match glob -output {*trim7_step_max_mv = 1.5*noise_uv = 650.1*cpu_trip_min = *cpu_min = *} -result {1.1 1.3e-09 1}
 
 test run-2 {a trip run that stops partway} -body {
     sweep_run stop {trip {"point trim7 40" "doAnalyses: TRAN:  Timestep too small\npoint trim7 40"}}
