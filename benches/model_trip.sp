@@ -107,7 +107,7 @@ compose ranges values 0 0 1 2 2 2 3 3 3 3 3 2 1 1 0 0
 * The bracket spans the guess's expected miss each way and is halved down
 * to the resolution. An offset after the first of each latch takes 3 runs
 * (125 uV), or 4 at code 7 (62.5 uV), whose offset sets the half-LSB step,
-* and a trim code guessed from its neighbours 2 runs (50 uV). The trip
+* and a trim code guessed from its neighbours 2 runs (75 uV). The trip
 * point itself is only good to about 50 uV at reltol 1e-4: at tt, trim
 * code 56 decided low at 32.675 mV and high at 32.725 mV. Trim code 0 is
 * bracketed on the code-7 reach of 30 mV to 56 mV each way that the trim
@@ -116,11 +116,11 @@ let offset_step = 0.5e-3
 let offset_first_step = 2e-3
 let offset_resolution = 130e-6
 let offset_code7_resolution = 70e-6
-let trim_step = 0.1e-3
+let trim_step = 0.15e-3
 let trim_centre_step = 1.5e-3
 let trim_bottom_reach = 43e-3
 let trim_bottom_step = 14e-3
-let trim_resolution = 55e-6
+let trim_resolution = 80e-6
 
 let offset = vector(15) * 0
 let trip = vector(64) * 0
