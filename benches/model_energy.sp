@@ -1,7 +1,7 @@
 * Armquant model sweep: VIN charge of idle clock cycles on the sense path, run by scripts/model_sweep.tcl
 * The run deck ahead of this file gives vdd, vddl, the cells and the sense
 * path's subcircuit. Code 7 regulates with VOUT held 10 mV above its tap,
-* so the P latch decides every cycle and the charge switch never fires.
+* so the P latch decides every cycle and fire stays low.
 .param code=7 trim=32 vout_above=10m
 
 * VIN split so that the sense path is measured apart from the bench
