@@ -77,8 +77,7 @@ does the same.
        half-LSB element in, as in the calibration's search
    * - ``half7 MV``
      - 1
-     - how far the lower half-LSB element moves the code-7 trip point
-       (``trim7 32`` less ``offset 7``)
+     - how far the lower half-LSB element pulls the code-7 trip point down (offset 7 less trim7 32), positive for a pull down as the model takes it
    * - ``charge CODE C``
      - 14
      - tank charge of one window, each code's segments at its tap

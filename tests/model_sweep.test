@@ -241,7 +241,7 @@ test file-11 {the file of a tt run reads whole} -body {
     set parameters [model_sweep::parse_parameters [model_sweep::read_text [file join $here cases model_parameters_tt.txt]]]
     list [dict get $parameters corner] [dict get $parameters half7] [dict size [dict get $parameters trim7]] \
         [dict get $parameters charge_vout 2.625] [dict get $parameters charge_vin 3.0]
-} -result {tt -0.632812 64 1.0417e-09 1.48286e-09}
+} -result {tt 0.632812 64 1.0417e-09 1.48286e-09}
 
 # largest and smallest trim step, in both orders
 
