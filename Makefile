@@ -121,7 +121,7 @@ layout: build/layout/vsacore.gds build/lvs/vsacore.spice
 # added after the last long run; its output follows when both have ended.
 CORE_CONFIG := signoff/vsacore.toml
 
-signoff: rtl layout
+signoff: rtl layout build/model/model_tb.vvp
 	mkdir -p build
 	status=0; \
 	$(SIGNOFF) run $(CORE_CONFIG) -j 1 > build/signoff-core.log 2>&1 & core=$$!; \
