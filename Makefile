@@ -209,6 +209,8 @@ plots:
 	test -n "$(SPEC)" && test -n "$(RUN)"
 	tclsh scripts/plots.tcl load_step $(SPEC) "$(RUN)" doc/load_step.png
 	tclsh scripts/plots.tcl quantum $(SPEC) "$(RUN)" doc/quantum.png
+	tclsh scripts/plots.tcl model_error $(SPEC) "$(RUN)" doc/model_error.png
+	tclsh scripts/plots.tcl trim_transfer $(SPEC) "$(RUN)" doc/trim_transfer.png
 
 # Block sweeps that give the model its parameters, one corner a call:
 # make model_sweep CORNER=ff_cold. The parameter file is written into the

@@ -1000,3 +1000,37 @@ Ladder bench stop at ss MOS with bcs resistors
    settle_mid_us 7.25 and 8.75 us, tap_err_mv 0.65 and 0.53 mV). At
    ss_mos_bcs_rc settle_mid_us is 6.25 us in every run, before and after,
    which misses the 6 us limit as the locked corners do.
+
+Model, logic and flow
+---------------------
+
+Sign of the half-LSB step
+   The block sweeps first wrote half7 as the centre trim code's trip point
+   with the lower half-LSB element in, less the offset with both elements
+   out, which is negative (-0.633 mV at tt), while the model reads half7 as
+   how far that element pulls the trip point down and refuses a value that
+   is not positive. The parameter file's description had said only how far
+   the element moves the trip point. The sweeps now write the offset less
+   the centre code's trip point, the description says which way is
+   positive, and a test of each side reads a known pull down of 1.1 mV as
+   +1.1 mV.
+
+The model bench's whole-circuit deck
+   The model bench writes its own copy of the regulate deck at code 7 from
+   signoff's header and cell netlist. Its first copy included the level
+   shifter's schematic a second time, through the harness, beside the cell
+   netlist's, and, run by hand, loaded no PSP model, since signoff gives
+   ngspice its start-up file through SPICE_USERINIT_DIR. The copy now leaves
+   out any include whose first subcircuit the cell netlist holds, and
+   by-hand runs take signoff's start-up folder. Written from the header and
+   cells of the tt code-7 regulate run of the clean-clone CI run of commit
+   f1ce352 and run by ngspice alone, it read 1.57146 mV at 100 uA, that
+   run's figure, and trim code 32, in 11 minutes.
+
+Clock tree fanout in the stock flow
+   With a root buffer distance of 100 um the stock flow's clock tree root
+   drove 16 loads against the kit Liberty's limit of 8, and neither the
+   slack nor the routing violations showed it. The flow now builds the tree
+   with a distance of 50 um, after which the final report holds no fanout,
+   slew or capacitance violation. The flow script reads slack and routing
+   violations only, so such a violation must be looked for in its report.

@@ -313,7 +313,7 @@ has not been made yet, the entry says so and the item stands in
      - high
      - A command fault that applies the patch, runs the patched block sweep
        at one corner and the model on it, and fails on the model's figure.
-     - comes with the model, still in ``signoff/pending``
+     - not written yet, listed in ``signoff/pending`` (fault_model)
    * - R32
      - The track bench cannot hold its rows in CI, since one trim step takes
        320 us, and calibration at reset and at a code change is the one
@@ -329,4 +329,5 @@ has not been made yet, the entry says so and the item stands in
      - high
      - The agreement run is noiseless and steps through the transistors' own
        code-7 trim transfer, and the bench prints both final trim codes.
-     - comes with the model, still in ``signoff/pending``
+     - model_agreement, the model bench at four corners, which prints
+       model_trim_code and transistor_trim_code

@@ -1,6 +1,7 @@
 # Datasheet plots from named sign-off runs, drawn by gnuplot
 
 source [file join [file dirname [file normalize [info script]]] wave.tcl]
+source [file join [file dirname [file normalize [info script]]] model_sweep.tcl]
 
 namespace eval plots {
     variable number {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$}
@@ -121,7 +122,7 @@ proc plots::gnuplot {script} {
 }
 
 proc plots::terminal {png} {
-    return "set terminal pngcairo size 640,400 font 'sans,10'\nset output '$png'\nset grid\n"
+    return "set terminal pngcairo size 640,400 font 'sans,10' noenhanced\nset output '$png'\nset grid\n"
 }
 
 # VOUT against the tap through the load step, code 14, tt
@@ -176,17 +177,103 @@ set ylabel 'tank step per charge window (mV)'
 set xrange \[0.5:14.5\]
 set yrange \[0:6\]
 set xtics 1
-set key left center
-plot '$table' index 0 using 1:2 with linespoints title 'ss\\_hot, VIN 3.0 V', \\
-     '' index 1 using 1:2 with linespoints title 'ff\\_cold, VIN 3.6 V', \\
+set key at 14.3, 2.4 right
+plot '$table' index 0 using 1:2 with linespoints title 'ss_hot, VIN 3.0 V', \\
+     '' index 1 using 1:2 with linespoints title 'ff_cold, VIN 3.6 V', \\
      0.6 with lines dt 2 title 'limits', 5.5 with lines dt 2 notitle
 "
     file delete $table
 }
 
+# The model's error at every code and load, from its sweep log
+proc plots::model_errors {text} {
+    variable number
+    set rows {}
+    foreach line [split $text \n] {
+        if {![string match "sweep code *" $line]} {
+            continue
+        }
+        if {![regexp {^sweep code (\d+), (\d+) uA: error (\S+) mV} $line -> code load error]
+                || ![regexp $number $error]} {
+            error "plots: cannot read the sweep line '$line'"
+        }
+        if {[dict exists $rows $load $code]} {
+            error "plots: code $code at $load uA is given twice"
+        }
+        dict set rows $load $code $error
+    }
+    foreach load {10 100 1000} {
+        if {![dict exists $rows $load] || [dict size [dict get $rows $load]] != 14} {
+            error "plots: the sweep does not give the 14 codes at $load uA"
+        }
+    }
+    return $rows
+}
+
+proc plots::model_error {spec run png} {
+    set table [file rootname $png].txt
+    set data {}
+    set plots {}
+    set index 0
+    foreach corner {tt ss_hot ss_cold ff_cold} {
+        set log [file join $spec model $corner model_sweep.log]
+        set rows [plots::model_errors [plots::read_text $log]]
+        foreach load {10 100 1000} {
+            append data "# $corner $load uA\n"
+            foreach code [lsort -integer [dict keys [dict get $rows $load]]] {
+                append data "$code [dict get $rows $load $code]\n"
+            }
+            append data "\n\n"
+            lappend plots "'$table' index $index using 1:2 with linespoints title '$corner, $load uA'"
+            incr index
+        }
+    }
+    plots::write_text $table $data
+    plots::gnuplot "[plots::terminal $png]
+set title 'Model: cycle-averaged error against code and load ($run)' noenhanced
+set xlabel 'code'
+set ylabel 'error against the tap (mV)'
+set xrange \[0.5:14.5\]
+set xtics 1
+set key outside right
+plot [join $plots {, }]
+"
+    file delete $table
+}
+
+# The code-7 trim transfer at every corner, from the model's parameter files
+proc plots::trim_transfer {spec run png} {
+    set table [file rootname $png].txt
+    set data {}
+    set plots {}
+    set index 0
+    foreach corner {tt ss_hot ss_cold ff_cold} {
+        set path [file join $spec model $corner model_parameters.txt]
+        set parameters [model_sweep::parse_parameters [plots::read_text $path]]
+        append data "# $corner\n"
+        set trim [dict get $parameters trim7]
+        foreach code [lsort -integer [dict keys $trim]] {
+            append data "$code [dict get $trim $code]\n"
+        }
+        append data "\n\n"
+        lappend plots "'$table' index $index using 1:2 with lines title '$corner'"
+        incr index
+    }
+    plots::write_text $table $data
+    plots::gnuplot "[plots::terminal $png]
+set title 'Code-7 trim transfer, lower half-LSB element in ($run)' noenhanced
+set xlabel 'trim code'
+set ylabel 'trip point against the tap (mV)'
+set xrange \[0:63\]
+set key left top
+plot [join $plots {, }]
+"
+    file delete $table
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 4 || [lindex $argv 0] ni {load_step quantum}} {
-        puts stderr "usage: tclsh [file tail [info script]] load_step|quantum SPEC_DIR RUN OUT.png"
+    if {[llength $argv] != 4 || [lindex $argv 0] ni {load_step quantum model_error trim_transfer}} {
+        puts stderr "usage: tclsh [file tail [info script]] load_step|quantum|model_error|trim_transfer SPEC_DIR RUN OUT.png"
         exit 2
     }
     lassign $argv plot spec run png

@@ -106,4 +106,36 @@ test average-5 {a series shorter than a period fails} -body {
     plots::cycle_average {{0 0} {0.5 1}} 1.0 0.5
 } -returnCodes error -match glob -result {*shorter than one period*}
 
+# Model sweep lines
+proc sweep_text {{skip {}} {extra {}}} {
+    set lines {"model: params.txt: corner tt"}
+    foreach code {14 1 2 3 4 5 6 7 8 9 10 11 12 13} {
+        foreach load {1000 10 100} {
+            if {"$code $load" eq $skip} {
+                continue
+            }
+            lappend lines "sweep code $code, $load uA: error [format %.3f [expr {$code * 0.1 + $load / 1000.0}]] mV, residual 0.3 mV"
+        }
+    }
+    lappend lines {*}$extra "error_max_mv = 2.4"
+    return [join $lines \n]
+}
+
+test model-errors-1 {errors by load and code, whatever the line order} -body {
+    set rows [plots::model_errors [sweep_text]]
+    list [dict get $rows 10 1] [dict get $rows 1000 14] [dict get $rows 100 7]
+} -result {0.110 2.400 0.800}
+
+test model-errors-2 {a missing case fails} -body {
+    plots::model_errors [sweep_text {9 100}]
+} -returnCodes error -match glob -result {*does not give the 14 codes at 100 uA*}
+
+test model-errors-3 {a garbled line fails} -body {
+    plots::model_errors [sweep_text {} {"sweep code 3, 10 uA: error nan mV"}]
+} -returnCodes error -match glob -result {*cannot read the sweep line*}
+
+test model-errors-4 {a case given twice fails} -body {
+    plots::model_errors [sweep_text {} {"sweep code 3, 10 uA: error 0.5 mV"}]
+} -returnCodes error -match glob -result {*given twice*}
+
 cleanupTests

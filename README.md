@@ -44,6 +44,12 @@ Two planted circuit faults are [[fault]] entries: a 16-unit charge segment drawn
 
 The rows that are not met, the rows that CI does not run whole, and every part that is not built yet are listed in `signoff/pending`, which CI prints.
 
+### Model, logic and flow
+
+The real-number model (`model/armquant_model.sv`) steps the loop once a clock cycle: the active latch decides against the tap plus its offset, a charging decision adds the charge of the code's segments at the present VOUT and VIN, and the tank integrates that charge less the load, with its ESR. The controller's own RTL closes the loop around it, so the model calibrates exactly as the controller does, stepping through the trip points of the transistors' code-7 trim transfer. Its parameters come from block sweeps at the same corner (`scripts/model_sweep.tcl`, described in `doc/model_parameters.rst`): the offset at the 14 taps, the code-7 trim transfer, the charge of one window against VOUT and VIN, the energy of a cycle and the latch noise, an estimate from .noise. The model's bench (`scripts/model_bench.tcl`) runs the sweeps, the model's code-by-load sweep and start-up from 0 V with that noise, the model's noiseless code-7 run, and the whole circuit at code 7 as the regulate bench runs it, and compares the two runs' average VOUT over the 100 uA window.
+
+The controller's self-checking bench (`tests/ctrl_model_tb.sv`) runs the controller around the model on a hand-written tt parameter file and counts its failures; a planted patch that drops code 7's latch select must fail it. The stock OpenROAD flow takes the controller through `flow/flow.tcl` at the kit's slow and fast Liberty corners with a 5 % derate set in the SDC.
+
 ## Using it
 
 | Port | Level | Function |
@@ -72,6 +78,7 @@ The project needs the `signoff` command, ngspice 45 with the IHP SG13G2 kit unde
 | `make model PARAMS=FILE` | the real-number model's code-by-load sweep, start-up from 0 V and noiseless code-7 run on one parameter file |
 | `make logic-bench` | the controller's self-checking bench around the model, printing its failures |
 | `make logic-fault` | the same bench on a copy of the controller with the planted logic fault, which must fail |
+| `make model_sweep CORNER=ff_cold` | the model's block sweeps alone at one corner, writing the parameter file under build/model_sweep |
 | `make flow` | the controller through the stock OpenROAD flow in build/flow, printing setup and hold slack and routing violations |
 | `make bench BENCH=trim CORNER=ss_cold` | one bench at one corner, with longer time guards than CI |
 | `make crossings` | each block's shortest bench at the crossing corners, results under build/crossings |
