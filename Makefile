@@ -6,7 +6,7 @@ JOBS ?= 8
 CORNER ?= tt
 CODE ?= 7
 
-.PHONY: all rtl synth layout test test-tcl test-logic logic-reset logic-bench logic-fault model model-bench model_sweep flow signoff pending check regulate bench crossings vin_step plots clean
+.PHONY: all rtl synth layout test test-tcl test-logic logic-reset logic-bench logic-fault model model-bench model-records model_sweep flow signoff pending check regulate bench crossings vin_step plots clean
 
 all: rtl synth
 
@@ -211,6 +211,20 @@ plots:
 	tclsh scripts/plots.tcl quantum $(SPEC) "$(RUN)" doc/quantum.png
 	tclsh scripts/plots.tcl model_error $(SPEC) "$(RUN)" doc/model_error.png
 	tclsh scripts/plots.tcl trim_transfer $(SPEC) "$(RUN)" doc/trim_transfer.png
+
+# Long records on the model: the calibration's residual over 1,000 noise
+# draws at codes 1 and 14 at each corner, on the parameter files of a
+# sign-off run, as a histogram: make model-records SPEC=... RUN="..."
+RECORD_CORNERS := tt ss_hot ss_cold ff_cold
+
+model-records: build/model/model_tb.vvp
+	test -n "$(SPEC)" && test -n "$(RUN)"
+	mkdir -p build/records
+	for corner in $(RECORD_CORNERS); do \
+	  vvp -n $< +params=$(SPEC)/model/$$corner/model_parameters.txt +run=residuals +draws=1000 \
+	    > build/records/$$corner.log 2>&1 || { tail -3 build/records/$$corner.log; exit 1; }; \
+	done
+	tclsh scripts/plots.tcl residuals build/records "$(RUN)" doc/calibration_residual.png
 
 # Block sweeps that give the model its parameters, one corner a call:
 # make model_sweep CORNER=ff_cold. The parameter file is written into the

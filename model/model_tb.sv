@@ -199,11 +199,28 @@ module model_tb;
         $display("trim_code = %0d", trim);
     endtask
 
+    // Calibration's residual over many noise draws at codes 1 and 14, one
+    // line a calibration. The draws follow one another from the seed.
+    task automatic residuals(input int draws);
+        int codes[2] = '{1, 14};
+        int taken;
+        model.noise_on = 1'b1;
+        foreach (codes[k]) begin
+            for (int d = 1; d <= draws; d++) begin
+                start(codes[k], model.tap_v(codes[k]), 0.0);
+                wait_regulation(taken);
+                if (model.unmodelled != 0) stop("the controller drove a state that the records do not hold");
+                $display("residual code %0d draw %0d: %.4f mV, trim %0d, %0d cycles",
+                         codes[k], d, model.regulation_offset_v() * 1e3, trim, taken);
+            end
+        end
+    endtask
+
     initial begin
         string path, run;
-        int    errors, seed, noise;
+        int    errors, seed, noise, draws;
         if (!$value$plusargs("params=%s", path)) stop("no +params=FILE");
-        if (!$value$plusargs("run=%s", run)) stop("no +run=sweep, startup or agreement");
+        if (!$value$plusargs("run=%s", run)) stop("no +run=sweep, startup, agreement or residuals");
         if (!$value$plusargs("seed=%d", seed)) seed = 1;
         model.seed = seed;
         if ($value$plusargs("noise=%d", noise)) noisy = noise != 0;
@@ -215,6 +232,10 @@ module model_tb;
         if (run == "sweep") sweep();
         else if (run == "startup") startup();
         else if (run == "agreement") agreement();
+        else if (run == "residuals") begin
+            if (!$value$plusargs("draws=%d", draws)) draws = 1000;
+            residuals(draws);
+        end
         else stop($sformatf("unknown run '%s'", run));
         $finish;
     end

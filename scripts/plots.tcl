@@ -271,9 +271,100 @@ plot [join $plots {, }]
     file delete $table
 }
 
+# Calibration residuals from the model's residuals run, by code
+proc plots::residual_rows {text} {
+    variable number
+    set rows {}
+    foreach line [split $text \n] {
+        if {![string match "residual code *" $line]} {
+            continue
+        }
+        if {![regexp {^residual code (\d+) draw \d+: (\S+) mV} $line -> code value] || ![regexp $number $value]} {
+            error "plots: cannot read the residual line '$line'"
+        }
+        dict lappend rows $code $value
+    }
+    foreach code {1 14} {
+        if {![dict exists $rows $code]} {
+            error "plots: no residuals at code $code"
+        }
+    }
+    return $rows
+}
+
+# Count of values in bins of a given width, centred on multiples of it
+proc plots::histogram {values width} {
+    set counts {}
+    foreach value $values {
+        set bin [expr {round($value / $width)}]
+        dict incr counts $bin
+    }
+    set rows {}
+    foreach bin [lsort -integer [dict keys $counts]] {
+        lappend rows [list [format %.6g [expr {$bin * $width}]] [dict get $counts $bin]]
+    }
+    return $rows
+}
+
+# Draws, largest magnitude and the share of draws beyond each bound
+proc plots::residual_summary {values bounds} {
+    set largest 0.0
+    foreach value $values {
+        set largest [expr {max($largest, abs($value))}]
+    }
+    set shares {}
+    foreach bound $bounds {
+        set beyond 0
+        foreach value $values {
+            if {abs($value) > $bound} {
+                incr beyond
+            }
+        }
+        lappend shares [expr {100.0 * $beyond / [llength $values]}]
+    }
+    return [list [llength $values] $largest $shares]
+}
+
+proc plots::residuals {folder run png} {
+    set table [file rootname $png].txt
+    set data {}
+    set index 0
+    set plots {1 {} 14 {}}
+    foreach corner {tt ss_hot ss_cold ff_cold} {
+        set rows [plots::residual_rows [plots::read_text [file join $folder $corner.log]]]
+        foreach code {1 14} {
+            set values [dict get $rows $code]
+            lassign [plots::residual_summary $values {1.0 1.5}] draws largest shares
+            puts [format "residual %s code %d: %d draws, largest %.2f mV, %.1f %% above 1.0 mV, %.1f %% above 1.5 mV" \
+                $corner $code $draws $largest {*}$shares]
+            append data "# $corner code $code\n"
+            foreach row [plots::histogram $values 0.1] {
+                append data "[join $row { }]\n"
+            }
+            append data "\n\n"
+            dict lappend plots $code "'$table' index $index using 1:2 with steps title '$corner'"
+            incr index
+        }
+    }
+    plots::write_text $table $data
+    plots::gnuplot "set terminal pngcairo size 800,360 font 'sans,10' noenhanced
+set output '$png'
+set grid
+set multiplot layout 1,2 title 'Calibration residual over noise draws, model ($run)'
+set xlabel 'residual in regulation (mV)'
+set ylabel 'draws in 0.1 mV'
+set title 'code 1'
+plot [join [dict get $plots 1] {, }]
+set title 'code 14'
+plot [join [dict get $plots 14] {, }]
+unset multiplot
+"
+    file delete $table
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 4 || [lindex $argv 0] ni {load_step quantum model_error trim_transfer}} {
-        puts stderr "usage: tclsh [file tail [info script]] load_step|quantum|model_error|trim_transfer SPEC_DIR RUN OUT.png"
+    if {[llength $argv] != 4 || [lindex $argv 0] ni {load_step quantum model_error trim_transfer residuals}} {
+        puts stderr "usage: tclsh [file tail [info script]] load_step|quantum|model_error|trim_transfer|residuals DIR RUN OUT.png"
         exit 2
     }
     lassign $argv plot spec run png

@@ -138,4 +138,32 @@ test model-errors-4 {a case given twice fails} -body {
     plots::model_errors [sweep_text {} {"sweep code 3, 10 uA: error 0.5 mV"}]
 } -returnCodes error -match glob -result {*given twice*}
 
+# Residuals
+test residual-rows-1 {residuals by code} -body {
+    set rows [plots::residual_rows "model: x\nresidual code 14 draw 1: -0.25 mV, trim 33\nresidual code 1 draw 1: 0.5 mV, trim 30\nresidual code 1 draw 2: 1.2 mV, trim 31\n"]
+    list [dict get $rows 1] [dict get $rows 14]
+} -result {{0.5 1.2} -0.25}
+
+test residual-rows-2 {a code without residuals fails} -body {
+    plots::residual_rows "residual code 1 draw 1: 0.5 mV, trim 30\n"
+} -returnCodes error -match glob -result {*no residuals at code 14*}
+
+test residual-rows-3 {a garbled residual fails} -body {
+    plots::residual_rows "residual code 1 draw 1: x mV\n"
+} -returnCodes error -match glob -result {*cannot read the residual line*}
+
+test histogram-1 {values counted in bins centred on multiples of the width} -body {
+    plots::histogram {0.04 -0.06 0.14 0.16 -0.04 0.31} 0.1
+} -result {{-0.1 1} {0 2} {0.1 1} {0.2 1} {0.3 1}}
+
+test summary-1 {the largest magnitude and the shares beyond each bound, signs either way} -body {
+    lassign [plots::residual_summary {0.2 -1.6 1.1 -0.4} {1.0 1.5}] draws largest shares
+    list $draws $largest $shares
+} -result {4 1.6 {50.0 25.0}}
+
+test summary-2 {the same values in the other order} -body {
+    lassign [plots::residual_summary {-0.4 1.1 -1.6 0.2} {1.0 1.5}] draws largest shares
+    list $draws $largest $shares
+} -result {4 1.6 {50.0 25.0}}
+
 cleanupTests
