@@ -6,7 +6,7 @@ JOBS ?= 8
 CORNER ?= tt
 CODE ?= 7
 
-.PHONY: all rtl synth layout test test-tcl test-logic logic-reset logic-bench logic-fault model model-bench model-records model_sweep flow signoff pending check regulate bench crossings vin_step plots clean
+.PHONY: all rtl synth layout test test-tcl test-logic logic-reset logic-bench logic-fault model model-bench model-records model-fault-check model_sweep flow signoff pending check regulate bench crossings vin_step plots clean
 
 all: rtl synth
 
@@ -225,6 +225,26 @@ model-records: build/model/model_tb.vvp
 	    > build/records/$$corner.log 2>&1 || { tail -3 build/records/$$corner.log; exit 1; }; \
 	done
 	tclsh scripts/plots.tcl residuals build/records "$(RUN)" doc/calibration_residual.png
+
+# The model's own check on the charge switch, for the planted circuit fault
+# that must move a model figure: the charge sweep alone at ss_hot, the other
+# records from a clean ss_hot sweep, and the model's code-by-load sweep on
+# them, which fails beyond the model's 5 mV
+MODEL_FAULT_BASE := tests/cases/model_parameters_ss_hot.txt
+
+build/model_fault.toml: build/whole.toml
+	cp $< $@
+	printf '%s\n' '' '# Charge sweep of the model, for make model-fault-check only' \
+	  '[[bench]]' 'name = "model_charge"' 'command = "tclsh scripts/model_fault.tcl $(MODEL_FAULT_BASE)"' \
+	  'cell = ["superbuf", "pswitch"]' 'minutes = 10' >> $@
+
+model-fault-check: rtl build/model/model_tb.vvp build/model_fault.toml
+	rm -rf build/model_fault
+	status=0; \
+	$(SIGNOFF) sim build/model_fault.toml model_charge --corner ss_hot -j 1 --out build/model_fault \
+	  > build/model_fault.log 2>&1 || status=1; \
+	cat build/model_fault/spec/model_charge/ss_hot/command.log; \
+	exit $$status
 
 # Block sweeps that give the model its parameters, one corner a call:
 # make model_sweep CORNER=ff_cold. The parameter file is written into the

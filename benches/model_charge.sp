@@ -36,13 +36,15 @@ xbuf fire sfire vin 0 superbuf
 xswitch sfire en0 en1 en2 en3 en4 vout vins vin 0 pswitch
 
 * external tank, 1 uF with 20 mOhm ESR, no load
-* The tank starts where the operating point puts it, at the preset source,
-* which stands 1 GOhm off and so carries under a picoampere in the window.
+* The tank starts where the operating point puts it, at the preset source.
+* Its 100 kOhm holds the tank within 0.1 mV of the tap against the
+* switch's leakage (0.56 nA at ss_hot), and takes under 0.01 % of a
+* window's charge.
 vsense_tank vout vout_tank 0
 rtank_esr vout_tank tank 20m
 ctank_external tank 0 1u
 vpreset preset 0 {vtap}
-rpreset preset tank 1g
+rpreset preset tank 100k
 
 .save v(tank) v(vpin) i(vsense_vin) i(vsense_vins) i(vsense_tank)
 

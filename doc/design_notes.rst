@@ -1034,3 +1034,15 @@ Clock tree fanout in the stock flow
    with a distance of 50 um, after which the final report holds no fanout,
    slew or capacitance violation. The flow script reads slack and routing
    violations only, so such a violation must be looked for in its report.
+
+Tank preset against the switch's leakage
+   The charge sweep first set the tank's starting voltage through 1 GOhm
+   from a preset source. The charge switch leaks 0.56 nA at ss_hot with its
+   gate high (the quantum bench's idle figure), which that resistor turned
+   into 0.42 V above the tap, so every window at ss_hot charged from too
+   high a VOUT, 0.29 nC at code 14 against the quantum bench's 0.81 mV.
+   The model then took 1 mA at code 14 with too small a quantum, and its
+   error at ss_hot read 33 mV (the model bench in the clean-clone CI run of
+   commit eef844d). tt and ff_cold started 14 mV and 92 mV high. The preset
+   now stands 100 kOhm off, which holds the tank within 0.1 mV of the tap
+   and takes under 0.01 % of a window's charge.
