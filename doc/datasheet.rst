@@ -232,20 +232,20 @@ figures from the controller in Icarus. Noise figures are estimates from
      - 37 cycles (codes 6 to 10) and 39 cycles (other codes) from reset release
      - CI (make test)
      - RTL
-   * - Model: worst cycle-averaged error, codes 1 to 14 at 10 uA, 100 uA and 1 mA
+   * - Model: worst cycle-averaged error, codes 1 to 14 at 10 uA, 100 uA and 1 mA, latch noise drawn from the .noise estimate
      - at most 5 mV (stretch 3 mV)
-     - unmet: the model is built, but its bench, which gives it the block sweeps of each corner, is not in the sign-off yet
-     - none
+     - 3.04 mV (tt), 2.16 mV (ss_cold), 3.78 mV (ff_cold); at ss_hot 33.1 mV in the CI run, from a fault of the charge sweep, and 2.63 mV with the sweep mended (signoff sim of the model bench at ss_hot, the sweep of commit d265e1a)
+     - CI of commit eef844d; ss_hot as stated
      - model
-   * - Model against transistors, cycle-averaged output, code 7, 100 uA
+   * - Model against transistors, cycle-averaged output, code 7, 100 uA, both calibrations ending on the same trim code
      - at most 1 mV
-     - unmet: the model's bench is not in the sign-off yet
-     - none
-     - model
-   * - Model: start-up from 0 V to within 5 mV of the tap, slowest code
+     - 0.14 mV (tt, trim code 32 in both), 0.11 mV (ss_hot, 31), 0.03 mV (ss_cold, 31), 0.18 mV (ff_cold, 32)
+     - CI of commit eef844d
+     - model and extracted
+   * - Model: start-up from 0 V to within 5 mV of the tap at 100 uA, slowest code
      - reported
-     - not measured: the model's bench is not in the sign-off yet
-     - none
+     - 486 us (tt), 642 us (ss_cold), 307 us (ff_cold); ss_hot awaits the mended sweep in CI
+     - CI of commit eef844d
      - model
    * - Controller's self-checking bench around the model, failures
      - 0
@@ -267,6 +267,13 @@ figures from the controller in Icarus. Noise figures are estimates from
      - 0
      - as above
      - layout
+
+The model's figures from the CI run of commit eef844d come from a charge
+sweep whose tank started above the tap, by the switch's leakage through
+the preset's 1 GOhm: 14 mV at tt, 92 mV at ff_cold and 0.42 V at ss_hot
+(design notes, Tank preset against the switch's leakage). Only ss_hot has
+been run again with the mended sweep, so the tt and ff_cold figures stand
+until the next CI run.
 
 The offset and calibration-length rows are unmet. One of the 24 mismatch
 runs, sample 12 at code 14, stops with 'timestep too small' before reset
@@ -296,5 +303,7 @@ Curves
 
    The drawn comparator core, 314 um by 201 um, from ``layout/plot.py``.
 
-The error against code and load from the model and the code-7 trim
-transfer will be drawn from the model's bench, which is not built yet.
+The model's error against code and load, the code-7 trim transfer and
+the calibration's residual over 1,000 noise draws are drawn by
+``make plots`` and ``make model-records`` from a CI run's model bench;
+they wait for the first CI run with the mended charge sweep.
