@@ -268,7 +268,7 @@ figures from the controller in Icarus. Noise figures are estimates from
      - as above
      - layout
 
-The model's figures from the CI run of commit eef844d come from a charge
+The model's bench ran in the CI run of commit eef844d and has since been taken out of the sign-off, because that run took 106.3 minutes, so the three model rows stand unmet in the pending list with these figures. They come from a charge
 sweep whose tank started above the tap, by the switch's leakage through
 the preset's 1 GOhm: 14 mV at tt, 92 mV at ff_cold and 0.42 V at ss_hot
 (design notes, Tank preset against the switch's leakage). Only ss_hot has

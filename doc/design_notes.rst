@@ -596,7 +596,11 @@ CI time over 100 minutes
    change ran 14 % to 23 % faster too (README, Simulation cost). The model's
    bench is projected to take the complete sign-off to about 83 minutes,
    or about 100 at the slower pace, if its block sweeps stay near 10 CPU
-   minutes a corner.
+   minutes a corner. With the model's bench in, the clean-clone CI run of
+   commit eef844d took 6378 s, 106.3 minutes, at the slower pace (804.7 CPU
+   minutes, the model's four runs 109.4 of them), so the bench was taken
+   out of the sign-off again until about 100 CPU minutes come out of the
+   other runs.
 
 KLU counted on whole decks
    Each deck below ran whole with ``.options klu`` after the harness's

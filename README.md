@@ -20,7 +20,7 @@ Armquant is a clocked, bias-free, digitally regulated rail for IHP SG13G2. It ho
 
 ## Results
 
-The comparator core is simulated as extracted from its drawn layout in every row that holds it (source extracted). The other blocks are hand-written transistor netlists with wire estimates on every net (source schematic). The real-number model of the loop (`model/`) and the controller's self-checking bench around it are built; the model's bench, which gives the model each corner's block sweeps and compares it with the transistors, is not in the sign-off yet. The datasheet (`doc/datasheet.rst`, Performance) holds the table of every row with its figure, corner, source and the run that made it, and its curves.
+The comparator core is simulated as extracted from its drawn layout in every row that holds it (source extracted). The other blocks are hand-written transistor netlists with wire estimates on every net (source schematic). The real-number model of the loop (`model/`) and the controller's self-checking bench around it are built; the model's bench, which gives the model each corner's block sweeps and compares it with the transistors, is built (`make model-bench` under signoff) but out of the sign-off until the CI time holds it. The datasheet (`doc/datasheet.rst`, Performance) holds the table of every row with its figure, corner, source and the run that made it, and its curves.
 
 The figures are from the clean-clone CI run of commit f1ce352 recorded under Simulation cost, read from its sign-off report and run folders. It gave the figures of the run of commit f2ce9de in every row, to the table's precision; that commit had the same netlists and the regulate decks on Sparse at every corner and the kick bench at a 0.1 ns step. All twelve regulate runs finished and met every regulation row, the three at ff_cold with that corner's tighter step rule (Simulation cost). One of the 24 offset runs, mismatch sample 12 at code 14, stopped with 'timestep too small' at a CLK rising edge 0.75 us in, before reset release, so offset (best figure 1.13 mV) and calibration_cycles (best figure 39 cycles) stand in `signoff/pending` as unmet with the figures of the other 23 samples; the same deck at the ff_cold step rule, run by ngspice alone, finished 0.58 mV from the tap after 38 cycles (design notes, A stop in offset sample 12 at code 14). The run ended with SIGNOFF OPEN for armquant, open on those two rows and the rows of the model, the logic bench and the flow, and SIGNOFF PASS for vsacore. The logic bench and the flow came in after it, and their figures are from `make logic-bench` and `make flow` (datasheet, Performance); no clean-clone CI run has included them yet. The offset bench's mismatch samples are other circuits than the trim bench's samples of the same number, since ngspice draws mismatch in netlist order (design notes, Mismatch draws follow the netlist).
 
@@ -110,7 +110,7 @@ The ledger shows the critical path. signoff starts the runs in row order, the lo
 
 Two things took the 173 CPU minutes off against the run of commit f2ce9de, and they cannot be told apart in full. KLU in the six regulate decks at tt and ff_cold and the kick bench's 0.5 ns step (design notes, KLU in the regulate decks at tt and ff_cold; Kick bench step) changed those runs only. But the decks that did not change ran faster too: the six regulate decks at ss_hot and ss_cold, on Sparse in both runs, by 14 % to 21 %, the offset decks by 18 % and the safety decks by 23 %, with the same netlists and figures. That is a spread between two runs on this machine whose cause we did not look into, and a CI run of commit 1a99557, with the netlists and decks of commit f2ce9de, took 5099 s (85 minutes). The regulate decks that took KLU ran 28 % to 32 % faster, about 10 % beyond that spread, as the counted runs led us to expect. The savings that brought the regulation rows into the CI time before are these. Calibration went from 57 to 39 cycles, the code-7 regulate runs end after the 100 uA window, the regulate preset sits just above the highest trip point about the ladder tap, the trim bench searches range 3 once and its mismatch samples only the centre code, the 23 level shifters have six transistors each (the whole circuit went from 592 to 520 transistors), and the safety cases stop the clock 6 us sooner. The cheaper step controls that we tried, and why each was dropped, are in the design notes (Cheaper time steps tried), and KLU's count on every whole-circuit deck is in the design notes too (KLU counted on whole decks).
 
-The model's bench, the logic bench and the flow then went in, and the clean-clone CI run of commit eef844d took 6378 s (106.3 minutes), over the 100 that a measured run may take, and ended SIGNOFF FAIL for armquant: the model's error at ss_hot read 33 mV, from a fault of the charge sweep that is now mended (design notes, Tank preset against the switch's leakage), while every other row met or stood in the pending list and all three planted faults of the models configuration were caught. `doc/ci_ledger.txt` now holds that run's 178 runs, 804.7 CPU minutes: regulate 348.6, offset 177.5, model 109.4 (21.8 to 34.8 a corner, sweeps and whole-circuit run together), trim 59.2, safety 26.7, kick 17.4, late_vin 16.6, flow 2.4 and the rest 46.9. The late supply case started at minute 86.8 and ended at 103.3, and the faults ended the run at 106.3. The benches that ran in both runs took 21 % more CPU than in the run of commit f1ce352 (regulate 348.6 against 288.5 minutes with the same decks), the slower pace of the runs before it, and a single-threaded model run at ss_hot shared the machine for about ten of its minutes. At this pace the sign-off needs about 100 CPU minutes taken out of it to come under 90 minutes; the table above and the projection below are from the faster run.
+The model's bench, the logic bench and the flow then went in, and the clean-clone CI run of commit eef844d took 6378 s (106.3 minutes), over the 100 that a measured run may take, and ended SIGNOFF FAIL for armquant: the model's error at ss_hot read 33 mV, from a fault of the charge sweep that is now mended (design notes, Tank preset against the switch's leakage), while every other row met or stood in the pending list and all three planted faults of the models configuration were caught. `doc/ci_ledger.txt` now holds that run's 178 runs, 804.7 CPU minutes: regulate 348.6, offset 177.5, model 109.4 (21.8 to 34.8 a corner, sweeps and whole-circuit run together), trim 59.2, safety 26.7, kick 17.4, late_vin 16.6, flow 2.4 and the rest 46.9. The late supply case started at minute 86.8 and ended at 103.3, and the faults ended the run at 106.3. The benches that ran in both runs took 21 % more CPU than in the run of commit f1ce352 (regulate 348.6 against 288.5 minutes with the same decks), the slower pace of the runs before it, and a single-threaded model run at ss_hot shared the machine for about ten of its minutes. At this pace the sign-off needs about 100 CPU minutes taken out of it to come under 90 minutes; the table above and the projection below are from the faster run. The model's bench has therefore been taken out of the sign-off again, and its rows stand in `signoff/pending` with that run's figures; the configuration now in CI is that run's less the model's four runs, about 695 CPU minutes at that pace, and it has not had a clean-clone CI run of its own.
 
 The complete sign-off adds the model's bench to this run, projected from the ledger above. The model's own whole-circuit run at code 7 to the end of the 100 uA window is the code-7 regulate deck at each corner, 66.1 CPU minutes over the four in this run (12.3 tt, 14.8 ss_hot, 17.1 ss_cold, 21.9 ff_cold). Its block sweeps (the trip point at the 14 taps, the code-7 trim transfer, the charge of one window at the 14 taps and against VIN, the energy of one cycle) are held to about 10 CPU minutes a corner, 40 in all, and the logic bench and the stock flow at two corners are estimated at about 15. That takes the sum to about 665 CPU minutes, about 83 minutes on eight cores, since the model's rows follow the regulation rows and its long runs start early. At the pace of the run of commit f2ce9de, about 20 % slower, the same sum would take about 100 minutes, so the block sweeps' budget has no room to grow, and the first CI run with the model will tell which pace holds.
 ## Documents
