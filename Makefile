@@ -115,19 +115,28 @@ build/lvs/vsacore.spice: spice/vsacore.spice
 
 layout: build/layout/vsacore.gds build/lvs/vsacore.spice
 
-# Whole sign-off of both configurations; SIGNOFF OPEN lists only what
+# Whole sign-off of the three configurations; SIGNOFF OPEN lists only what
 # signoff/pending holds. The drawn core's configuration runs beside the
 # models configuration with one job of its own, so that its minutes are not
-# added after the last long run; its output follows when both have ended.
+# added after the last long run; its output follows when all three have
+# ended.
 CORE_CONFIG := signoff/vsacore.toml
+
+# The sequencing rows (clock stop, VDDL falling first, VIN arriving late)
+# are three long whole-circuit runs. Their configuration starts them beside
+# the regulate runs, with a job each, and its output follows too.
+SEQUENCING_CONFIG := signoff/sequencing.toml
 
 signoff: rtl layout build/model/model_tb.vvp
 	mkdir -p build
 	status=0; \
 	$(SIGNOFF) run $(CORE_CONFIG) -j 1 > build/signoff-core.log 2>&1 & core=$$!; \
+	$(SIGNOFF) run $(SEQUENCING_CONFIG) -j 3 > build/signoff-sequencing.log 2>&1 & sequencing=$$!; \
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS) || status=1; \
 	wait $$core || status=1; \
+	wait $$sequencing || status=1; \
 	cat build/signoff-core.log; \
+	cat build/signoff-sequencing.log; \
 	exit $$status
 
 pending:
@@ -141,13 +150,21 @@ build/whole.toml: $(CONFIG)
 	mkdir -p build
 	sed 's/^minutes = .*/minutes = 150/' $< > $@
 
+build/whole-sequencing.toml: $(SEQUENCING_CONFIG)
+	mkdir -p build
+	sed 's/^minutes = .*/minutes = 150/' $< > $@
+
+# The configuration that holds a bench
+SEQUENCING_BENCHES := safety late_vin
+bench_config = $(if $(filter $(SEQUENCING_BENCHES),$(1)),build/whole-sequencing.toml,build/whole.toml)
+
 # The main job: regulation at code 7, typical
 regulate: rtl build/whole.toml
 	$(SIGNOFF) sim build/whole.toml regulate --corner $(CORNER) --at code=$(CODE) -j 1 --out build/regulate
 
 # Any one bench at one corner: make bench BENCH=trim CORNER=ss_cold
-bench: rtl build/whole.toml
-	$(SIGNOFF) sim build/whole.toml $(BENCH) --corner $(CORNER) -j 2 --out build/bench/$(BENCH)
+bench: rtl build/whole.toml build/whole-sequencing.toml
+	$(SIGNOFF) sim $(call bench_config,$(BENCH)) $(BENCH) --corner $(CORNER) -j 2 --out build/bench/$(BENCH)
 
 # Crossings: each block's shortest bench at slow and cold, fast and hot at
 # 3.0 V, and with the passives at the other extreme from the transistors

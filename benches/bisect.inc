@@ -6,10 +6,18 @@
 
 set tap_node = "xsense.t$&code"
 save v($tap_node)
-let steps = 9
-let low = -0.016
-let high = 0.016
-let t_ceiling = wait_cal + (steps + 2) * 0.5e-6
+* The search starts within 2 mV of the tap node, in six steps to 62.5 uV. A
+* trip point outside that window leaves one end of the bracket where it
+* started; the search then widens that end to 16 mV and takes eight steps
+* more, to the same resolution, so a sample beyond the window is still
+* measured, as far as 16 mV.
+let steps = 6
+let window = 0.002
+let reach = 0.016
+let widened = 0
+let low = -window
+let high = window
+let t_ceiling = wait_cal + (steps + 8 + 2) * 0.5e-6
 
 * Calibration
 .include step.inc
@@ -49,6 +57,18 @@ if handed_over > 0
       let high = trial
     end
     let step = step + 1
+    if (step = steps) & (widened = 0)
+      if low < 1e-9 - window
+        let low = -reach
+        let steps = steps + 8
+        let widened = 1
+      end
+      if high > window - 1e-9
+        let high = reach
+        let steps = steps + 8
+        let widened = 1
+      end
+    end
   end
 
   * Trip point against the tap node averaged over the search

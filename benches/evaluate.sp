@@ -3,7 +3,7 @@ Armquant latch evaluation testbench
 .param trim=32 vofs=0 hlup=0 hldn=0
 
 * range select per code, same table as the controller
-.param rgsel={code<=1 ? 0 : code<=2 ? 1 : code<=5 ? 2 : code<=10 ? 3 : code<=11 ? 2 : code<=13 ? 1 : 0}
+.param rgsel={code<=1 ? 0 : code<=2 ? 1 : code<=7 ? 2 : code<=10 ? 3 : code<=11 ? 2 : code<=13 ? 1 : 0}
 .param bn={code>=8 ? 1 : 0}
 .param vtapdc={code/16*3.0}
 
@@ -141,10 +141,20 @@ while k < 11
 end
 let trip = (lo + hi) / 2
 
+* Each evaluation stops at the first time point past its output's crossing,
+* the instant that its measure reads; nothing after it is read. Up to 60 ns
+* the bench reads an evaluation of up to 44 ns, beyond the row's 40 ns.
+
 * below the trip point by 1 mV
 let vo = vtap_v + trip - 0.001
 alter vvout dc = $&vo
+if vtap_v > 1.45
+  stop when v(xdut.nblw) > $&vh
+else
+  stop when v(xdut.pabv) < $&vh
+end
 tran 0.02n 60n
+delete all
 if vtap_v > 1.45
   meas tran clk_below when v(lckn)=$&vh rise=1
   meas tran out_below when v(xdut.nblw)=$&vh rise=1
@@ -158,7 +168,13 @@ destroy all
 * above the trip point by 1 mV
 let vo = vtap_v + trip + 0.001
 alter vvout dc = $&vo
+if vtap_v > 1.45
+  stop when v(xdut.nabv) > $&vh
+else
+  stop when v(xdut.pblw) < $&vh
+end
 tran 0.02n 60n
+delete all
 if vtap_v > 1.45
   meas tran clk_above when v(lckn)=$&vh rise=1
   meas tran out_above when v(xdut.nabv)=$&vh rise=1

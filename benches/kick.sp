@@ -3,7 +3,7 @@ Armquant kick: held input difference at the decision, calibration against regula
 .param trim=32
 
 * range select per code, same table as the controller
-.param rgsel={code<=1 ? 0 : code<=2 ? 1 : code<=5 ? 2 : code<=10 ? 3 : code<=11 ? 2 : code<=13 ? 1 : 0}
+.param rgsel={code<=1 ? 0 : code<=2 ? 1 : code<=7 ? 2 : code<=10 ? 3 : code<=11 ? 2 : code<=13 ? 1 : 0}
 .param bn={code>=8 ? 1 : 0}
 
 .include ../spice/lshift_single.spice
@@ -112,12 +112,13 @@ destroy all
 * VOUT sits exactly on the tree's operating point, so only the kicks and the switch charge differ
 alter vvout dc = $&vt
 
-* Both transients step at most 0.5 ns. At 0.1 ns the bench read the same
+* Both transients step at most 1 ns. At 0.1 ns the bench read the same
 * kick difference to 0.1 uV at code 1 and 6 uV at code 14 in three times
-* the CPU (design notes, Kick bench step).
+* the CPU of 0.5 ns, and 1 ns read 0.5 ns's to 0.04 uV at code 14, tt, in
+* 0.7 times its CPU (design notes, Kick bench step).
 
 * calibration: cal high, regen low
-tran 0.5n 1.85u
+tran 1n 1.85u
 if code_v > 7.5
   let sep = abs(v(xsense.xcore.nfb) - v(xsense.xcore.ntap))
 else
@@ -134,7 +135,7 @@ destroy all
 * regulation: cal low, regen high, VOUT at the tap
 alter vcal dc = 0
 alter vregen dc = $&vddl_v
-tran 0.5n 1.85u
+tran 1n 1.85u
 if code_v > 7.5
   let sep = abs(v(xsense.xcore.nfb) - v(xsense.xcore.ntap))
 else

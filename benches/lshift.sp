@@ -88,7 +88,10 @@ xbuf_single_dead drive_single_dead low_single_r none 0 sg13g2_buf_1
 xsingle_dead drive_single_dead single_dead none vramp 0 lshift_single
 cwire_single_dead single_dead 0 5f
 
-.tran 0.2n 25u
+* A 1 ns step limit: the edges are stepped by the truncation error, and
+* every figure read within 0.01 ns and 0.1 % of the 0.2 ns limit's at tt in
+* a third of the CPU (design notes, Level shifter bench step).
+.tran 1n 25u
 .save v(drive) v(back) v(out) v(outb) v(up) v(upb) v(dead) v(deadb) v(lup) v(ldead) v(vramp) i(vin)
 .save v(drive_single) v(single) v(echo) v(single_up) v(single_dead) i(vin_single)
 

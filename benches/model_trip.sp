@@ -5,7 +5,7 @@
 * run covers every trip point.
 .param code=7 trim=32
 
-.param rgsel={code<=1 ? 0 : code<=2 ? 1 : code<=5 ? 2 : code<=10 ? 3 : code<=11 ? 2 : code<=13 ? 1 : 0}
+.param rgsel={code<=1 ? 0 : code<=2 ? 1 : code<=7 ? 2 : code<=10 ? 3 : code<=11 ? 2 : code<=13 ? 1 : 0}
 .param bn={code>=8 ? 1 : 0}
 .param vtapdc={code/16*3.0}
 

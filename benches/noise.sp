@@ -3,7 +3,7 @@
 .param trim=32
 
 * range select per code, same table as the controller
-.param rgsel={code<=1 ? 0 : code<=2 ? 1 : code<=5 ? 2 : code<=10 ? 3 : code<=11 ? 2 : code<=13 ? 1 : 0}
+.param rgsel={code<=1 ? 0 : code<=2 ? 1 : code<=7 ? 2 : code<=10 ? 3 : code<=11 ? 2 : code<=13 ? 1 : 0}
 .param bn={code>=8 ? 1 : 0}
 .param vtapdc={code/16*3.0}
 
@@ -328,11 +328,12 @@ end
 let noise_uv = sqrt(acc) * 1e6
 echo "noise_uv = $&noise_uv"
 
-* residual after a majority of five votes
-* With each vote wrong at probability p, the majority is wrong at
-* 10p^3(1-p)^2 + 5p^4(1-p) + p^5, whose slope at p = 1/2 is 15/8, so the
-* majority trips like one decision with 8/15 of the noise.
-let vote_residual_uv = noise_uv * 8 / 15
+* residual after a majority of seven votes, as the controller takes them
+* With each vote wrong at probability p, the majority of 2m+1 is wrong at
+* the sum over k > m of C(2m+1,k) p^k (1-p)^(2m+1-k), whose slope is
+* (2m+1) C(2m,m) p^m (1-p)^m; at p = 1/2 and m = 3 that is 7*20/64 = 35/16,
+* so the majority trips like one decision with 16/35 of the noise.
+let vote_residual_uv = noise_uv * 16 / 35
 echo "vote_residual_uv = $&vote_residual_uv"
 
 * rppd check at 1 MHz, where its flicker noise is gone

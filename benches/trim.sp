@@ -3,7 +3,7 @@ Armquant trim testbench
 .param trim=32 vofs=0 hlup=0 hldn=0
 
 * range select per code, fine and coarse, same tables as the controller
-.param rgsel={code<=1 ? 0 : code<=2 ? 1 : code<=5 ? 2 : code<=10 ? 3 : code<=11 ? 2 : code<=13 ? 1 : 0}
+.param rgsel={code<=1 ? 0 : code<=2 ? 1 : code<=7 ? 2 : code<=10 ? 3 : code<=11 ? 2 : code<=13 ? 1 : 0}
 .param rgcoarse={code<=1 ? 1 : code<=2 ? 2 : code<=12 ? 3 : 2}
 .param bn={code>=8 ? 1 : 0}
 .param vtapdc={code/16*3.0}
@@ -12,6 +12,8 @@ Armquant trim testbench
 .include ../spice/lshift.spice
 .include ../spice/superbuf.spice
 .include ../spice/dshift.spice
+.include ../spice/lshift_single.spice
+.include ../spice/phase.spice
 
 * supply
 vvin vin 0 {vdd}
@@ -25,15 +27,9 @@ cwire_vtree vtree 0 20f
 vvout voutsrc 0 {vtapdc+vofs}
 rtank voutsrc vout 0.02
 
-* phase timing: CLK rose at 0, both sample switches open at 2 ns, reset pulse ends at 15 ns, then evaluate
-vlckn lcknsrc 0 pwl(0 0 15n 0 16n {vdd*bn})
-vlckp lckpsrc 0 pwl(0 {vdd} 15n {vdd} 16n {vdd*bn})
-vsamp sampsrc 0 pwl(0 {vdd} 1n {vdd} 2n 0)
-vsampb sampbsrc 0 pwl(0 0 1n 0 2n {vdd})
-xrlckn lcknsrc lckn 0 rppd w=0.5u l=4u
-xrlckp lckpsrc lckp 0 rppd w=0.5u l=4u
-xrsamp sampsrc samp 0 rppd w=0.5u l=4u
-xrsampb sampbsrc sampb 0 rppd w=0.5u l=4u
+* 2 MHz clock at VDDL through its source impedance, rising at 2 ns
+vclk clksrc 0 pulse(0 {vddl} 2n 1n 1n 249n 500n)
+rclk clksrc clk 50
 
 * static controls from VDDL-level sources through level shifters
 vvddl vddl 0 {vddl}
@@ -79,11 +75,6 @@ xlssel selin seln selp vddl vin 0 lshift
 xrcal cals calin 0 rppd w=0.5u l=4u
 xlscal calin cal calb vddl vin 0 lshift
 
-* ON stays low through the evaluate window
-von ons 0 0
-xronn ons onn 0 rppd w=0.5u l=4u
-xronp ons onp 0 rppd w=0.5u l=4u
-
 xdut vout vtree cal calb samp sampb lckn lckp onn onp seln selp
 + tr0 tr0b tr1 tr1b tr2 tr2b tr3 tr3b tr4 tr4b tr5 tr5b rg0 rg0b rg1 rg1b hlu hld fire dec vin 0 vsacore
 
@@ -93,6 +84,23 @@ xbuf fire gate vin 0 superbuf
 cstandin_gates gate 0 60f ; stand-in for the pswitch NAND2 inputs
 xdecshift dec decl vddl 0 dshift
 cstandin_ctrl decl 0 3f ; stand-in for the controller input
+
+* latch clocks, sample switches and charge enables from the phase block, wired as in
+* the sense path. It comes after the core so that the core draws its mismatch as before.
+xphase clk cal regen seln selp lckn lckp samp sampb onn onp echo vddl vin 0 phase
+cwire_lckn lckn 0 10f
+cwire_lckp lckp 0 10f
+cwire_samp samp 0 5f
+cwire_sampb sampb 0 5f
+cwire_onn onn 0 5f
+cwire_onp onp 0 5f
+xechoshift echo echol vddl 0 dshift
+cstandin_echo echol 0 3f ; stand-in for the controller input
+
+* regen low, so the charge enables stay off
+vregen regens 0 0
+xrregen regens regenin 0 rppd w=0.5u l=4u
+xlsregen regenin regen vddl vin 0 lshift_single
 
 * mismatch probe
 * Two identical hv NMOS at one bias carry the same current unless the
@@ -107,50 +115,77 @@ xprobe_b probe_b probe_gate 0 0 sg13_hv_nmos w=1u l=0.45u
 * The trim nodes float by design. A 1 TOhm shunt on every node gives them
 * a DC path.
 .options rshunt=1e12
-.save v(dec) v(vin) v(vddl) v(tapsrc) v(rgcoarse) v(rg0s) v(rg1s) i(vprobe_a) i(vprobe_b)
+.save v(dec) v(vin) v(vddl) v(tapsrc) v(rgcoarse) v(rg0s) v(rg1s) v(seln) i(vprobe_a) i(vprobe_b)
++ v(lckn) v(lckp) v(xdut.nfb) v(xdut.ntap) v(xdut.pfb) v(xdut.ptap)
 
-* Trip-point search: bisection on VOUT, one evaluation per run. Codes visited
-* are 0 and 63 for the range, 31 to 36, and 7, 8, 15, 16, 47 and 48, which
-* cover a carry of every bit and the step of bit 0. The fine range is
-* searched first, then the coarse range that the calibration takes when the
-* offset lies beyond the fine range's reach. A mismatch sample only needs
-* the centre code of the fine range.
+* The latch holds a decision at the operating point, and without a nodeset
+* each run picks one by the solver's path, which moves the trip point by a few
+* tens of microvolts from run to run.
+.nodeset v(xdut.nfb)=3 v(xdut.ntap)=0 v(xdut.pfb)=3 v(xdut.ptap)=0
+
+* Trip-point search on VOUT, one evaluation a run. Each run starts from the
+* operating point with CLK low, where the active latch holds a decision as
+* between cycles (the nodesets pick the same one for every run), and the
+* decision is read after the first CLK rise. A code is bisected until its
+* bracket is narrow, and the trip point is then interpolated between the two
+* ends on the latch's output difference early in the regeneration, read at
+* the same delay after the latch clock in both runs. That saves about half of
+* the runs of a bisection to the same resolution.
+* The fine range is searched at the centre code, at codes 31 to 36, at 7, 8,
+* 15 and 16 and at the ends: its steps are the carries of every bit and the
+* step of bit 0. The coarse range, which the calibration takes when the
+* offset lies beyond the fine range's reach, is searched at the centre and the
+* ends for its reach. A mismatch sample only needs the centre code of the
+* fine range.
 .control
 set noaskquit
 let vdd_v = 0
 let vddl_v = 0
+let vhalf = 0
 let vtap_v = 0
 let coarse = 0
 let fine = 0
 let vrc0 = 0
 let vrc1 = 0
+let nlatch = 0
 let probe_sum = 0
 let spread = 0
 let sampled = 0
 let tripv = vector(64) * 0
 let known = vector(64) * 0
+let tripf = vector(64) * 0
+let nres = 40
+let rcur = vector(40) * 0
+let rlo = vector(40) * 0
+let rhi = vector(40) * 0
 let runs = 0
 let iv = 0
+let nvisit = 0
 let c = 0
 let rest = 0
 let b = 0
 let hv = 0
-let lo = 0
-let hi = 0
-let lo0 = 0
-let hi0 = 0
-let nhalf = 0
+let guess = 0
+let half = 0
+let narrow = 0
 let below = 0
 let above = 0
-let guess = 0
-let slope = 0.0011
+let slope = 0
+let slope_up = 0
 let pass = 0
-let k = 0
+let settled = 0
+let lo = 0
+let hi = 0
+let have_lo = 0
+let have_hi = 0
+let at_end = 0
 let mid = 0
 let vo = 0
 let np = 0
 let d = 0
-let res = 0
+let j = 0
+let t_at = 0
+let jbest = 0
 let tp = 0
 let lsb = 0
 let lsbmin = 0
@@ -162,10 +197,12 @@ let lsb_mv = 0
 let lsb_min_mv = 0
 let range_mv = 0
 let untrimmed_mv = 0
-let lsb_coarse_mv = 0
+let step_coarse_mv = 0
 let range_fine_mv = 0
+let interpolated = 0
 let rp = 0
 let nranges = 2
+let lost = 0
 
 * Every operating point here runs out the 100 iterations of the direct
 * Newton attempt before gmin stepping solves it, so we start with gmin
@@ -175,7 +212,11 @@ option noopiter
 op
 let vdd_v = v(vin)
 let vddl_v = v(vddl)
+let vhalf = vdd_v / 2
 let vtap_v = v(tapsrc)
+if v(seln) > vhalf
+  let nlatch = 1
+end
 * Round the coarse range as the fine one is rounded. v(rgcoarse) reads one
 * ulp above 3 at codes 6 to 10, where the exact compare with fine then
 * failed and range 3 was searched twice.
@@ -186,6 +227,19 @@ let vrc1 = floor(coarse / 2) * vddl_v
 let probe_sum = abs(i(vprobe_a)) + abs(i(vprobe_b))
 let spread = abs(i(vprobe_a) - i(vprobe_b)) / (probe_sum + 1e-30)
 destroy all
+
+* active latch: its outputs, and its clock's edge that starts the evaluation
+if nlatch = 1
+  set out_fb = xdut.nfb
+  set out_tap = xdut.ntap
+  set lck = lckn
+  set lck_edge = rise
+else
+  set out_fb = xdut.pfb
+  set out_tap = xdut.ptap
+  set lck = lckp
+  set lck_edge = fall
+end
 
 * sample or nominal
 * Equal probe currents mean a nominal run. A spread between the two
@@ -203,24 +257,34 @@ else
   end
 end
 echo "mismatch probe spread $&spread, sampled $&sampled"
-
-* The order only sets the guesses: each code between the ends is bracketed
-* on the line through its nearest searched neighbours.
-compose visit values 32 0 63 31 33 34 35 36 7 8 15 16 47 48
-compose steps values 31 32 33 35 15 47 7
-let nvisit = length(visit)
-* ngspice cannot index a vector of length one, so a sample keeps the list
-* and stops after its first code.
+if coarse = fine
+  let nranges = 1
+end
 if sampled = 1
-  let nvisit = 1
   let nranges = 1
 end
 
+compose fine_visit values 32 33 34 35 36 31 0 63 7 8 15 16
+compose coarse_visit values 32 0 63
+compose steps values 31 32 33 35 7 15
+
 while rp < nranges
   let known = vector(64) * 0
+  let nvisit = length(fine_visit)
+  if rp = 1
+    let nvisit = length(coarse_visit)
+  end
+  * ngspice cannot index a vector of length one, so a sample keeps the list
+  * and stops after its first code.
+  if sampled = 1
+    let nvisit = 1
+  end
   let iv = 0
   while iv < nvisit
-    let c = visit[iv]
+    let c = fine_visit[iv]
+    if rp = 1
+      let c = coarse_visit[iv]
+    end
 
     * trim bits
     let rest = c
@@ -249,139 +313,262 @@ while rp < nranges
     alter vtr5 dc = $&hv
 
     * bracket
-    * A nominal run brackets the centre code at 5 mV each way, on the grid
-    * and at the resolution of the 40 mV bracket. That holds the systematic
-    * offset (limit 2 mV) with room to spare, while sample offsets reach
-    * about 30 mV and keep the wide bracket.
-    if iv = 0
-      if sampled = 1
-        let lo = -0.04
-        let hi = 0.04
-        let nhalf = 11
-      else
-        let lo = -0.005
-        let hi = 0.005
-        let nhalf = 8
+    * Each code is bracketed on a guess from the codes already searched. The
+    * steps are interpolated from brackets of 0.4 mV, which leaves errors of
+    * about 25 uV against a bisection to 10 uV, half the smallest step that the
+    * monotonic row allows. The ends set only the reach and the guesses, and
+    * the sample offsets are only reported, for which brackets of 2 mV do.
+    let narrow = 4e-4
+    if rp = 0
+      if c = 32
+        let guess = 0
+        let half = 0.005
+        if sampled = 1
+          let half = 0.064
+          let narrow = 0.002
+        end
+      end
+      if c = 33
+        let guess = tripv[32] + 0.0011
+        let half = 0.0025
+      end
+      if c > 33
+        let guess = tripv[c - 1] + slope
+        let half = 0.6 * slope
+      end
+      if c = 31
+        * The MSB carry is the least certain step.
+        let guess = tripv[32] - slope
+        let half = 1.5 * slope
+      end
+      if c = 0
+        let guess = tripv[31] - 31 * slope_up
+        let half = 8 * slope_up
+        let narrow = 0.002
+      end
+      if c = 63
+        let guess = tripv[32] + 31 * slope_up
+        let half = 8 * slope_up
+        let narrow = 0.002
+      end
+      if c < 31
+        if c > 0
+          let below = c - 1
+          while known[below] = 0
+            let below = below - 1
+          end
+          let above = c + 1
+          while known[above] = 0
+            let above = above + 1
+          end
+          let guess = tripv[below] + (tripv[above] - tripv[below]) * (c - below) / (above - below)
+          let half = 0.6 * slope
+        end
       end
     else
-      if iv < 3
-        let lo = tripv[32] + (c - 32) * slope - 0.01
-        let hi = tripv[32] + (c - 32) * slope + 0.01
-        let nhalf = 9
-      else
-        * Interpolated between the nearest searched codes, the guess misses
-        * by under 0.4 mV at tt, so half the former bracket with one halving
-        * less keeps the resolution. The line through the end codes missed
-        * the coarse range's centre by 2 mV and sent every code there to the
-        * wide retry.
-        let below = c - 1
-        while known[below] = 0
-          let below = below - 1
-        end
-        let above = c + 1
-        while known[above] = 0
-          let above = above + 1
-        end
-        let guess = tripv[below] + (tripv[above] - tripv[below]) * (c - below) / (above - below)
-        let lo = guess - 0.0006 * slope / 0.0011
-        let hi = guess + 0.0006 * slope / 0.0011
-        let nhalf = 5
+      * The coarse range is 1.1 to 2.2 times coarser than the fine one.
+      let narrow = 0.002
+      if c = 32
+        let guess = tripf[32]
+        let half = 0.005
+      end
+      if c = 0
+        let guess = tripv[32] - 1.65 * (tripf[32] - tripf[0])
+        let half = 0.6 * (tripf[32] - tripf[0])
+      end
+      if c = 63
+        let guess = tripv[32] + 1.65 * (tripf[63] - tripf[32])
+        let half = 0.6 * (tripf[63] - tripf[32])
       end
     end
-    let lo0 = lo
-    let hi0 = hi
+    let lo = guess - half
+    let hi = guess + half
+    let have_lo = 0
+    let have_hi = 0
+
+    * Bisect to the narrow bracket, then run the ends that no decision has
+    * set yet. An end that decides the wrong way means the trip point lies
+    * outside the bracket, which is searched again eight times as wide about
+    * the guess. A trip point outside that too ends the run without figures.
+    * The trip point is interpolated at the latest read where both ends are
+    * still small, opposite and not both lost in the solver's noise; without
+    * one, the bisection goes on to 70 uV. The first three reads, within
+    * 0.3 ns of the latch clock's crossing, carry the clock's own coupling
+    * more than the input and do not count. One at 0.1 ns once put a trip
+    * point 0.19 mV off.
     let pass = 0
-    while pass < 2
-      let k = 0
-      while k < nhalf
+    let settled = 0
+    while settled = 0
+      let at_end = 0
+      while at_end < 3
         let mid = (lo + hi) / 2
-        let vo = vtap_v + mid
-        alter vvout dc = $&vo
-        tran 0.5n 30n
-        let np = length(v(dec))
-        let d = v(dec)[np - 1]
-        destroy all
-        let runs = runs + 1
-        if d > vdd_v / 2
-          let lo = mid
-        else
-          let hi = mid
+        if (hi - lo) <= narrow
+          let at_end = 1
+          let mid = lo
+          if have_lo = 1
+            let at_end = 2
+            let mid = hi
+            if have_hi = 1
+              let at_end = 3
+            end
+          end
         end
-        let k = k + 1
+        if at_end < 3
+          let vo = vtap_v + mid
+          alter vvout dc = $&vo
+          * A 0.5 ns step limit once stopped with 'timestep too small' as the
+          * reset pulse ended at ff_cold, and 0.2 ns ran the same evaluation.
+          tran 0.2n 37n
+          let np = length(v(dec))
+          let d = v(dec)[np - 1]
+          meas tran t_lck when v($lck)=$&vhalf $lck_edge=1 from=2.5n
+          let j = 0
+          while j < nres
+            let t_at = t_lck + (j + 1) * 1e-10
+            meas tran va find v($out_fb) at=$&t_at
+            meas tran vb find v($out_tap) at=$&t_at
+            let rcur[j] = va - vb
+            let j = j + 1
+          end
+          destroy all
+          let runs = runs + 1
+          if d > vhalf
+            if at_end = 2
+              * hi was an edge of the bracket and decides high
+              let at_end = 4
+            else
+              let lo = mid
+              let have_lo = 1
+              let rlo = rcur
+            end
+          else
+            if at_end = 1
+              * lo was an edge of the bracket and decides low
+              let at_end = 4
+            else
+              let hi = mid
+              let have_hi = 1
+              let rhi = rcur
+            end
+          end
+        end
       end
-      let res = (hi0 - lo0) / 2 ^ nhalf
-      if (lo - lo0 < 2 * res) | (hi0 - hi < 2 * res)
-        let lo = lo0 - 0.01
-        let hi = hi0 + 0.01
-        let lo0 = lo
-        let hi0 = hi
-        let nhalf = 10
-        let pass = pass + 1
+      if at_end = 3
+        let jbest = -1
+        let j = 3
+        while j < nres
+          if (abs(rlo[j]) < 0.15) & (abs(rhi[j]) < 0.15) & (rlo[j] * rhi[j] < 0)
+            if (abs(rlo[j]) > 5e-4) | (abs(rhi[j]) > 5e-4)
+              let jbest = j
+            end
+          end
+          let j = j + 1
+        end
+        if jbest >= 0
+          let tripv[c] = lo + (hi - lo) * rlo[jbest] / (rlo[jbest] - rhi[jbest])
+          let interpolated = interpolated + 1
+          let settled = 1
+        else
+          if (hi - lo) <= 7e-5
+            let tripv[c] = (lo + hi) / 2
+            let settled = 1
+          else
+            let narrow = 7e-5
+          end
+        end
       else
-        let pass = 2
+        if pass = 1
+          let lost = 1
+          let tp = guess * 1000
+          echo "trim: range $&rp code $&c not bracketed about $&tp mV"
+          let settled = 1
+        else
+          let lo = guess - 8 * half
+          let hi = guess + 8 * half
+          let have_lo = 0
+          let have_hi = 0
+          let pass = 1
+        end
       end
     end
-    let tripv[c] = (lo + hi) / 2
     let known[c] = 1
     let tp = tripv[c] * 1000
-    echo "range $&rp code $&c trip $&tp mV after $&runs runs"
+    echo "range $&rp code $&c trip $&tp mV after $&runs decisions, read $&jbest"
+
+    * local slope from the bit 0 step, and the mean above the centre
+    if rp = 0
+      if c = 33
+        let slope = tripv[33] - tripv[32]
+        if slope < 2e-4
+          let slope = 2e-4
+        end
+      end
+      if c = 36
+        let slope_up = (tripv[36] - tripv[32]) / 4
+        if slope_up < 2e-4
+          let slope_up = 2e-4
+        end
+      end
+      if c = 63
+        let slope = (tripv[63] - tripv[0]) / 63
+      end
+    end
     let iv = iv + 1
   end
 
   if sampled = 1
     let untrimmed_mv = abs(tripv[32]) * 1000
   else
-    * largest and smallest step between visited neighbours, and the reach
-    let lsb = -1
-    let lsbmin = 1
-    let is = 0
-    while is < length(steps)
-      let c = steps[is]
-      let st = tripv[c + 1] - tripv[c]
-      if st > lsb
-        let lsb = st
-      end
-      if st < lsbmin
-        let lsbmin = st
-      end
-      let is = is + 1
-    end
     let up = tripv[63] - tripv[32]
     let down = tripv[32] - tripv[0]
     if down < up
       let up = down
     end
-
     if rp = 0
+      * largest and smallest step between searched neighbours, and the reach
+      let lsb = -1
+      let lsbmin = 1
+      let is = 0
+      while is < length(steps)
+        let c = steps[is]
+        let st = tripv[c + 1] - tripv[c]
+        if st > lsb
+          let lsb = st
+        end
+        if st < lsbmin
+          let lsbmin = st
+        end
+        let is = is + 1
+      end
       let lsb_mv = lsb * 1000
       let lsb_min_mv = lsbmin * 1000
       let range_fine_mv = up * 1000
       let untrimmed_mv = abs(tripv[32]) * 1000
-      let lsb_coarse_mv = lsb_mv
       let range_mv = range_fine_mv
-      let slope = (tripv[63] - tripv[0]) / 63
-      if coarse = fine
-        let nranges = 1
-      else
-        let slope = slope * 1.4
-        alter vrg0 dc = $&vrc0
-        alter vrg1 dc = $&vrc1
-      end
+      let step_coarse_mv = (tripv[63] - tripv[0]) / 63 * 1000
+      let tripf = tripv
+      alter vrg0 dc = $&vrc0
+      alter vrg1 dc = $&vrc1
     else
-      let lsb_coarse_mv = lsb * 1000
       let range_mv = up * 1000
+      let step_coarse_mv = (tripv[63] - tripv[0]) / 63 * 1000
     end
   end
   let rp = rp + 1
 end
 
-echo "runs = $&runs"
+echo "decisions = $&runs"
+echo "interpolated = $&interpolated"
+if lost = 1
+  echo "trim: a trip point left its bracket, so the run gives no figures"
+  quit 1
+end
 if sampled = 0
   echo "lsb_mv = $&lsb_mv"
   echo "lsb_min_mv = $&lsb_min_mv"
   echo "range_mv = $&range_mv"
   echo "range_fine_mv = $&range_fine_mv"
-  echo "lsb_coarse_mv = $&lsb_coarse_mv"
+  echo "step_coarse_mv = $&step_coarse_mv"
 end
 echo "untrimmed_mv = $&untrimmed_mv"
 .endc

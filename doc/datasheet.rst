@@ -57,11 +57,18 @@ VIN and VDDL come up with RST_N held low and the clock running. The level
 shifters that drive the regulation enable and the calibration select come
 up low without VDDL, so the switch stays off. The host releases RST_N
 once VIN has reached 3.0 V and VDDL is in range. Calibration then takes
-39 clock cycles (37 at codes 6 to 10) and regulation starts. A code
+39 clock cycles (37 at codes 8 to 10) and regulation starts. A code
 change recalibrates the same way, and a glitch on CODE shorter than two
 samples is ignored. If the clock stops or VDDL falls before VIN, the
-switch stops within about 1 us, and the safety runs at tt saw no charge
-after the stop.
+switch stops within about 1 us. The safety runs at tt each stopped after a
+decision not to charge and saw no charge after the stop. A clock that
+stops low right after a decision to charge is another case. The charge
+enable is CLK low, regulation enabled, the armed flag and no vote, and
+the latch holds its decision, so the switch stays on until the armed flag
+clears, within about 1 us (0.71 us to 1.05 us after the last edge in
+the phase bench, CI), and
+VOUT rises by several quanta: this case fails the project's row of at
+most one quantum.
 
 The trim holds the offset at the VIN of the calibration. A step of VIN
 from 3.0 V to 3.6 V afterwards moves the trip point by up to 7.1 mV at
@@ -72,7 +79,9 @@ Performance
 ===========
 
 Every figure names its corner, its source and the run that made it. CI is
-the clean-clone CI run of commit f1ce352. Extracted figures come from the
+the clean-clone CI run of commit 2b0f781, in which every configuration
+ended signed off or open only on the pending list (README, Results).
+Extracted figures come from the
 drawn comparator core's extraction inside the whole circuit, schematic
 figures from the hand-written netlists with wire estimates, and RTL
 figures from the controller in Icarus. Noise figures are estimates from
@@ -87,19 +96,19 @@ figures from the controller in Icarus. Noise figures are estimates from
      - Result
      - Run
      - Source
-   * - Cycle-averaged error against the ladder tap, 100 uA, code 7 (main_tt, main)
+   * - Cycle-averaged error against the ladder tap, 100 uA, code 7, averaged over one limit cycle between two charge events (main_tt, main)
      - at most 5 mV
-     - 1.57 mV (tt), 0.25 mV (ss_hot), 0.43 mV (ss_cold), 2.14 mV (ff_cold)
+     - 0.77 mV (tt), 0.35 mV (ss_hot), 0.53 mV (ss_cold), 1.44 mV (ff_cold)
      - CI
      - extracted
-   * - Same, codes 1 and 14 (error_100u)
+   * - Same window, codes 1 and 14 (error_100u)
      - at most 5 mV (stretch 3 mV)
-     - code 1: 1.02, 0.44, 0.56, 1.87 mV (tt, ss_hot, ss_cold, ff_cold); code 14: 2.01, 0.45, 0.58, 2.63 mV
+     - code 1: 0.64, 0.09, 0.26, 1.44 mV (tt, ss_hot, ss_cold, ff_cold); code 14: 1.54, 0.32, 1.41, 2.23 mV
      - CI
      - extracted
-   * - Cycle-averaged error, 1 mA, codes 1 and 14 (error_1m)
+   * - Cycle-averaged error, 1 mA, codes 1 and 14, averaged over whole limit cycles (error_1m)
      - at most 5 mV (stretch 3 mV)
-     - 0.05 mV (ss_hot, code 14) to 2.10 mV (ff_cold, code 14)
+     - 0.11 mV (tt, code 1) to 1.70 mV (ff_cold, code 14)
      - CI
      - extracted
    * - Ripple at 1 mA, codes 1 and 14
@@ -114,7 +123,7 @@ figures from the controller in Icarus. Noise figures are estimates from
      - extracted
    * - VIN current at 100 uA, codes 1 and 14
      - at most 15 uA at tt (stretch 8 uA)
-     - 7.61 and 7.36 uA (tt)
+     - 7.66 uA (code 1) and 7.34 uA (code 14), tt
      - CI
      - extracted
    * - Kick difference, regulation against calibration, codes 1 and 14
@@ -124,37 +133,37 @@ figures from the controller in Icarus. Noise figures are estimates from
      - extracted
    * - Trim LSB, codes 1, 7, 8, 14
      - at most 1.5 mV (1.2 mV at code 1, project)
-     - 0.52 mV (ff_cold, code 14) to 1.41 mV (tt, code 7); at code 1 0.78 mV to 0.98 mV (ss_cold)
+     - 0.39 mV (ss_cold, code 7) to 1.29 mV (tt, code 8); at code 1 0.99 mV to 1.13 mV (ss_hot)
      - CI
      - extracted
    * - Smallest trim step, codes 1, 7, 8, 14
      - above 0.05 mV (project)
-     - 0.17 mV (ff_cold, code 14) to 0.94 mV
+     - 0.21 mV (ff_cold, code 8) to 0.95 mV
      - CI
      - extracted
    * - Trim range each way with the calibration's range choice, codes 1, 7, 8, 14
      - at least 30 mV (project)
-     - 30.8 mV (ss_cold, code 7) to 56.1 mV
+     - 30.9 mV (ss_cold, code 7) to 71.2 mV
      - CI
      - extracted
    * - Trip point at the centre trim code, no mismatch, codes 1 and 14
      - -2 mV to 2 mV (project)
-     - -1.31 mV (ss_hot, code 14) to 1.43 mV (tt and ss_hot, code 1)
+     - -1.31 mV (ss_hot, code 14) to 1.58 mV (ss_hot, code 1)
      - CI
      - extracted
    * - Evaluation at 1 mV, ss_cold
      - at most 40 ns
-     - 2.41 ns (code 1), 1.55 ns (code 14)
+     - 2.47 ns (code 1), 1.55 ns (code 14)
      - CI
      - extracted
    * - Latch input noise, rms, codes 1 and 14 (an estimate from .noise)
      - reported
-     - 215 uV (ff_cold, code 14) to 860 uV (ss_hot, code 1); 650 uV and 307 uV at tt
+     - 215 uV (ff_cold, code 14) to 891 uV (ss_hot, code 1); 663 uV and 307 uV at tt
      - CI
      - extracted
-   * - Noise left after five votes (an estimate from .noise)
+   * - Noise left after the majority of seven votes (an estimate from .noise)
      - reported
-     - 114 uV (ff_cold, code 14) to 458 uV (ss_hot, code 1); 347 uV and 164 uV at tt
+     - 98 uV (ff_cold, code 14) to 407 uV (ss_hot, code 1); 303 uV and 140 uV at tt
      - CI
      - extracted
    * - Tap settling, code 1 to 14, held Cdec to 0.1 mV
@@ -189,27 +198,27 @@ figures from the controller in Icarus. Noise figures are estimates from
      - schematic
    * - Residual offset under mismatch, 12 samples each at codes 1 and 14, tt
      - at most 1.5 mV
-     - 0.01 mV to 1.13 mV in 23 samples; sample 12 at code 14 stopped with 'timestep too small' at 0.75 us and gave no figure, unmet (pending)
+     - 0.10 mV to 0.53 mV at code 1 and 0.01 mV to 0.70 mV at code 14, 24 samples
      - CI
      - extracted
    * - Calibration length under mismatch, from reset release
      - at most 64 cycles
-     - 38 to 39 cycles in the same 23 samples; sample 12 at code 14 as above
+     - 38 to 39 cycles in the same 24 samples
      - CI
      - extracted
    * - Offset before trim, the trim bench's own mismatch samples, codes 1 and 14, tt
      - reported
-     - 1.27 mV to 36.5 mV
+     - 4.21 mV to 42.1 mV in 24 samples
      - CI
      - extracted
    * - VOUT rise after the clock stops low or VDDL falls first, code 7, tt
      - at most 1 quantum (project)
-     - 0 quanta in both cases
+     - 0 quanta in both cases, each stopped after a decision not to charge. A clock stopped low right after a decision to charge keeps the switch on until the armed flag clears, within about 1 us, and fails this row (Power-up)
      - CI
      - extracted
    * - Residual offset after VIN ramps in 50 us, reset released on arrival, code 14, tt
      - at most 1.5 mV (project)
-     - 1.00 mV
+     - 0.56 mV
      - CI
      - extracted
    * - dshift delay
@@ -229,7 +238,7 @@ figures from the controller in Icarus. Noise figures are estimates from
      - RTL
    * - Calibration length in the controller's directed test
      - at most 40 cycles (plan)
-     - 37 cycles (codes 6 to 10) and 39 cycles (other codes) from reset release
+     - 37 cycles (codes 8 to 10) and 39 cycles (other codes) from reset release
      - CI (make test)
      - RTL
    * - Model: worst cycle-averaged error, codes 1 to 14 at 10 uA, 100 uA and 1 mA, latch noise drawn from the .noise estimate
@@ -250,16 +259,16 @@ figures from the controller in Icarus. Noise figures are estimates from
    * - Controller's self-checking bench around the model, failures
      - 0
      - 0, on the model with the hand-written tt parameters of tests/cases
-     - ``make logic-bench``, commit 9c075df
+     - CI
      - RTL
    * - Controller after the stock flow, worst setup slack at the slow and fast corners with a 5 % derate
      - at least 0 ns
-     - 48.47 ns
-     - ``make flow``, commit 9c075df
+     - 48.43 ns
+     - CI
      - layout
    * - Same, worst hold slack
      - at least 0 ns
-     - 0.125 ns
+     - 0.12 ns
      - as above
      - layout
    * - Same, detailed-routing violations
@@ -268,19 +277,20 @@ figures from the controller in Icarus. Noise figures are estimates from
      - as above
      - layout
 
+The evaluate and noise benches and the model's trip sweep drive the latch
+clocks from a PWL ramp of 1 ns, about 0.8 ns from 10 % to 90 %, while the
+phase block's own edge takes 0.64 ns to 0.83 ns over the corners (design
+notes, Trim step on the phase block's latch clocks). Their evaluation
+times, noise estimates and trip points therefore carry the bias of that
+difference. The trim, kick and whole-circuit benches run the phase block
+itself.
+
 The model's bench ran in the CI run of commit eef844d and has since been taken out of the sign-off, because that run took 106.3 minutes, so the three model rows stand unmet in the pending list with these figures. They come from a charge
 sweep whose tank started above the tap, by the switch's leakage through
 the preset's 1 GOhm: 14 mV at tt, 92 mV at ff_cold and 0.42 V at ss_hot
 (design notes, Tank preset against the switch's leakage). Only ss_hot has
 been run again with the mended sweep, so the tt and ff_cold figures stand
 until the next CI run.
-
-The offset and calibration-length rows are unmet. One of the 24 mismatch
-runs, sample 12 at code 14, stops with 'timestep too small' before reset
-release and gives no figure, after three recorded attempts to finish it.
-The figures given are those of the other 23 samples, and the same deck at
-a tighter step rule, run by itself, finished 0.58 mV from the tap after 38
-cycles.
 
 Curves
 ======

@@ -219,6 +219,20 @@ Noise left after voting at code 1 (open)
    1 and are subtracted device by device, so that figure rests on the split.
    It is an estimate from .noise: ngspice's devices are silent in transient.
 
+Residual after seven votes
+   The noise bench kept the residual after a majority of five votes, 8/15
+   of the latch's noise, after the controller moved to majorities of seven
+   votes at the final code and the code above it (commit 933f02b), so the
+   vote_residual row read 8/15 of the noise where the controller leaves
+   16/35 of it: a majority of 2m+1 votes is wrong at a rate whose slope at
+   p = 1/2 is (2m+1) C(2m,m) / 4^m, 15/8 for five and 35/16 for seven, and
+   it trips like one decision with the inverse of that slope times the
+   noise. The bench now takes 16/35, and the row names seven votes. The
+   row is reported, without a limit, so no verdict moved. In the clean-clone
+   CI run of commit 2b0f781 it read 98 uV (ff_cold, code 14) to 407 uV
+   (ss_hot, code 1), against 114 uV to 475 uV with 8/15 in that of commit
+   e33328a.
+
 Output load balance
    A lost dummy inverter moves the P latch's trip point by about 24 mV, and
    half of one moves the N latch's by 10 mV to 17 mV over the corners, while
@@ -227,6 +241,75 @@ Output load balance
    the trim range, so the systematic offset at the centre code is now a row
    (at most 2 mV either way, no mismatch), and the planted fault that drops
    the NMOS half of a dummy inverter fails it.
+
+Trim step on the phase block's latch clocks
+   The trim arrays, the half-LSB cells and the range table were sized on a
+   trim bench whose latch clocks and sample switches came from PWL sources
+   that ramped in 1 ns. The phase block drove the latch clocks straight from
+   an inverter, with an edge of about 0.2 ns at ff_cold, so the tail
+   integrated at a larger current and each femtofarad of output imbalance
+   was worth more at the latch input. With the trim bench driven by the phase
+   block (signoff sim of the trim bench at the four corners, commit
+   efa3c98), the largest fine step read 1.65 mV at tt, code 7, 1.71 mV at
+   ss_hot, code 14, and 1.85 mV at ff_cold, code 7, code 1 stepped 1.25 mV at
+   ff_cold against its 1.2 mV, and code 7 reached only 29.5 mV at ss_cold.
+
+   An rppd of 20 squares in series with each latch clock now sets its edge
+   (10 % to 90 %) at 0.64 ns, 0.72 ns, 0.83 ns and 0.74 ns at ff_cold, tt,
+   ss_hot and ss_cold, against about 0.8 ns for the bench's former ramp.
+   With the old capacitors that held every step under its limit (the
+   largest 1.40 mV at ff_cold, code 7, in signoff sim of the trim bench at
+   the four corners on the netlist of commit efa3c98 with the rppd added), but the P latch's weight at code 7
+   still spreads by 1.5 from ff_cold to ss_cold, and range 3 reached only
+   27.3 mV at ss_cold, so no single range holds both the step and the reach
+   there. Codes 6 and 7 now take range 2 as their fine range and range 3 as
+   their coarse one, with the range check that the other codes already make,
+   which costs them two cycles of calibration (39 instead of 37). The P
+   cells' series capacitors are 1.038 times wider and their fixed capacitors
+   smaller by the same area, so each cell keeps its total and every P step
+   grows by about 1.16: range 3 then reaches 30.9 mV at code 7, ss_cold, and
+   code 1 steps at most 1.04 mV (signoff sim of the trim bench at the four
+   corners on the netlist of commit bc43ea8). A first try with 1.07 times
+   wider series capacitors made the P steps 1.31 times larger, since a step
+   goes as the square of its series capacitance, and code 1 stepped 1.24 mV
+   at ss_hot (the same bench at tt and ss_hot on that netlist). These
+   signoff sim runs limited the time step to 0.5 ns. On the bench as now
+   committed (0.2 ns, reads from 0.4 ns after the latch clock), the
+   clean-clone CI run of commit 3bdfaf1 read a largest fine step of 1.29 mV
+   (tt, code 8), at most 1.13 mV at code 1 (ss_hot), a smallest step of
+   0.21 mV (ff_cold, code 8) and a range of at least 30.9 mV (ss_cold,
+   code 7).
+
+Trim bench on the phase block
+   Each evaluation now runs the phase block through a CLK edge and its reset
+   pulse, and costs about 10 CPU seconds against about 2 s with the PWL
+   clocks. A bisection to 35 uV took 85 evaluations at ff_cold, code 7, so
+   each trip point is bisected only to a bracket of 0.4 mV and then
+   interpolated on the latch's output difference 0.1 ns to 4 ns after its
+   clock edge, at the latest read where both ends of the bracket are still
+   small and of opposite sign. Against a bisection to 10 uV the interpolated
+   trip points at ff_cold, code 7, were off by 28 uV (code 7) and 40 uV
+   (code 8). The run starts from an operating point with CLK low, where the
+   latch holds a decision, and without a nodeset the solver's path picked
+   that decision, which moved the trip point by a few tens of microvolts from
+   run to run. The bracket logic used to report the guess when a trip point
+   lay outside both of its brackets, which made the ends of the range read
+   -34.6 mV and 34.7 mV at ff_cold, code 7, where they lie at -58.8 mV and
+   55.8 mV; such a run now gives no figures. With a 0.5 ns limit on the time
+   step one evaluation at ff_cold, code 7, stopped with 'timestep too small'
+   at 14.4 ns, as the reset pulse ended, in about 1,600 evaluations; the same
+   evaluation ran with a 0.2 ns limit, which the bench now uses.
+
+   In the clean-clone CI run of commit 4d434e2 the largest step at ss_hot,
+   code 8, read 1.47 mV, against 1.29 mV at a 0.5 ns step limit. The step
+   was from code 35 to 36, whose trip point had been interpolated at the
+   first read, 0.1 ns after the latch clock's crossing, where the clock's
+   own coupling sets the output difference: 4.336 mV, against 4.145 mV at a
+   0.1 ns step limit, which then read the largest step as 1.28 mV (the
+   deck of that run by ngspice alone). Every other trip point in that run
+   was read 0.7 ns or more after the crossing. The reads in the first
+   0.3 ns no longer count, and a code without a later read is bisected on
+   to 70 uV.
 
 Clock, level shifters and reference
 -----------------------------------
@@ -602,6 +685,47 @@ CI time over 100 minutes
    out of the sign-off again until about 100 CPU minutes come out of the
    other runs.
 
+   On 2026-12-26 this machine ran the same decks about 1.5 times slower in
+   the afternoon and about 2.2 times slower in the morning than on
+   2026-12-25 (README, Simulation cost). A clean-clone CI run of commit
+   944d2ff was stopped at minute 78, heading for about 113 minutes, with
+   the late supply case and the safety cases still to start after the
+   locked rows. Those three runs now have their own configuration,
+   signoff/sequencing.toml, which `make signoff` starts beside the regulate
+   runs, and the ff_cold regulate decks at codes 1 and 14 take KLU (A stop
+   at ff_cold on the rppd-limited latch clocks). The clean-clone CI run of
+   commit e33328a then took 107.9 minutes, its rows ending at minute 104.8,
+   so the runs' sum, about 115 minutes on the eight cores, is what sets the
+   end, and about 70 CPU minutes must still come out of it at this pace.
+
+   KLU for every regulate deck but code 7 at the two cold corners, the
+   offset search from a 2 mV window, the evaluation transients ended at
+   their crossing and the kick and level shifter benches at a 1 ns step
+   took about 8 % out of the runs' sum, and the project rows now start the
+   longer benches first. The clean-clone CI run of commit 2b0f781 passed
+   `make check` in 112.2 minutes, that evening, when the decks that it left
+   as they were ran 1.15 times as long as in the run of commit e33328a in
+   the median (README, Simulation cost). So the sign-off still does not
+   hold 100 minutes at this machine's slower pace, and about 100 CPU
+   minutes more must come out of the runs. The regulate runs are 54 % of
+   the sum and the offset runs 22 %, and most of each run is calibration
+   (40 to 43 cycles from the start of a regulate or offset run to the
+   handover, reset included) and the 100 uA limit cycle, 30 us to 41 us at
+   ff_cold.
+
+Pending rows that signoff refuses
+   The clean-clone CI run of commit e33328a ended SIGNOFF FAIL with every
+   figure within its limit. signoff refuses a pending row under which
+   nothing fails, and the model's two stretch rows (its worst error against
+   the 3 mV stretch and its start-up time), which it prints as not measured
+   while the model's bench is out of the sign-off, do not fail. Both rows
+   now stand under keys without a colon in signoff/pending. On a scratch
+   configuration with one such stretch row and no bench, signoff ended
+   SIGNOFF FAIL with the row under a NAME:spec: key and SIGNOFF OPEN with
+   it under a key without a colon. The clean-clone CI run of commit
+   2b0f781 ended SIGNOFF OPEN on the models configuration, failing only
+   on the pending list's model_error and model_agreement.
+
 KLU counted on whole decks
    Each deck below ran whole with ``.options klu`` after the harness's
    option line and nothing else changed, on the netlist of commit 8f3cac9
@@ -665,7 +789,84 @@ KLU in the regulate decks at tt and ff_cold
    regulate at tt, code 7 (the deck as now committed, netlists of commit
    1a99557) read
    1.5715 mV at 100 uA, handover at 20.005 us and 7.1724 uA from VIN,
-   the figures of the counted KLU run, in 12.2 minutes by itself.
+   the figures of the counted KLU run, in 12.2 minutes by itself. ff_cold
+   has since gone back to Sparse (the next entry).
+
+A stop at ff_cold on the rppd-limited latch clocks
+   With an rppd in series with each latch clock (Trim step on the phase
+   block's latch clocks), the regulate deck at ff_cold, code 7, on KLU
+   stopped with 'timestep too small' at 7.002 us, the end of a CLK falling
+   ramp in calibration, with the step refused down to 1.25e-20 s at the
+   switch's current probe. It did so in the clean-clone CI run of commit
+   4d434e2 and again when that run's deck was run by ngspice alone, so the
+   stop belongs to the deck. Three changes of that deck were then run whole,
+   by ngspice alone, seven runs at once on the eight cores; the 3 fF are
+   on the node between each latch clock's driver and its rppd:
+
+   ==================================  ================  ========  =======
+   Deck (ff_cold, code 7)              End               100 uA    CPU min
+   ==================================  ================  ========  =======
+   as in the CI run (KLU)              stop at 7.002 us  none      5.9
+   Sparse instead of KLU               finished          1.44 mV   70.7
+   KLU, 3 fF on the drivers' nodes     finished          1.44 mV   61.3
+   KLU, no rppd (as before bc43ea8)    finished          1.34 mV   61.7
+   ==================================  ================  ========  =======
+
+   The two KLU decks that finished show the stop moving with the netlist,
+   as the tool notes say of every stop. A wire estimate chosen because it
+   moves a stop proves nothing for the other decks, and changing the
+   netlist would have moved every whole-circuit deck at once, among them
+   the offset samples, which all finish on the present netlist. Sparse is
+   the solver on which the ff_cold regulate decks finished in the CI runs
+   of commits 8f3cac9 and f2ce9de, so the regulate deck now takes KLU at tt
+   only and keeps Sparse at ff_cold, about 15 % slower there. In the
+   clean-clone CI run of commit 3bdfaf1 the three ff_cold decks finished on
+   Sparse, codes 1, 7 and 14 in 120.6, 84.0 and 135.0 minutes, and read
+   1.44 mV, 1.44 mV and 2.23 mV at 100 uA (README, Simulation cost).
+
+   Codes 1 and 14 at ff_cold, whose decks KLU had finished about 19 %
+   faster than Sparse (KLU counted on whole decks), take KLU again since
+   commit e33328a, and code 7 there keeps Sparse. In the clean-clone CI run
+   of that commit they finished in 62.1 and 66.9 minutes, the first 28 of
+   them with twelve runs on the eight cores, against 65.5 and 73.1 minutes
+   on Sparse in the clean-clone CI run of commit 944d2ff the same
+   afternoon, and read 1.44 mV and 2.23 mV at 100 uA as on Sparse.
+
+KLU at the slow corners
+   The regulate deck told a corner only by its supplies, so ss_hot kept
+   Sparse with ss_cold, where KLU had stopped code 7. The control section
+   now reads the temperature that the corner sets and keeps Sparse only for
+   code 7 at the two cold corners, ss_cold and ff_cold, where KLU stopped
+   (KLU counted on whole decks; A stop at ff_cold on the rppd-limited latch
+   clocks). The five decks that change were run whole on KLU first
+   (signoff sim of regulate at ss_hot, codes 1, 7 and 14, with three jobs
+   and at ss_cold, codes 1 and 14, with two, side by side, the netlists of
+   commit 48527fa, eight ngspice runs on the eight cores for most of it),
+   against the same decks on Sparse in the clean-clone CI run of commit
+   48527fa that afternoon, whose first 28 minutes ran twelve runs on the
+   eight cores and whose pace was about 1.2 times this count's (its offset
+   samples took 480 s where three samples beside this count took 590 s):
+
+   ===================  ==========  ==========  =====================
+   Deck                 KLU min     Sparse min  100 uA, KLU / Sparse
+   ===================  ==========  ==========  =====================
+   ss_hot, code 1       33.4        41.4        0.09117 / 0.09117 mV
+   ss_hot, code 7       22.5        20.6        0.34686 / 0.34686 mV
+   ss_hot, code 14      29.0        38.4        0.32286 / 0.32285 mV
+   ss_cold, code 1      36.1        46.1        0.25544 / 0.25543 mV
+   ss_cold, code 14     32.9        41.5        1.41004 / 1.41002 mV
+   ===================  ==========  ==========  =====================
+
+   All five finished, with handovers, steps and ends at the same times and
+   every figure of the 1 mA tail within 0.1 uV of Sparse's. One finished run
+   a deck proves no more than the earlier count did (on the netlist of
+   commit 8f3cac9 KLU finished these five decks 17 % to 25 % faster than
+   Sparse), and the clean-clone CI runs count them again. In the
+   clean-clone CI run of commit 2b0f781 all five finished, ss_hot codes 1,
+   7 and 14 in 41.9, 20.2 and 37.1 minutes and ss_cold codes 1 and 14 in
+   47.9 and 42.4, against 44.9, 21.5, 41.3, 51.3 and 45.8 on Sparse in the
+   clean-clone CI run of commit e33328a, whose pace was about 1.15 times
+   faster (README, Simulation cost), with the same figures to 0.01 mV.
 
 Kick bench step
    The kick bench ran both its transients at a 0.1 ns step, about 5 CPU
@@ -676,6 +877,45 @@ Kick bench step
    read 0.01817 mV and 0.00876 mV in 1.7 minutes a run, two runs side by
    side. The bench now steps at 0.5 ns; the CPU it frees is wanted for the
    model's bench.
+
+   At a 1 ns step, signoff sim of kick at tt, code 14 (the bench of this
+   entry's last change, netlists of commit 48527fa, eight ngspice runs on
+   the eight cores) read 0.0086265 mV against 0.0085919 mV at 0.5 ns, in
+   106 s against 153 s. The bench now steps at 1 ns. The figure sits far
+   under its limit, so the bench names kick_mv as printed in mV, as it is.
+
+Level shifter bench step
+   The level shifter bench ran its 25 us, most of it the supply ramp of the
+   power-up cases, at a 0.2 ns step. At 1 ns, signoff sim of lshift at tt
+   (netlists of commit 48527fa) read every delay within 0.01 ns (the
+   dshift delay 0.8699 ns against 0.8681 ns, the lshift delay 4.3935 ns
+   against 4.3912 ns), the static currents within 0.1 % and the power-up
+   levels alike, in 68 s against 226 s. The bench now steps at 1 ns.
+
+Evaluation transients end at the crossing
+   The evaluate bench ran each of its two evaluations for 60 ns at a 0.02
+   ns step, two thirds of a run, though its measures read only up to the
+   output's crossing, about 2 ns after the latch clock's at 15.6 ns. Each
+   now stops at the first time point past that crossing. The 60 ns stay,
+   so the bench still reads an evaluation of up to 44 ns against the
+   row's 40. signoff sim of evaluate at tt read the same figures to the
+   last printed digit (2.05948 ns and 1.54297 mV at code 1, 1.39025 ns and
+   -1.11328 mV at code 14) in 34 s to 38 s a run against 63 s to 68 s.
+
+Offset search from a 2 mV window
+   The bisection of the trip point after calibration searched +-16 mV in
+   nine steps to 62.5 uV, with one more cycle to reach the first step:
+   eleven of the offset run's 52 cycles. Every sample's residual in the CI
+   runs lay within 1.2 mV. The search now starts within +-2 mV in six steps
+   to the same 62.5 uV, and a trip point outside that window, which leaves
+   one end of the bracket where it started, widens that end to 16 mV for
+   eight steps more, so such a sample is still measured. The control
+   section's tests hold a trip point 5 mV above and 9 mV below the tap
+   node. signoff sim of offset at tt, code 14, samples 1 to 3 (netlists of
+   commit 48527fa), read 0.680, 0.315 and 0.028 mV against 0.618, 0.378
+   and 0.028 mV in the clean-clone CI run of that commit (stopped before
+   its end, after its offset runs), one search step apart, with the same
+   calibration cycles, and no stop.
 
 Corner parameters follow the deck
    The VIN step bench first ramped VIN to 3.3 V and never to 3.6 V. signoff
@@ -720,6 +960,14 @@ A stop in offset sample 12 at code 14
    stay in the pending list for this one sample. A deck that runs itself
    again after a stop was weighed and left out: signoff reads 'Timestep too
    small' in a run's log as a failed run, whatever the deck does next.
+
+   On the netlist of commit bc43ea8, with the latch clocks through their
+   rppd and the P trim cells resized (Trim step on the phase block's latch
+   clocks), the same sample finishes at the landed setting, 0.55 mV from the
+   tap after 38 cycles in the clean-clone CI runs of commits 4d434e2 and
+   3bdfaf1, and all 24 samples meet both rows. Both rows
+   have left the pending list. The stop has moved with the netlist and its
+   cause is still not known, so a later netlist change can bring it back.
 
 Comparator core layout
 ----------------------

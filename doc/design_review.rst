@@ -257,7 +257,7 @@ has not been made yet, the entry says so and the item stands in
      - Every trim bit is decided once, the echo wait overlaps the seven
        cycles of tap settling, and majorities of seven at the final code
        and at the code above it move the trim by one LSB where both point.
-       Calibration takes 37 cycles at codes 6 to 10 and 39 elsewhere.
+       Calibration takes 37 cycles at codes 8 to 10 and 39 elsewhere.
      - controller directed test (lengths printed, a flipped MSB decision);
        offset and calibration_cycles rows
    * - R27
@@ -331,3 +331,15 @@ has not been made yet, the entry says so and the item stands in
        code-7 trim transfer, and the bench prints both final trim codes.
      - model_agreement, the model bench at four corners, which prints
        model_trim_code and transistor_trim_code
+   * - R34
+     - Trim sized on 1 ns PWL latch clocks; the phase block's 0.2 ns edge
+       gave 1.85 mV steps.
+     - high
+     - rppd-limited latch clocks; codes 6 and 7 on two ranges.
+     - phase-driven trim bench
+   * - R35
+     - A clock stopped low right after a charging decision keeps the switch
+       on until armed clears, several quanta.
+     - medium
+     - None yet; the datasheet states it.
+     - none; the safety runs stop after a decision not to charge

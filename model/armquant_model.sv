@@ -78,7 +78,7 @@ module armquant_model #(
         case (code)
             1, 14:             return 2'd0;
             2, 12, 13:         return 2'd1;
-            3, 4, 5, 11:       return 2'd2;
+            3, 4, 5, 6, 7, 11: return 2'd2;
             default:           return 2'd3;
         endcase
     endfunction

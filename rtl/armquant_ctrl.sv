@@ -47,8 +47,8 @@ module armquant_ctrl (
         case (c)
             4'd1, 4'd14:                    range_of = 2'd0;
             4'd2:                           range_of = 2'd1;
-            4'd3, 4'd4, 4'd5:               range_of = 2'd2;
-            4'd6, 4'd7, 4'd8, 4'd9, 4'd10:  range_of = 2'd3;
+            4'd3, 4'd4, 4'd5, 4'd6, 4'd7:   range_of = 2'd2;
+            4'd8, 4'd9, 4'd10:              range_of = 2'd3;
             4'd11:                          range_of = 2'd2;
             4'd12, 4'd13:                   range_of = 2'd1;
             default:                        range_of = 2'd0;

@@ -71,17 +71,22 @@ cwire_samp samp vss 5f
 cwire_sampb sampb vss 5f
 
 * N-latch clock, lckn = pb AND seln
+* The rppd sets the latch clock's edge near 0.8 ns. Driven straight from the
+* inverter the edge took about 0.2 ns at ff_cold, and the tail then integrated
+* at so much more current that a trim step was worth 1.4 times more there.
 xnln1 lnb pb nln vss sg13_hv_nmos w=0.5u l=0.45u
 xnln2 nln seln vss vss sg13_hv_nmos w=0.5u l=0.45u
 xpln1 lnb pb vin vin sg13_hv_pmos w=0.5u l=0.45u
 xpln2 lnb seln vin vin sg13_hv_pmos w=0.5u l=0.45u
 cwire_lnb lnb vss 1f
 cwire_nln nln vss 0.5f
-xnlckn lckn lnb vss vss sg13_hv_nmos w=1.5u l=0.45u     ; latch clock, up to 100 fF
-xplckn lckn lnb vin vin sg13_hv_pmos w=3u l=0.45u
+xnlckn lckn_drv lnb vss vss sg13_hv_nmos w=1.5u l=0.45u     ; latch clock, up to 100 fF
+xplckn lckn_drv lnb vin vin sg13_hv_pmos w=3u l=0.45u
+xrlckn lckn_drv lckn vss rppd w=0.5u l=10u    ; sets the edge near 0.8 ns
+cwire_lckn_drv lckn_drv vss 1f
 cwire_lckn lckn vss 5f
 
-* P-latch clock, lckp = NOT (pb AND selp)
+* P-latch clock, lckp = NOT (pb AND selp), edge set as for lckn
 xnlp1 lp pb nlp vss sg13_hv_nmos w=0.5u l=0.45u
 xnlp2 nlp selp vss vss sg13_hv_nmos w=0.5u l=0.45u
 xplp1 lp pb vin vin sg13_hv_pmos w=0.5u l=0.45u
@@ -91,8 +96,10 @@ xplpb lpb lp vin vin sg13_hv_pmos w=1u l=0.45u
 cwire_lp lp vss 1f
 cwire_nlp nlp vss 0.5f
 cwire_lpb lpb vss 1f
-xnlckp lckp lpb vss vss sg13_hv_nmos w=1.5u l=0.45u     ; latch clock, up to 100 fF
-xplckp lckp lpb vin vin sg13_hv_pmos w=3u l=0.45u
+xnlckp lckp_drv lpb vss vss sg13_hv_nmos w=1.5u l=0.45u     ; latch clock, up to 100 fF
+xplckp lckp_drv lpb vin vin sg13_hv_pmos w=3u l=0.45u
+xrlckp lckp_drv lckp vss rppd w=0.5u l=10u    ; sets the edge near 0.8 ns
+cwire_lckp_drv lckp_drv vss 1f
 cwire_lckp lckp vss 5f
 
 * armed flag

@@ -93,8 +93,8 @@ xppreof pfb lckp vss vss sg13_hv_nmos w=0.5u l=0.45u ; precharge within the 15 n
 xppreot ptap lckp vss vss sg13_hv_nmos w=0.5u l=0.45u ; precharge within the 15 ns pulse
 xppredf pdf lckp vss vss sg13_hv_nmos w=0.5u l=0.45u ; precharge within the 15 ns pulse
 xppredt pdt lckp vss vss sg13_hv_nmos w=0.5u l=0.45u ; precharge within the 15 ns pulse
-cwire_pof pfb vss 33.23f ; wire estimate
-cwire_pot ptap vss 33.32f ; wire estimate
+cwire_pof pfb vss 33.31f ; wire estimate
+cwire_pot ptap vss 33.40f ; wire estimate
 
 * P decision inverters, real on the tap side, dummy on the feedback side
 xpblwinvp pblw ptap vin vin sg13_hv_pmos w=1u l=0.45u ; light load on the latch
@@ -285,117 +285,119 @@ xswnhda nhdya rg0 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
 xswnhdb nhdyb rg1 vin vin sg13_hv_pmos w=1u l=0.45u ; same as the trim switch
 
 * P trim array, every cell of one latch has the same total T at X
-* T is 45.8, 100.7, 122.4 or 177.3 fF (range 3, 2, 1, 0). Range 3 holds the
-* code-7 step under 1.5 mV at tt and its reach over 30 mV at ss_cold, and
-* range 0 holds the code-1 step under 1.2 mV.
+* T is 45.8, 100.7, 122.4 or 177.3 fF (range 3, 2, 1, 0). Range 2 is the fine
+* range of codes 3 to 7 and range 3 their coarse one, which reaches 30 mV at
+* code 7, ss_cold. Range 0 holds the code-1 step under 1.2 mV. The latch's
+* weight at code 7 spreads by 1.5 from ff_cold to ss_cold, so no one range
+* holds both the step and the reach there.
 * bit 0 twin, always out, balances the fixed load of the other side
 * cell pu0
-xcspu0 ptap pu0x cap_cmim w=1.350u l=1.350u ; step goes as its square
-xcppu0 pu0x vss cap_cmim w=3.386u l=3.386u ; brings the cell total to T
+xcspu0 ptap pu0x cap_cmim w=1.400u l=1.400u ; step goes as its square
+xcppu0 pu0x vss cap_cmim w=3.366u l=3.366u ; brings the cell total to T
 xcbpu0a pu0x pu0ya cap_cmim w=6.349u l=6.349u ; rg0 low raises T by 54.9 fF
 xcbpu0b pu0x pu0yb cap_cmim w=7.422u l=7.422u ; rg1 low raises T by 76.6 fF
 xswpu0 pu0x vss vss vss sg13_hv_nmos w=1u l=0.45u ; Ron T well under the regeneration time
 xswpu0a pu0ya rg0b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
 xswpu0b pu0yb rg1b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
 * cell pd0
-xcspd0 pfb pd0x cap_cmim w=1.350u l=1.350u ; step goes as its square
-xcppd0 pd0x vss cap_cmim w=3.382u l=3.382u ; brings the cell total to T
+xcspd0 pfb pd0x cap_cmim w=1.400u l=1.400u ; step goes as its square
+xcppd0 pd0x vss cap_cmim w=3.362u l=3.362u ; brings the cell total to T
 xcbpd0a pd0x pd0ya cap_cmim w=6.350u l=6.350u ; rg0 low raises T by 54.9 fF
 xcbpd0b pd0x pd0yb cap_cmim w=7.423u l=7.423u ; rg1 low raises T by 76.6 fF
 xswpd0 pd0x tr0b vss vss sg13_hv_nmos w=1u l=0.45u ; Ron T well under the regeneration time
 xswpd0a pd0ya rg0b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
 xswpd0b pd0yb rg1b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
 * cell pu1
-xcspu1 ptap pu1x cap_cmim w=1.350u l=1.350u ; step goes as its square
-xcppu1 pu1x vss cap_cmim w=3.386u l=3.386u ; brings the cell total to T
+xcspu1 ptap pu1x cap_cmim w=1.400u l=1.400u ; step goes as its square
+xcppu1 pu1x vss cap_cmim w=3.366u l=3.366u ; brings the cell total to T
 xcbpu1a pu1x pu1ya cap_cmim w=6.350u l=6.350u ; rg0 low raises T by 54.9 fF
 xcbpu1b pu1x pu1yb cap_cmim w=7.421u l=7.421u ; rg1 low raises T by 76.6 fF
 xswpu1 pu1x tr1 vss vss sg13_hv_nmos w=1u l=0.45u ; Ron T well under the regeneration time
 xswpu1a pu1ya rg0b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
 xswpu1b pu1yb rg1b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
 * cell pd1
-xcspd1 pfb pd1x cap_cmim w=1.350u l=1.350u ; step goes as its square
-xcppd1 pd1x vss cap_cmim w=3.386u l=3.386u ; brings the cell total to T
+xcspd1 pfb pd1x cap_cmim w=1.400u l=1.400u ; step goes as its square
+xcppd1 pd1x vss cap_cmim w=3.366u l=3.366u ; brings the cell total to T
 xcbpd1a pd1x pd1ya cap_cmim w=6.350u l=6.350u ; rg0 low raises T by 54.9 fF
 xcbpd1b pd1x pd1yb cap_cmim w=7.421u l=7.421u ; rg1 low raises T by 76.6 fF
 xswpd1 pd1x tr1b vss vss sg13_hv_nmos w=1u l=0.45u ; Ron T well under the regeneration time
 xswpd1a pd1ya rg0b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
 xswpd1b pd1yb rg1b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
 * cell pu2
-xcspu2 ptap pu2x cap_cmim w=1.631u l=1.631u ; step goes as its square
-xcppu2 pu2x vss cap_cmim w=3.257u l=3.257u ; brings the cell total to T
+xcspu2 ptap pu2x cap_cmim w=1.690u l=1.690u ; step goes as its square
+xcppu2 pu2x vss cap_cmim w=3.227u l=3.227u ; brings the cell total to T
 xcbpu2a pu2x pu2ya cap_cmim w=6.351u l=6.351u ; rg0 low raises T by 54.9 fF
 xcbpu2b pu2x pu2yb cap_cmim w=7.422u l=7.422u ; rg1 low raises T by 76.6 fF
 xswpu2 pu2x tr2 vss vss sg13_hv_nmos w=1u l=0.45u ; Ron T well under the regeneration time
 xswpu2a pu2ya rg0b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
 xswpu2b pu2yb rg1b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
 * cell pd2
-xcspd2 pfb pd2x cap_cmim w=1.631u l=1.631u ; step goes as its square
-xcppd2 pd2x vss cap_cmim w=3.257u l=3.257u ; brings the cell total to T
+xcspd2 pfb pd2x cap_cmim w=1.690u l=1.690u ; step goes as its square
+xcppd2 pd2x vss cap_cmim w=3.227u l=3.227u ; brings the cell total to T
 xcbpd2a pd2x pd2ya cap_cmim w=6.351u l=6.351u ; rg0 low raises T by 54.9 fF
 xcbpd2b pd2x pd2yb cap_cmim w=7.422u l=7.422u ; rg1 low raises T by 76.6 fF
 xswpd2 pd2x tr2b vss vss sg13_hv_nmos w=1u l=0.45u ; Ron T well under the regeneration time
 xswpd2a pd2ya rg0b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
 xswpd2b pd2yb rg1b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
 * cell pu3
-xcspu3 ptap pu3x cap_cmim w=1.965u l=1.965u ; step goes as its square
-xcppu3 pu3x vss cap_cmim w=3.063u l=3.063u ; brings the cell total to T
+xcspu3 ptap pu3x cap_cmim w=2.040u l=2.040u ; step goes as its square
+xcppu3 pu3x vss cap_cmim w=3.014u l=3.014u ; brings the cell total to T
 xcbpu3a pu3x pu3ya cap_cmim w=6.351u l=6.351u ; rg0 low raises T by 54.9 fF
 xcbpu3b pu3x pu3yb cap_cmim w=7.422u l=7.422u ; rg1 low raises T by 76.6 fF
 xswpu3 pu3x tr3 vss vss sg13_hv_nmos w=1u l=0.45u ; Ron T well under the regeneration time
 xswpu3a pu3ya rg0b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
 xswpu3b pu3yb rg1b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
 * cell pd3
-xcspd3 pfb pd3x cap_cmim w=1.965u l=1.965u ; step goes as its square
-xcppd3 pd3x vss cap_cmim w=3.063u l=3.063u ; brings the cell total to T
+xcspd3 pfb pd3x cap_cmim w=2.040u l=2.040u ; step goes as its square
+xcppd3 pd3x vss cap_cmim w=3.014u l=3.014u ; brings the cell total to T
 xcbpd3a pd3x pd3ya cap_cmim w=6.351u l=6.351u ; rg0 low raises T by 54.9 fF
 xcbpd3b pd3x pd3yb cap_cmim w=7.422u l=7.422u ; rg1 low raises T by 76.6 fF
 xswpd3 pd3x tr3b vss vss sg13_hv_nmos w=1u l=0.45u ; Ron T well under the regeneration time
 xswpd3a pd3ya rg0b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
 xswpd3b pd3yb rg1b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
 * cell pu4
-xcspu4 ptap pu4x cap_cmim w=2.356u l=2.356u ; step goes as its square
-xcppu4 pu4x vss cap_cmim w=2.770u l=2.770u ; brings the cell total to T
+xcspu4 ptap pu4x cap_cmim w=2.450u l=2.450u ; step goes as its square
+xcppu4 pu4x vss cap_cmim w=2.687u l=2.687u ; brings the cell total to T
 xcbpu4a pu4x pu4ya cap_cmim w=6.351u l=6.351u ; rg0 low raises T by 54.9 fF
 xcbpu4b pu4x pu4yb cap_cmim w=7.422u l=7.422u ; rg1 low raises T by 76.6 fF
 xswpu4 pu4x tr4 vss vss sg13_hv_nmos w=1u l=0.45u ; Ron T well under the regeneration time
 xswpu4a pu4ya rg0b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
 xswpu4b pu4yb rg1b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
 * cell pd4
-xcspd4 pfb pd4x cap_cmim w=2.356u l=2.356u ; step goes as its square
-xcppd4 pd4x vss cap_cmim w=2.770u l=2.770u ; brings the cell total to T
+xcspd4 pfb pd4x cap_cmim w=2.450u l=2.450u ; step goes as its square
+xcppd4 pd4x vss cap_cmim w=2.687u l=2.687u ; brings the cell total to T
 xcbpd4a pd4x pd4ya cap_cmim w=6.351u l=6.351u ; rg0 low raises T by 54.9 fF
 xcbpd4b pd4x pd4yb cap_cmim w=7.422u l=7.422u ; rg1 low raises T by 76.6 fF
 xswpd4 pd4x tr4b vss vss sg13_hv_nmos w=1u l=0.45u ; Ron T well under the regeneration time
 xswpd4a pd4ya rg0b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
 xswpd4b pd4yb rg1b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
 * cell pu5
-xcspu5 ptap pu5x cap_cmim w=2.821u l=2.821u ; step goes as its square
-xcppu5 pu5x vss cap_cmim w=2.294u l=2.294u ; brings the cell total to T
+xcspu5 ptap pu5x cap_cmim w=2.930u l=2.930u ; step goes as its square
+xcppu5 pu5x vss cap_cmim w=2.153u l=2.153u ; brings the cell total to T
 xcbpu5a pu5x pu5ya cap_cmim w=6.351u l=6.351u ; rg0 low raises T by 54.9 fF
 xcbpu5b pu5x pu5yb cap_cmim w=7.421u l=7.421u ; rg1 low raises T by 76.6 fF
 xswpu5 pu5x tr5 vss vss sg13_hv_nmos w=1u l=0.45u ; Ron T well under the regeneration time
 xswpu5a pu5ya rg0b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
 xswpu5b pu5yb rg1b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
 * cell pd5
-xcspd5 pfb pd5x cap_cmim w=2.821u l=2.821u ; step goes as its square
-xcppd5 pd5x vss cap_cmim w=2.294u l=2.294u ; brings the cell total to T
+xcspd5 pfb pd5x cap_cmim w=2.930u l=2.930u ; step goes as its square
+xcppd5 pd5x vss cap_cmim w=2.153u l=2.153u ; brings the cell total to T
 xcbpd5a pd5x pd5ya cap_cmim w=6.351u l=6.351u ; rg0 low raises T by 54.9 fF
 xcbpd5b pd5x pd5yb cap_cmim w=7.421u l=7.421u ; rg1 low raises T by 76.6 fF
 xswpd5 pd5x tr5b vss vss sg13_hv_nmos w=1u l=0.45u ; Ron T well under the regeneration time
 xswpd5a pd5ya rg0b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
 xswpd5b pd5yb rg1b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
 * cell phu, half-LSB
-xcsphu ptap phux cap_cmim w=1.340u l=1.340u ; step goes as its square
-xcpphu phux vss cap_cmim w=5.832u l=5.832u ; half the bit 0 step on the trim bench
+xcsphu ptap phux cap_cmim w=1.390u l=1.390u ; step goes as its square
+xcpphu phux vss cap_cmim w=5.820u l=5.820u ; half the bit 0 step on the trim bench
 xcbphua phux phuya cap_cmim w=8.489u l=8.489u ; rg0 low, holds the step at half
 xcbphub phux phuyb cap_cmim w=9.961u l=9.961u ; rg1 low, holds the step at half
 xswphu phux hlu vss vss sg13_hv_nmos w=1u l=0.45u ; Ron T well under the regeneration time
 xswphua phuya rg0b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
 xswphub phuyb rg1b vss vss sg13_hv_nmos w=1u l=0.45u ; same as the trim switch
 * cell phd, half-LSB
-xcsphd pfb phdx cap_cmim w=1.340u l=1.340u ; step goes as its square
-xcpphd phdx vss cap_cmim w=5.832u l=5.832u ; half the bit 0 step on the trim bench
+xcsphd pfb phdx cap_cmim w=1.390u l=1.390u ; step goes as its square
+xcpphd phdx vss cap_cmim w=5.820u l=5.820u ; half the bit 0 step on the trim bench
 xcbphda phdx phdya cap_cmim w=8.489u l=8.489u ; rg0 low, holds the step at half
 xcbphdb phdx phdyb cap_cmim w=9.961u l=9.961u ; rg1 low, holds the step at half
 xswphd phdx hld vss vss sg13_hv_nmos w=1u l=0.45u ; Ron T well under the regeneration time
@@ -496,13 +498,13 @@ cwire_nhdyb nhdyb vss 8.41f
 cwire_pu0x pu0x vss 11.37f
 cwire_pu0ya pu0ya vss 7.37f
 cwire_pu0yb pu0yb vss 7.95f
-cwire_pd0x pd0x vss 11.37f
-cwire_pd0ya pd0ya vss 7.39f
+cwire_pd0x pd0x vss 11.38f
+cwire_pd0ya pd0ya vss 7.40f
 cwire_pd0yb pd0yb vss 7.97f
-cwire_pu1x pu1x vss 11.36f
+cwire_pu1x pu1x vss 11.37f
 cwire_pu1ya pu1ya vss 7.40f
 cwire_pu1yb pu1yb vss 7.93f
-cwire_pd1x pd1x vss 11.36f
+cwire_pd1x pd1x vss 11.37f
 cwire_pd1ya pd1ya vss 7.40f
 cwire_pd1yb pd1yb vss 7.93f
 cwire_pu2x pu2x vss 11.38f
@@ -523,16 +525,16 @@ cwire_pu4yb pu4yb vss 7.93f
 cwire_pd4x pd4x vss 11.41f
 cwire_pd4ya pd4ya vss 7.40f
 cwire_pd4yb pd4yb vss 7.93f
-cwire_pu5x pu5x vss 11.41f
+cwire_pu5x pu5x vss 11.40f
 cwire_pu5ya pu5ya vss 7.41f
 cwire_pu5yb pu5yb vss 7.93f
-cwire_pd5x pd5x vss 11.41f
+cwire_pd5x pd5x vss 11.40f
 cwire_pd5ya pd5ya vss 7.41f
 cwire_pd5yb pd5yb vss 7.93f
-cwire_phux phux vss 13.30f
+cwire_phux phux vss 13.31f
 cwire_phuya phuya vss 8.51f
 cwire_phuyb phuyb vss 9.37f
-cwire_phdx phdx vss 13.30f
+cwire_phdx phdx vss 13.31f
 cwire_phdya phdya vss 8.51f
 cwire_phdyb phdyb vss 9.37f
 

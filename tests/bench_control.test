@@ -166,6 +166,18 @@ test offset-flow-5 {a calibration that never hands over prints no residual} -bod
     dict exists $got residual_mv
 } -result 0
 
+# Trip points beyond the search's first window of 2 mV, above and below: the
+# search widens the end that did not move and still resolves 62.5 uV.
+test offset-flow-6 {a trip point above the first window is still measured} -body {
+    set got [offset_case wide_above {offset=5m}]
+    list [format %.1f [dict get $got residual_mv]] [format %.1f [dict get $got residual_ideal_mv]]
+} -result {5.0 5.8}
+
+test offset-flow-7 {a trip point below the first window is still measured} -body {
+    set got [offset_case wide_below {offset=-9m}]
+    list [format %.1f [dict get $got residual_mv]] [format %.1f [dict get $got residual_ideal_mv]]
+} -result {9.0 8.2}
+
 # Trip point 1.3 mV above the tap node at 3.0 V, moving 10 mV per volt of
 # VIN, so 6 mV between 3.0 V and 3.6 V.
 test vin-step-flow-1 {a trip point that rises with VIN} -body {
