@@ -9,8 +9,12 @@ let ok = 1
 let ramp = 100e-9
 let t_ceiling = wait_cal + 2 * wait_100u + tail_after + tail_events * wait_1m + 10e-6
 
-* Calibration
-.include step.inc
+* Calibration. The regulate decks take the harness's step control at every
+* corner: counted on whole decks, the three at ff_cold finished on it with
+* KLU on the present netlist, so the tighter ff_cold rule of step.inc, which
+* the other whole-circuit decks keep, is not taken here (design notes,
+* Regulate decks at ff_cold on the harness's setting).
+echo "step control: gear, reltol 1e-3, trtol 0.25"
 stop when v(xana.xsense.regen_h) > $&vin_half
 stop when time > $&wait_cal
 tran 10n $&t_ceiling

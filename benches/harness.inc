@@ -7,9 +7,11 @@
 * counted runs are in the design notes (Whole circuit).
 .option reltol=1e-3 trtol=0.25
 
-* Fast process at 3.6 V (ff_cold) stops at that setting; step.inc, included
-* by each control section before its transient, sets reltol 1e-4 and
-* trtol 1 there (design notes, Stops at ff_cold after the handover).
+* Fast process at 3.6 V (ff_cold) once stopped at that setting; step.inc,
+* included by the offset, safety, late_vin and VIN step control sections
+* before their transients, sets reltol 1e-4 and trtol 1 there (design notes,
+* Stops at ff_cold after the handover). The regulate decks finished at
+* ff_cold on the setting above and take it there too (follow.inc).
 .csparam fast_high={vdd > 3.5 && vddl > 1.3 ? 1 : 0}
 
 * Timing defaults; a deck's own later .param lines win

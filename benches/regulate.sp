@@ -29,16 +29,12 @@ Armquant regulate: calibration, 100 uA until the second charge event, step to 1 
 .csparam tail_events={tail_events}
 .csparam load_step={load_step}
 
-* Linear solver by corner and code. Counted on whole decks, KLU finished
-* every regulate deck at tt, ss_hot and ff_cold and the ss_cold decks at
-* codes 1 and 14 17 % to 25 % faster than Sparse, but stopped the ss_cold
-* code-7 deck in calibration and, with the latch clocks through their rppd,
-* the ff_cold code-7 deck at 7.0 us, where Sparse finishes both (design
-* notes, KLU counted on whole decks; A stop at ff_cold on the rppd-limited
-* latch clocks; KLU at the slow corners). So code 7 keeps Sparse at the two
-* cold corners, which the control section tells by the temperature that
-* the corner sets, and every other deck takes KLU, set before the first
-* analysis builds the matrix.
+* KLU solves every regulate deck. Counted on whole decks it ran them 17 %
+* to 25 % faster than Sparse, and on the present netlist it finished all
+* twelve, the code-7 decks at ss_cold and ff_cold among them, where it had
+* stopped on earlier netlists (design notes, KLU counted on whole decks;
+* Regulate decks at ff_cold on the harness's setting). It is set before the first analysis
+* builds the matrix.
 
 * Analog top
 xana vref vout vin vins vddl 0 clk tap0 tap1 tap2 tap3 trim0 trim1 trim2 trim3 trim4 trim5
@@ -65,18 +61,8 @@ iload vout 0 pwl(0 0 1 0)
 .control
 set wr_singlescale
 set wr_vecnames
-let cold = 0
-if $?temp
-  if $temp < 0
-    let cold = 1
-  end
-end
-if (cold > 0.5) & (code > 6.5) & (code < 7.5)
-  echo "linear solver: Sparse"
-else
-  option klu
-  echo "linear solver: KLU"
-end
+option klu
+echo "linear solver: KLU"
 .include follow.inc
 .endc
 .end

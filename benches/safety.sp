@@ -29,6 +29,8 @@ iload vout 0 pwl(0 100u 22u 100u 22.1u 1m)
 .control
 set wr_singlescale
 set wr_vecnames
+option klu
+echo "linear solver: KLU"
 .include step.inc
 run
 wrdata safety.dat v(vout) v(xana.fire)
