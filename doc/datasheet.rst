@@ -80,7 +80,14 @@ Performance
 
 Every figure names its corner, its source and the run that made it. CI is
 the clean-clone CI run of commit 2b0f781, in which every configuration
-ended signed off or open only on the pending list (README, Results).
+ended signed off or open only on the pending list (README, Results). The
+regulation rows (code 7 at 100 uA and codes 1 and 14 at 100 uA and 1 mA,
+with VIN current and recovery) and the clock-stop row are from the
+clean-clone CI run of commit a139ccb, which ran every regulate deck on KLU,
+at ff_cold on the harness's step control, and the safety decks on KLU
+(README, Simulation cost); every one of those figures equals that of
+2b0f781 to the digits given, except the 1 mA error and the ripple at
+ff_cold, code 14.
 Extracted figures come from the
 drawn comparator core's extraction inside the whole circuit, schematic
 figures from the hand-written netlists with wire estimates, and RTL
@@ -108,12 +115,12 @@ figures from the controller in Icarus. Noise figures are estimates from
      - extracted
    * - Cycle-averaged error, 1 mA, codes 1 and 14, averaged over whole limit cycles (error_1m)
      - at most 5 mV (stretch 3 mV)
-     - 0.11 mV (tt, code 1) to 1.70 mV (ff_cold, code 14)
+     - 0.11 mV (tt, code 1) to 1.57 mV (ff_cold, code 14)
      - CI
      - extracted
    * - Ripple at 1 mA, codes 1 and 14
      - at most 7 mV
-     - 0.97 mV (ss_hot, code 14) to 4.58 mV (ff_cold, code 14)
+     - 0.97 mV (ss_hot, code 14) to 4.38 mV (ff_cold, code 14)
      - CI
      - extracted
    * - Recovery after the step to 1 mA, codes 1 and 14

@@ -868,6 +868,49 @@ KLU at the slow corners
    clean-clone CI run of commit e33328a, whose pace was about 1.15 times
    faster (README, Simulation cost), with the same figures to 0.01 mV.
 
+Regulate decks at ff_cold on the harness's setting
+   The three regulate decks at ff_cold ran at reltol 1e-4 and trtol 1, the
+   rule of step.inc at that corner, since the harness's setting (reltol
+   1e-3, trtol 0.25) had stopped them in calibration on the netlist of
+   commit 877b087 (Stops at ff_cold after the handover), and the code-7
+   decks at ss_cold and ff_cold kept Sparse where KLU had stopped them on
+   earlier netlists. On the present netlist each of these decks was run
+   whole at the harness's setting with KLU: signoff sim of regulate at
+   ff_cold with three jobs and of regulate at ss_cold, code 7, with one,
+   side by side, and later of safety at tt with two jobs, five to seven
+   ngspice runs on the eight cores. Minutes run from a run's command file
+   to its last output file:
+
+   ==================  =======  ==================================  ==================
+   Deck                Minutes  Figures                             Same deck in the CI
+                                                                    run of 2b0f781
+   ==================  =======  ==================================  ==================
+   regulate, ff_cold,  62.2     1.44 mV at 100 uA, 0.75 mV at       71.0 min, 1.44 mV
+   code 1                       1 mA, 3.00 mV ripple
+   regulate, ff_cold,  43.9     1.44 mV at 100 uA                   48.5 min, 1.44 mV
+   code 7
+   regulate, ff_cold,  67.4     2.23 mV at 100 uA, 1.57 mV at       75.1 min, 2.23 mV,
+   code 14                      1 mA, 4.38 mV ripple                1.70 mV, 4.58 mV
+   regulate, ss_cold,  32.9     0.53 mV at 100 uA                   28.7 min (Sparse),
+   code 7                                                           0.53 mV
+   safety, case 1      20.3     0 quanta                            25.8 min (Sparse)
+   safety, case 2      20.7     0 quanta                            26.8 min (Sparse)
+   ==================  =======  ==================================  ==================
+
+   All six finished, with recovery 0 us at codes 1 and 14. The CI run's
+   first 27 minutes ran eleven runs on the eight cores, and the unchanged
+   tt code-14 regulate deck, run beside this count, took 44.6 minutes
+   against 42.7 in that CI run, so this count ran at that run's pace or
+   slower. The 100 uA figures agree with the tighter setting's within
+   0.01 mV; at code 14 the 1 mA error and ripple read 0.13 mV and 0.20 mV
+   lower. The regulate deck now takes KLU at every corner and code and the
+   harness's setting at ff_cold too (follow.inc prints it in place of
+   step.inc), and the safety decks take KLU. The offset, late_vin and VIN
+   step decks keep step.inc's ff_cold rule: the sign-off runs them at tt,
+   and none of them has been counted at ff_cold on this netlist. One finished
+   run a deck shows that the deck finishes, as the CI runs count it again;
+   it proves nothing for a changed netlist.
+
 Kick bench step
    The kick bench ran both its transients at a 0.1 ns step, about 5 CPU
    minutes a run and 40 for its eight runs in the clean-clone CI run of

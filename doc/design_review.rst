@@ -300,12 +300,15 @@ has not been made yet, the entry says so and the item stands in
        corner, not two regulate runs alone. Most recorded ff_cold regulate
        runs stopped at the landed setting.
      - high
-     - Every whole-circuit deck at the fast corner at 3.6 V runs at reltol
-       1e-4 and trtol 1, set by the harness and printed with its figures,
+     - The offset, safety, late_vin and VIN step decks at the fast corner
+       at 3.6 V run at reltol 1e-4 and trtol 1. The three regulate decks
+       there run at the harness's setting, on which each finished whole on
+       the present netlist. Every deck prints its setting with its figures,
        and each time guard is at least 1.5 times its bench's longest
        measured run.
      - the counted ff_cold runs in the design notes (Stops at ff_cold after
-       the handover) and the CI's regulate runs at ff_cold
+       the handover; Regulate decks at ff_cold on the harness's setting) and
+       the CI's regulate runs at ff_cold
    * - R31
      - A circuit fault that must move a model figure, written as a fault on
        a model row, reruns the model bench and its whole-circuit runs at four

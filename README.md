@@ -88,7 +88,7 @@ The project needs the `signoff` command, ngspice 45 with the IHP SG13G2 kit unde
 
 ## Simulation cost
 
-The whole circuit holds 520 transistors, all PSP models, and ngspice spends most of its time evaluating them. Every whole-circuit deck (regulate, offset, safety, late_vin and the VIN step bench) runs with gear. `benches/harness.inc` sets reltol 1e-3 and trtol 0.25, and `benches/step.inc`, which each deck's control section includes before its transient, sets reltol 1e-4 and trtol 1 at ff_cold, the one corner with VIN above 3.5 V and VDDL above 1.3 V. Each deck prints its setting beside its figures. At ff_cold the first setting stopped with 'timestep too small' in calibration at codes 1 and 14, and the second finished every ff_cold regulate run counted with it, at about twice the cost (design notes, Stops at ff_cold after the handover, which lists each counted run). Looser settings stop elsewhere too (design notes, Whole circuit). One offset sample at tt stopped at the first setting on the netlists before commit bc43ea8 and finishes on the present one (Results). The offset and late_vin decks solve with KLU, which ran them about 15 % and 26 % faster when counted on whole decks. The regulate deck takes KLU in every deck but code 7 at the two cold corners, which it tells by the temperature that the corner sets: with KLU the ss_cold code-7 deck stopped in calibration, and the ff_cold code-7 deck stopped at 7.0 us once the latch clocks ran through their rppd (design notes, A stop at ff_cold on the rppd-limited latch clocks). KLU finished the other ten decks wherever they were counted on whole decks, 17 % to 25 % faster than Sparse on the netlist of commit 8f3cac9 (design notes, KLU counted on whole decks; KLU at the slow corners). The safety and VIN step decks keep Sparse; the safety decks ran slower with KLU. Each deck prints its solver beside its figures (design notes, KLU counted on whole decks; KLU in the regulate decks at tt and ff_cold).
+The whole circuit holds 520 transistors, all PSP models, and ngspice spends most of its time evaluating them. Every whole-circuit deck (regulate, offset, safety, late_vin and the VIN step bench) runs with gear. `benches/harness.inc` sets reltol 1e-3 and trtol 0.25. `benches/step.inc`, which the offset, safety, late_vin and VIN step control sections include before their transients, sets reltol 1e-4 and trtol 1 at ff_cold, the one corner with VIN above 3.5 V and VDDL above 1.3 V, where the first setting once stopped the regulate decks in calibration (design notes, Stops at ff_cold after the handover); the sign-off runs those four decks at tt only. The regulate decks take the first setting at every corner: on the present netlist the three at ff_cold finished on it, with their 100 uA figures within 0.01 mV of the tighter setting's (design notes, Regulate decks at ff_cold on the harness's setting). Looser settings stop elsewhere too (design notes, Whole circuit). One offset sample at tt stopped at the first setting on the netlists before commit bc43ea8 and finishes on the present one (Results). Every whole-circuit deck of the sign-off solves with KLU, which ran the regulate, offset and late_vin decks 15 % to 26 % faster than Sparse where both were counted on whole decks; on the present netlist it finished every regulate deck, the code-7 decks at ss_cold and ff_cold among them, where it had stopped on earlier netlists, and the safety decks, which had run slower on it before (design notes, KLU counted on whole decks; KLU at the slow corners; Regulate decks at ff_cold on the harness's setting). The VIN step deck keeps Sparse. Each deck prints its step control and its solver beside its figures.
 
 The ledger is from the clean-clone CI run of commit 2b0f781: `bash .ci/run` in a clean clone with an empty HOME on this 8-core machine, nothing else running, started on 2026-12-26 at 20:33. It took 6734 s, 112.2 minutes, and `make check` passed. Each run's minutes are the time from its command file to its last output file; every run is one single-threaded ngspice, but until minute 30 more than eight runs shared the eight cores (eight regulate runs, the three sequencing runs, which ended at minutes 26 to 30, and the drawn core's configuration in the first minutes), so the runs of that time took longer than their CPU time. `doc/ci_ledger.txt` holds every run's start and end in minutes from the start of `.ci/run`, written by `tclsh scripts/ledger.tcl` from that clone's run folders.
 
@@ -115,3 +115,5 @@ The same sign-off ran faster on 2026-12-25. The clean-clone CI run of commit f1c
 - `doc/design_review.rst`: the findings of the plan's review and the test or run that covers each.
 - `doc/design_notes.rst`: design failures met on the way, with cause and fix.
 - References, cited by title: "Low Power Reference Voltages for Stepwise Display Drivers" (Saas, Schwarzenbeck and Nossek), Section III, for the clocked voltage sense amplifier, its complementary twin and the dummy loads; "Circuit Techniques for Low-Power Data Drivers of TFT-LCDs" (Choi and Kwon), Section II, for stepwise charging from tank capacitors.
+
+The commits that these documents name as efa3c98, bc43ea8, 4d434e2, 3bdfaf1, 944d2ff, e33328a, 48527fa, 2b0f781 and b85c076 were made in a copy whose history was not kept. The runs named by them were made on those commits' trees, and all of their changes are in commit 417bcb3.
