@@ -713,6 +713,18 @@ CI time over 100 minutes
    handover, reset included) and the 100 uA limit cycle, 30 us to 41 us at
    ff_cold.
 
+   The regulate decks at ff_cold on the harness's setting and KLU in every
+   regulate and safety deck (Regulate decks at ff_cold on the harness's
+   setting) would take about 65 minutes out of the run of commit 2b0f781,
+   estimated from the decks left as they were. The clean-clone CI run of
+   commit a139ccb, which holds them, passed `make check` with the same
+   figures but for the 1 mA error and ripple at ff_cold, code 14, but it ran
+   on the morning of 2026-12-27, when the unchanged decks took 1.34 to 1.49
+   times as long as in the run of 2b0f781 in its first 105 minutes and
+   about 1.85 times as long later, and it took 167.2 minutes (README,
+   Simulation cost). The sign-off's time on this machine follows its pace
+   more than any cut made so far.
+
 Pending rows that signoff refuses
    The clean-clone CI run of commit e33328a ended SIGNOFF FAIL with every
    figure within its limit. signoff refuses a pending row under which

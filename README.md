@@ -22,7 +22,7 @@ Armquant is a clocked, bias-free, digitally regulated rail for IHP SG13G2. It ho
 
 The comparator core is simulated as extracted from its drawn layout in every row that holds it (source extracted). The other blocks are hand-written transistor netlists with wire estimates on every net (source schematic). The real-number model of the loop (`model/`) and the controller's self-checking bench around it are built; the model's bench, which gives the model each corner's block sweeps and compares it with the transistors, is built (`make model-bench` under signoff) but out of the sign-off until the CI time holds it. The datasheet (`doc/datasheet.rst`, Performance) holds the table of every row with its figure, corner, source and the run that made it, and its curves.
 
-The figures are from the clean-clone CI run of commit 2b0f781 recorded under Simulation cost, read from its run folders and its reports. Every row of the specification and of the project that it ran met its limit: all twelve regulate runs finished (the three at ff_cold with that corner's tighter step rule), all 24 offset runs finished and met the offset and calibration-length rows, mismatch sample 12 at code 14 among them (0.55 mV after 38 cycles), and the trim, evaluation, quantum, kick, noise, phase, ladder, level-shifter, logic, flow and sequencing rows and the four planted faults passed. The sequencing configuration and the drawn core's own ended SIGNOFF PASS, and the models configuration SIGNOFF OPEN, failing only on the pending list's model_error and model_agreement, so `make check` passed. That run took 112.2 minutes, more than the 100 that a measured run may take (Simulation cost). The logic bench's and the flow's figures are from that run too. The offset bench's mismatch samples are other circuits than the trim bench's samples of the same number, since ngspice draws mismatch in netlist order (design notes, Mismatch draws follow the netlist).
+The figures are from the clean-clone CI run of commit 2b0f781, read from its run folders and its reports, and the regulation and clock-stop figures from the clean-clone CI run of commit a139ccb recorded under Simulation cost, which gave every other figure of that run again and changed only the 1 mA error and ripple at ff_cold, code 14 (1.57 mV and 4.38 mV against 1.70 mV and 4.58 mV). Every row of the specification and of the project that it ran met its limit: all twelve regulate runs finished (the three at ff_cold with that corner's tighter step rule), all 24 offset runs finished and met the offset and calibration-length rows, mismatch sample 12 at code 14 among them (0.55 mV after 38 cycles), and the trim, evaluation, quantum, kick, noise, phase, ladder, level-shifter, logic, flow and sequencing rows and the four planted faults passed. The sequencing configuration and the drawn core's own ended SIGNOFF PASS, and the models configuration SIGNOFF OPEN, failing only on the pending list's model_error and model_agreement, so `make check` passed. The run of 2b0f781 took 112.2 minutes and that of a139ccb 167.2, both more than the 100 that a measured run may take (Simulation cost). The logic bench's and the flow's figures are from that run too. The offset bench's mismatch samples are other circuits than the trim bench's samples of the same number, since ngspice draws mismatch in netlist order (design notes, Mismatch draws follow the netlist).
 
 `make crossings` runs each block's shortest bench at four corners beyond the sign-off set: ss_cold, ff_hot_3v0 (ff, 105 C, VIN 3.0 V, VDDL 1.08 V, fast passives), ss_mos_bcs_rc (slow transistors with fast passives) and ff_mos_wcs_rc (fast transistors with slow passives). It ran once, on 2026-12-24, on the netlist of commit 49460a9, with the schematic core and the level shifters of that commit. Every row met at every crossing, and no run stopped: quantum 1.05 mV to 2.44 mV, evaluation at most 1.44 ns, centre-code trip point within 0.18 mV, reset pulse 11.6 ns to 15.5 ns, armed flag cleared after 0.67 us to 1.05 us, dshift at most 1.24 ns, both level shifters low at power-up, tap settling 2.25 us to 2.75 us from code 1 to 14 and 3.75 us to 5.25 us from code 1 to 8. It has not been run again since the drawn core, the six-transistor level shifters and code 14's range 2 came in, so these figures are of that earlier netlist. The earlier run of these benches, before the 5 kOhm ladder units and the ladder bench's wire estimates, missed the mid-scale settling and stopped once (design notes, Crossing corners).
 
@@ -90,20 +90,18 @@ The project needs the `signoff` command, ngspice 45 with the IHP SG13G2 kit unde
 
 The whole circuit holds 520 transistors, all PSP models, and ngspice spends most of its time evaluating them. Every whole-circuit deck (regulate, offset, safety, late_vin and the VIN step bench) runs with gear. `benches/harness.inc` sets reltol 1e-3 and trtol 0.25. `benches/step.inc`, which the offset, safety, late_vin and VIN step control sections include before their transients, sets reltol 1e-4 and trtol 1 at ff_cold, the one corner with VIN above 3.5 V and VDDL above 1.3 V, where the first setting once stopped the regulate decks in calibration (design notes, Stops at ff_cold after the handover); the sign-off runs those four decks at tt only. The regulate decks take the first setting at every corner: on the present netlist the three at ff_cold finished on it, with their 100 uA figures within 0.01 mV of the tighter setting's (design notes, Regulate decks at ff_cold on the harness's setting). Looser settings stop elsewhere too (design notes, Whole circuit). One offset sample at tt stopped at the first setting on the netlists before commit bc43ea8 and finishes on the present one (Results). Every whole-circuit deck of the sign-off solves with KLU, which ran the regulate, offset and late_vin decks 15 % to 26 % faster than Sparse where both were counted on whole decks; on the present netlist it finished every regulate deck, the code-7 decks at ss_cold and ff_cold among them, where it had stopped on earlier netlists, and the safety decks, which had run slower on it before (design notes, KLU counted on whole decks; KLU at the slow corners; Regulate decks at ff_cold on the harness's setting). The VIN step deck keeps Sparse. Each deck prints its step control and its solver beside its figures.
 
-The ledger is from the clean-clone CI run of commit 2b0f781: `bash .ci/run` in a clean clone with an empty HOME on this 8-core machine, nothing else running, started on 2026-12-26 at 20:33. It took 6734 s, 112.2 minutes, and `make check` passed. Each run's minutes are the time from its command file to its last output file; every run is one single-threaded ngspice, but until minute 30 more than eight runs shared the eight cores (eight regulate runs, the three sequencing runs, which ended at minutes 26 to 30, and the drawn core's configuration in the first minutes), so the runs of that time took longer than their CPU time. `doc/ci_ledger.txt` holds every run's start and end in minutes from the start of `.ci/run`, written by `tclsh scripts/ledger.tcl` from that clone's run folders.
+The ledger is from the clean-clone CI run of commit a139ccb: `bash .ci/run` in a clean clone with an empty HOME on this 8-core machine, nothing else running, started on 2026-12-27 at 04:08. It took 10034 s, 167.2 minutes, and `make check` passed: the models configuration ended SIGNOFF OPEN, failing only on the pending list's model_error and model_agreement, and the sequencing and drawn-core configurations SIGNOFF PASS. Each run's minutes are the time from its command file to its last output file; every run is one single-threaded ngspice, but until minute 40 more than eight runs shared the eight cores (eight regulate runs, the three sequencing runs, which ended at minutes 29 and 40, and the drawn core's configuration in the first minutes), so the runs of that time took longer than their CPU time. `doc/ci_ledger.txt` holds every run's start and end in minutes from the start of `.ci/run`, written by `tclsh scripts/ledger.tcl` from that clone's run folders.
 
 | Bench | Runs | Minutes, sum | Longest run, minutes | First start, minute | Last end, minute |
 |---|---|---|---|---|---|
-| regulate, codes 1, 7 and 14 at four corners (KLU but for code 7 at ss_cold and ff_cold) | 12 | 527.8 | 75.1 (ff_cold, code 14) | 0.3 | 91.3 |
-| offset, 12 samples at codes 1 and 14, tt (KLU) | 24 | 214.3 | 12.1 | 47.7 | 96.1 |
-| trim, codes 1, 7, 8, 14 at four corners and 24 samples | 40 | 86.9 | 6.4 | 90.4 | 105.5 |
-| safety (2) and late_vin (1), tt, sequencing configuration | 3 | 82.2 | 29.6 (late_vin) | 0.3 | 30.0 |
-| the other benches, the flow and the planted faults | 95 | 58.3 | 3.6 | 0.3 | 112.2 |
-| all runs | 174 | 969.5 | | | 112.2 |
+| regulate, codes 1, 7 and 14 at four corners (KLU) | 12 | 660.7 | 82.5 (ff_cold, code 14) | 0.4 | 105.8 |
+| offset, 12 samples at codes 1 and 14, tt (KLU) | 24 | 395.5 | 18.6 | 63.9 | 138.2 |
+| trim, codes 1, 7, 8, 14 at four corners and 24 samples | 40 | 166.8 | 12.9 | 125.7 | 156.3 |
+| safety (2) and late_vin (1), tt, sequencing configuration (KLU) | 3 | 96.8 | 40.1 (late_vin) | 0.4 | 40.4 |
+| the other benches, the flow and the planted faults | 95 | 98.4 | 7.0 | 0.4 | 167.2 |
+| all runs | 174 | 1419.0 | | | 167.2 |
 
-The 969.5 minutes are 121 on the eight cores by themselves, more than the run's length since the first 30 minutes overran the cores; the rows had all ended by minute 110.2, and the drawn core rebuilt for the planted fault and its evaluation runs took the last 2.0 minutes.
-
-That evening the machine ran slower than in the clean-clone CI run of commit e33328a that afternoon (107.9 minutes). The decks that this commit left as they were took 1.09 to 1.22 times as long, 1.15 in the median: the tt regulate decks at codes 1, 7 and 14 47.4, 24.9 and 42.7 minutes against 41.2, 21.4 and 39.1, the ff_cold decks 71.0, 48.5 and 75.1 against 62.1, 40.9 and 66.9, the ss_cold code-7 deck 28.7 against 23.6 and the ladder's four runs 13.6 against 11.6, while the trim bench's forty took 86.9 against 85.9. What this commit changed took less: the evaluate bench 11.1 minutes against 16.5 over the same 18 runs, the level shifter bench 3.4 against 8.9, the kick bench 15.5 against 16.2 and the faults 2.2 against 3.2, and the offset runs, three search cycles shorter, 214.3 against 187.8 at the slower pace. At the afternoon's pace the run would have taken about 112.2 / 1.15, 98 minutes; that is an estimate from the unchanged decks, not a measurement. A second clean-clone CI run, of commit b85c076 (documents only changed), passed `make check` later that night with the same figures in 7260 s (121.0 minutes, 1026.7 CPU minutes), its offset runs taking 271.0 minutes against 214.3. So the sign-off does not hold 100 minutes on this machine at its slower pace, and about 100 CPU minutes more must come out of the runs for it to do so.
+That morning the machine ran far slower than in the clean-clone CI run of commit 2b0f781 the evening before, which took 112.2 minutes (969.5 minutes summed over its runs) and passed `make check` with the same figures but for the ff_cold ones named below. The decks that commit a139ccb left as they were took 1.34 to 1.49 times as long in its first 105 minutes (the eight regulate decks at tt, ss_hot and ss_cold other than code 7 at ss_cold, 1.39 in the median, and the late supply case 1.35), and about 1.85 times as long later (the 24 offset runs 395.5 minutes against 214.3, the trim bench's forty 166.8 against 86.9). Against that pace the decks that it changed took less: the three regulate decks at ff_cold 75.4, 46.1 and 82.5 minutes against 71.0, 48.5 and 75.1, 0.68 to 0.79 times the unchanged decks' factor, the ss_cold code-7 deck 33.6 against 28.7 and the safety decks 28.2 and 28.5 against 25.8 and 26.8. At the pace of the run of commit 2b0f781 these changes would take about 65 of its 969.5 minutes out, about 105 minutes for the run; that is an estimate from the unchanged decks, not a measurement. So the sign-off does not hold 100 minutes on this machine at either pace. The regulate runs are 47 % of the sum and the offset runs 28 %, and most of each run is calibration (40 to 43 cycles from the start of a regulate or offset run to the handover) and the 100 uA limit cycle, 30 us to 41.5 us at ff_cold.
 
 The regulate bench runs with a 205-minute guard on each run against a hang, offset with 30, safety with 45 and late_vin with 56, each at least 1.5 times the longest run of its bench seen so far.
 
