@@ -103,7 +103,7 @@ The ledger is from the clean-clone CI run of commit a139ccb: `bash .ci/run` in a
 
 That morning the machine ran far slower than in the clean-clone CI run of commit 2b0f781 the evening before, which took 112.2 minutes (969.5 minutes summed over its runs) and passed `make check` with the same figures but for the ff_cold ones named below. The decks that commit a139ccb left as they were took 1.34 to 1.49 times as long in its first 105 minutes (the eight regulate decks at tt, ss_hot and ss_cold other than code 7 at ss_cold, 1.39 in the median, and the late supply case 1.35), and about 1.85 times as long later (the 24 offset runs 395.5 minutes against 214.3, the trim bench's forty 166.8 against 86.9). Against that pace the decks that it changed took less: the three regulate decks at ff_cold 75.4, 46.1 and 82.5 minutes against 71.0, 48.5 and 75.1, 0.68 to 0.79 times the unchanged decks' factor, the ss_cold code-7 deck 33.6 against 28.7 and the safety decks 28.2 and 28.5 against 25.8 and 26.8. At the pace of the run of commit 2b0f781 these changes would take about 65 of its 969.5 minutes out, about 105 minutes for the run; that is an estimate from the unchanged decks, not a measurement. So the sign-off does not hold 100 minutes on this machine at either pace. The regulate runs are 47 % of the sum and the offset runs 28 %, and most of each run is calibration (40 to 43 cycles from the start of a regulate or offset run to the handover) and the 100 uA limit cycle, 30 us to 41.5 us at ff_cold.
 
-The regulate bench runs with a 205-minute guard on each run against a hang, offset with 30, safety with 45 and late_vin with 56, each at least 1.5 times the longest run of its bench seen so far.
+The regulate bench runs with a 205-minute guard on each run against a hang, offset with 30, safety with 45 and late_vin with 61, each at least 1.5 times the longest run of its bench seen so far (the late supply case took 40.1 minutes and an offset run 18.6 in the clean-clone CI run of commit a139ccb).
 
 The same sign-off ran faster on 2026-12-25. The clean-clone CI run of commit f1ce352 took 4270 s (71.2 minutes, 544 CPU minutes, the longest run 41.2 minutes at ff_cold, code 14), and the one of commit eef844d, with the model's bench, 6378 s (106.3 minutes, 804.7 CPU minutes, of which the model's four runs took 109.4), after which the model's bench was taken out of the sign-off again. The savings that brought the regulation rows into the CI time at that pace are these. Calibration went from 57 to 39 cycles, the code-7 regulate runs end after the 100 uA window, the regulate preset sits just above the highest trip point about the ladder tap, the trim bench searches range 3 once and its mismatch samples only the centre code, the 23 level shifters have six transistors each (the whole circuit went from 592 to 520 transistors), and the safety cases stop the clock 6 us sooner. The cheaper step controls that we tried, and why each was dropped, are in the design notes (Cheaper time steps tried), and KLU's count on every whole-circuit deck is in the design notes too (KLU counted on whole decks).
 
