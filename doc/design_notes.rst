@@ -725,6 +725,36 @@ CI time over 100 minutes
    Simulation cost). The sign-off's time on this machine follows its pace
    more than any cut made so far.
 
+   We then looked for a setting that leaves the figures alone and costs
+   less, on the first 6 us of the tt code-7 regulate deck of the
+   clean-clone CI run of commit a139ccb (four reset and eight calibration
+   cycles), counted with ``rusage``, two or three runs sharing the cores.
+   As run, the slice takes 6324 accepted and 2492 rejected time points
+   and 29554 Newton iterations. A calibration cycle holds about 600 time
+   points, 535 of them within 22 ns after the CLK rising edge or 16 ns
+   after the falling edge, and a reset cycle about 440. With the latch
+   clocks' rppd replaced by 1 mOhm it took 6359 and 2533 points and 162.9 s
+   against 158.8 s, so the edge that the trim was mended with costs
+   nothing here.
+   vntol 1e-5 and 1e-4 took 1 % and 2 % of the iterations out and no time;
+   itl4 20 and 40 gave the same counts to the point, so every rejected
+   point is a truncation-error rejection and none a Newton failure. The
+   heap on 2 MB pages (``GLIBC_TUNABLES=glibc.malloc.hugetlb=1``) ran eight
+   copies side by side in 210 s against 208 s in the mean. None of these
+   is taken.
+
+   The eight offset runs at code 1, samples 1 to 8, of that CI run, run
+   again from its run folders side by side at 09:32 the same day, gave the
+   same figures to the last digit in 15.4 to 17.9 minutes, as in that
+   run, against 9.5 to 12.1 in the run of commit 2b0f781 and 7.7 to 8.6 in
+   that of commit eef844d. The clean-clone CI run of commit 2b46d77, which
+   followed, passed `make check` with every figure of the run of a139ccb in
+   177.1 minutes, and its regulate and offset runs, which the locked rows
+   set, summed to 1120.5 minutes, 140 minutes on the eight cores by
+   themselves (README, Simulation cost). At that pace no cut of the other
+   benches brings the sign-off to 100 minutes; only a cheaper whole-circuit
+   run can.
+
 Pending rows that signoff refuses
    The clean-clone CI run of commit e33328a ended SIGNOFF FAIL with every
    figure within its limit. signoff refuses a pending row under which
