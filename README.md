@@ -22,7 +22,7 @@ Armquant is a clocked, bias-free, digitally regulated rail for IHP SG13G2. It ho
 
 The comparator core is simulated as extracted from its drawn layout in every row that holds it (source extracted). The other blocks are hand-written transistor netlists with wire estimates on every net (source schematic). The real-number model of the loop (`model/`) and the controller's self-checking bench around it are built; the model's bench, which gives the model each corner's block sweeps and compares it with the transistors, is built (`make model-bench` under signoff) but out of the sign-off until the CI time holds it. The datasheet (`doc/datasheet.rst`, Performance) holds the table of every row with its figure, corner, source and the run that made it, and its curves.
 
-The figures are from the clean-clone CI run of commit 2b0f781, read from its run folders and its reports, and the regulation and clock-stop figures from the clean-clone CI run of commit a139ccb recorded under Simulation cost, which gave every other figure of that run again and changed only the 1 mA error and ripple at ff_cold, code 14 (1.57 mV and 4.38 mV against 1.70 mV and 4.58 mV). Every row of the specification and of the project that it ran met its limit: all twelve regulate runs finished (the three at ff_cold with that corner's tighter step rule), all 24 offset runs finished and met the offset and calibration-length rows, mismatch sample 12 at code 14 among them (0.55 mV after 38 cycles), and the trim, evaluation, quantum, kick, noise, phase, ladder, level-shifter, logic, flow and sequencing rows and the four planted faults passed. The sequencing configuration and the drawn core's own ended SIGNOFF PASS, and the models configuration SIGNOFF OPEN, failing only on the pending list's model_error and model_agreement, so `make check` passed. The clean-clone CI run of commit 2b46d77, with the same circuits and benches as a139ccb, passed `make check` again with every figure of that run. The run of 2b0f781 took 112.2 minutes, that of a139ccb 167.2 and that of 2b46d77 177.1, all more than the 100 that a measured run may take (Simulation cost). The logic bench's and the flow's figures are from that run too. The offset bench's mismatch samples are other circuits than the trim bench's samples of the same number, since ngspice draws mismatch in netlist order (design notes, Mismatch draws follow the netlist).
+The figures are from the clean-clone CI run of commit 2b0f781, read from its run folders and its reports, and the regulation and clock-stop figures from the clean-clone CI run of commit a139ccb recorded under Simulation cost, which gave every other figure of that run again and changed only the 1 mA error and ripple at ff_cold, code 14 (1.57 mV and 4.38 mV against 1.70 mV and 4.58 mV). Every row of the specification and of the project that it ran met its limit: all twelve regulate runs finished (the three at ff_cold with that corner's tighter step rule), all 24 offset runs finished and met the offset and calibration-length rows, mismatch sample 12 at code 14 among them (0.55 mV after 38 cycles), and the trim, evaluation, quantum, kick, noise, phase, ladder, level-shifter, logic, flow and sequencing rows and the four planted faults passed. The sequencing configuration and the drawn core's own ended SIGNOFF PASS, and the models configuration SIGNOFF OPEN, failing only on the pending list's model_error and model_agreement, so `make check` passed. The clean-clone CI run of commit 2b46d77, with the same circuits and benches as a139ccb, passed `make check` again with every figure of that run. The run of 2b0f781 took 112.2 minutes, that of a139ccb 167.2 and that of 2b46d77 177.1, all more than the 100 that a measured run may take (Simulation cost). The logic bench's and the flow's figures are from the run of 2b0f781 too. The offset bench's mismatch samples are other circuits than the trim bench's samples of the same number, since ngspice draws mismatch in netlist order (design notes, Mismatch draws follow the netlist).
 
 `make crossings` runs each block's shortest bench at four corners beyond the sign-off set: ss_cold, ff_hot_3v0 (ff, 105 C, VIN 3.0 V, VDDL 1.08 V, fast passives), ss_mos_bcs_rc (slow transistors with fast passives) and ff_mos_wcs_rc (fast transistors with slow passives). It ran once, on 2026-12-24, on the netlist of commit 49460a9, with the schematic core and the level shifters of that commit. Every row met at every crossing, and no run stopped: quantum 1.05 mV to 2.44 mV, evaluation at most 1.44 ns, centre-code trip point within 0.18 mV, reset pulse 11.6 ns to 15.5 ns, armed flag cleared after 0.67 us to 1.05 us, dshift at most 1.24 ns, both level shifters low at power-up, tap settling 2.25 us to 2.75 us from code 1 to 14 and 3.75 us to 5.25 us from code 1 to 8. It has not been run again since the drawn core, the six-transistor level shifters and code 14's range 2 came in, so these figures are of that earlier netlist. The earlier run of these benches, before the 5 kOhm ladder units and the ladder bench's wire estimates, missed the mid-scale settling and stopped once (design notes, Crossing corners).
 
