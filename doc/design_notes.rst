@@ -755,6 +755,25 @@ CI time over 100 minutes
    benches brings the sign-off to 100 minutes; only a cheaper whole-circuit
    run can.
 
+   That afternoon the same eight offset runs took 13.1 to 14.0 minutes,
+   again with the same figures. We then counted the step tolerance on the
+   first 8 us of the regulate decks at tt, code 7, and ff_cold, code 14, of
+   the run of 2b46d77, six runs side by side with ``rusage``. As run they
+   took 41337 and 43014 Newton iterations. trtol 0.5 took 16 % and 15 % of
+   them out, and trtol 1 took 24 % and 22 %, with no stop in that span. Of
+   the 7014 time points at tt from the first CLK edge after reset release
+   to 8 us, 54 % fall within 5 ns after a CLK edge and 21 % between 13 ns
+   and 20 ns after the rising edge, where the reset pulse ends and the latch
+   regenerates; which nets set the steps was not read. Neither value is
+   taken: trtol 1 has stopped whole decks before (Whole-circuit transient
+   stops), and a fifth off the run of commit a3396cd below would still
+   leave it at about 98 minutes. The clean-clone CI run of commit a3396cd, with the same
+   circuits and benches, then passed `make check` with every figure of the
+   run of a139ccb in 121.3 minutes, its regulate, offset, trim and
+   sequencing runs 0.66 to 0.76 times as long as in the run of 2b46d77. Its
+   regulate and offset runs summed to 781.8 minutes, 97.7 minutes on the
+   eight cores by themselves (README, Simulation cost).
+
 Pending rows that signoff refuses
    The clean-clone CI run of commit e33328a ended SIGNOFF FAIL with every
    figure within its limit. signoff refuses a pending row under which

@@ -22,7 +22,7 @@ Armquant is a clocked, bias-free, digitally regulated rail for IHP SG13G2. It ho
 
 The comparator core is simulated as extracted from its drawn layout in every row that holds it (source extracted). The other blocks are hand-written transistor netlists with wire estimates on every net (source schematic). The real-number model of the loop (`model/`) and the controller's self-checking bench around it are built; the model's bench, which gives the model each corner's block sweeps and compares it with the transistors, is built (`make model-bench` under signoff) but out of the sign-off until the CI time holds it. The datasheet (`doc/datasheet.rst`, Performance) holds the table of every row with its figure, corner, source and the run that made it, and its curves.
 
-The figures are from the clean-clone CI run of commit 2b0f781, read from its run folders and its reports, and the regulation and clock-stop figures from the clean-clone CI run of commit a139ccb recorded under Simulation cost, which gave every other figure of that run again and changed only the 1 mA error and ripple at ff_cold, code 14 (1.57 mV and 4.38 mV against 1.70 mV and 4.58 mV). Every row of the specification and of the project that it ran met its limit: all twelve regulate runs finished (the three at ff_cold with that corner's tighter step rule), all 24 offset runs finished and met the offset and calibration-length rows, mismatch sample 12 at code 14 among them (0.55 mV after 38 cycles), and the trim, evaluation, quantum, kick, noise, phase, ladder, level-shifter, logic, flow and sequencing rows and the four planted faults passed. The sequencing configuration and the drawn core's own ended SIGNOFF PASS, and the models configuration SIGNOFF OPEN, failing only on the pending list's model_error and model_agreement, so `make check` passed. The clean-clone CI run of commit 2b46d77, with the same circuits and benches as a139ccb, passed `make check` again with every figure of that run. The run of 2b0f781 took 112.2 minutes, that of a139ccb 167.2 and that of 2b46d77 177.1, all more than the 100 that a measured run may take (Simulation cost). The logic bench's and the flow's figures are from the run of 2b0f781 too. The offset bench's mismatch samples are other circuits than the trim bench's samples of the same number, since ngspice draws mismatch in netlist order (design notes, Mismatch draws follow the netlist).
+The figures are from the clean-clone CI run of commit 2b0f781, read from its run folders and its reports, and the regulation and clock-stop figures from the clean-clone CI run of commit a139ccb recorded under Simulation cost, which gave every other figure of that run again and changed only the 1 mA error and ripple at ff_cold, code 14 (1.57 mV and 4.38 mV against 1.70 mV and 4.58 mV). Every row of the specification and of the project that it ran met its limit: all twelve regulate runs finished (the three at ff_cold with that corner's tighter step rule), all 24 offset runs finished and met the offset and calibration-length rows, mismatch sample 12 at code 14 among them (0.55 mV after 38 cycles), and the trim, evaluation, quantum, kick, noise, phase, ladder, level-shifter, logic, flow and sequencing rows and the four planted faults passed. The sequencing configuration and the drawn core's own ended SIGNOFF PASS, and the models configuration SIGNOFF OPEN, failing only on the pending list's model_error and model_agreement, so `make check` passed. The clean-clone CI runs of commits 2b46d77 and a3396cd, with the same circuits and benches as a139ccb, passed `make check` again with every figure of that run. The run of 2b0f781 took 112.2 minutes, that of a139ccb 167.2, that of 2b46d77 177.1 and that of a3396cd 121.3, all more than the 100 that a measured run may take (Simulation cost). The logic bench's and the flow's figures are from the run of 2b0f781 too. The offset bench's mismatch samples are other circuits than the trim bench's samples of the same number, since ngspice draws mismatch in netlist order (design notes, Mismatch draws follow the netlist).
 
 `make crossings` runs each block's shortest bench at four corners beyond the sign-off set: ss_cold, ff_hot_3v0 (ff, 105 C, VIN 3.0 V, VDDL 1.08 V, fast passives), ss_mos_bcs_rc (slow transistors with fast passives) and ff_mos_wcs_rc (fast transistors with slow passives). It ran once, on 2026-12-24, on the netlist of commit 49460a9, with the schematic core and the level shifters of that commit. Every row met at every crossing, and no run stopped: quantum 1.05 mV to 2.44 mV, evaluation at most 1.44 ns, centre-code trip point within 0.18 mV, reset pulse 11.6 ns to 15.5 ns, armed flag cleared after 0.67 us to 1.05 us, dshift at most 1.24 ns, both level shifters low at power-up, tap settling 2.25 us to 2.75 us from code 1 to 14 and 3.75 us to 5.25 us from code 1 to 8. It has not been run again since the drawn core, the six-transistor level shifters and code 14's range 2 came in, so these figures are of that earlier netlist. The earlier run of these benches, before the 5 kOhm ladder units and the ladder bench's wire estimates, missed the mid-scale settling and stopped once (design notes, Crossing corners).
 
@@ -90,18 +90,18 @@ The project needs the `signoff` command, ngspice 45 with the IHP SG13G2 kit unde
 
 The whole circuit holds 520 transistors, all PSP models, and ngspice spends most of its time evaluating them. Every whole-circuit deck (regulate, offset, safety, late_vin and the VIN step bench) runs with gear. `benches/harness.inc` sets reltol 1e-3 and trtol 0.25. `benches/step.inc`, which the offset, safety, late_vin and VIN step control sections include before their transients, sets reltol 1e-4 and trtol 1 at ff_cold, the one corner with VIN above 3.5 V and VDDL above 1.3 V, where the first setting once stopped the regulate decks in calibration (design notes, Stops at ff_cold after the handover); the sign-off runs those four decks at tt only. The regulate decks take the first setting at every corner: on the present netlist the three at ff_cold finished on it, with their 100 uA figures within 0.01 mV of the tighter setting's (design notes, Regulate decks at ff_cold on the harness's setting). Looser settings stop elsewhere too (design notes, Whole circuit). One offset sample at tt stopped at the first setting on the netlists before commit bc43ea8 and finishes on the present one (Results). Every whole-circuit deck of the sign-off solves with KLU, which ran the regulate, offset and late_vin decks 15 % to 26 % faster than Sparse where both were counted on whole decks; on the present netlist it finished every regulate deck, the code-7 decks at ss_cold and ff_cold among them, where it had stopped on earlier netlists, and the safety decks, which had run slower on it before (design notes, KLU counted on whole decks; KLU at the slow corners; Regulate decks at ff_cold on the harness's setting). The VIN step deck keeps Sparse. Each deck prints its step control and its solver beside its figures.
 
-The ledger is from the clean-clone CI run of commit 2b46d77: `bash .ci/run` in a clean clone with an empty HOME on this 8-core machine, nothing else running, started on 2026-12-27 at 09:50. It took 10628 s, 177.1 minutes, and `make check` passed: the models configuration ended SIGNOFF OPEN, failing only on the pending list's model_error and model_agreement, and the sequencing and drawn-core configurations SIGNOFF PASS. Its figures are those of the clean-clone CI run of commit a139ccb to the last digit (both values.csv files compared), as its circuits and benches are. Each run's minutes are the time from its command file to its last output file; every run is one single-threaded ngspice, but until minute 43 more than eight runs shared the eight cores (eight regulate runs, the three sequencing runs, which ended at minutes 31 and 43, and the drawn core's configuration in the first minutes), so the runs of that time took longer than their CPU time. `doc/ci_ledger.txt` holds every run's start and end in minutes from the start of `.ci/run`, written by `tclsh scripts/ledger.tcl` from that clone's run folders.
+The ledger is from the clean-clone CI run of commit a3396cd: `bash .ci/run` in a clean clone with an empty HOME on this 8-core machine, nothing else running, started on 2026-12-27 at 15:32. It took 7276 s, 121.3 minutes, and `make check` passed: the models configuration ended SIGNOFF OPEN, failing only on the pending list's model_error and model_agreement, and the sequencing and drawn-core configurations SIGNOFF PASS. Its figures are those of the clean-clone CI run of commit a139ccb to the last digit (both values.csv files compared), as its circuits and benches are. Each run's minutes are the time from its command file to its last output file; every run is one single-threaded ngspice, but until minute 32 more than eight runs shared the eight cores (eight regulate runs, the three sequencing runs, which ended at minutes 24 and 32, and the drawn core's configuration in the first minutes), so the runs of that time took longer than their CPU time. `doc/ci_ledger.txt` holds every run's start and end in minutes from the start of `.ci/run`, written by `tclsh scripts/ledger.tcl` from that clone's run folders.
 
 | Bench | Runs | Minutes, sum | Longest run, minutes | First start, minute | Last end, minute |
 |---|---|---|---|---|---|
-| regulate, codes 1, 7 and 14 at four corners (KLU) | 12 | 705.4 | 88.4 (ff_cold, code 14) | 0.5 | 114.6 |
-| offset, 12 samples at codes 1 and 14, tt (KLU) | 24 | 415.1 | 20.6 | 68.3 | 144.3 |
-| trim, codes 1, 7, 8, 14 at four corners and 24 samples | 40 | 164.8 | 11.9 | 134.4 | 164.0 |
-| safety (2) and late_vin (1), tt, sequencing configuration (KLU) | 3 | 104.0 | 42.0 (late_vin) | 0.5 | 42.5 |
-| the other benches, the flow and the planted faults | 95 | 116.2 | 7.5 | 0.5 | 177.1 |
-| all runs | 174 | 1505.6 | | | 177.1 |
+| regulate, codes 1, 7 and 14 at four corners (KLU) | 12 | 509.4 | 63.8 (ff_cold, code 14) | 0.3 | 79.6 |
+| offset, 12 samples at codes 1 and 14, tt (KLU) | 24 | 272.4 | 12.8 | 50.8 | 101.6 |
+| trim, codes 1, 7, 8, 14 at four corners and 24 samples | 40 | 112.4 | 8.0 | 93.2 | 113.7 |
+| safety (2) and late_vin (1), tt, sequencing configuration (KLU) | 3 | 78.8 | 31.8 (late_vin) | 0.3 | 32.1 |
+| the other benches, the flow and the planted faults | 95 | 66.4 | 4.4 | 1.0 | 121.2 |
+| all runs | 174 | 1039.4 | | | 121.2 |
 
-The clean-clone CI run of commit a139ccb, with the same circuits and benches, took 167.2 minutes that morning (1419.0 minutes summed over its runs), and the one of commit 2b0f781 112.2 minutes the evening before (969.5 minutes). The decks that commit a139ccb left as they were took 1.34 to 1.49 times as long in its first 105 minutes as in the run of 2b0f781 and about 1.85 times as long later (the 24 offset runs 395.5 minutes against 214.3). The decks that it changed (the regulate decks at ff_cold on the harness's step control, KLU in every regulate and safety deck) took 0.68 to 0.79 times the unchanged decks' factor, about 65 of 969.5 minutes at the pace of 2b0f781; that is an estimate from the unchanged decks, not a measurement. Between the two runs of that day, the eight offset runs at code 1, samples 1 to 8, of the run of a139ccb, run again from its run folders side by side at 09:32, gave the same figures to the last digit in 15.4 to 17.9 minutes, as in that run, against 9.5 to 12.1 in the run of 2b0f781 and 7.7 to 8.6 in that of commit eef844d (design notes, CI time over 100 minutes). At this pace the regulate and offset runs, which the locked rows set, sum to 1120.5 minutes, 140 minutes on the eight cores by themselves, so no cut of the other benches brings the sign-off to 100 minutes here; at the pace of the run of 2b0f781 they summed to 742.1. The regulate runs are 47 % of the sum and the offset runs 28 %, and most of each run is calibration (40 to 43 cycles from the start of a regulate or offset run to the handover) and the 100 uA limit cycle, 30 us to 41.5 us at ff_cold.
+The same circuits and benches ran three times on 2026-12-27: the clean-clone CI run of commit a139ccb took 167.2 minutes from 04:09 (1419.0 minutes summed over its runs), that of commit 2b46d77 177.1 minutes from 09:50 (1505.6) and that of a3396cd 121.3 minutes from 15:32, and the one of commit 2b0f781 took 112.2 minutes the evening before (969.5). The run of a3396cd took 0.72 times the minutes of the run of 2b46d77 on the regulate runs, 0.66 on the offset runs and 0.68 on the trim runs. The decks that commit a139ccb left as they were took 1.34 to 1.49 times as long in its first 105 minutes as in the run of 2b0f781 and about 1.85 times as long later (the 24 offset runs 395.5 minutes against 214.3). The decks that it changed (the regulate decks at ff_cold on the harness's step control, KLU in every regulate and safety deck) took 0.68 to 0.79 times the unchanged decks' factor, about 65 of 969.5 minutes at the pace of 2b0f781; that is an estimate from the unchanged decks, not a measurement. The eight offset runs at code 1, samples 1 to 8, of the run of a139ccb, run again from its run folders side by side, gave the same figures to the last digit in 15.4 to 17.9 minutes at 09:32 and in 13.1 to 14.0 at 14:56, against 9.5 to 12.1 in the run of 2b0f781 and 7.7 to 8.6 in that of commit eef844d (design notes, CI time over 100 minutes). In the run of a3396cd the regulate and offset runs, which the locked rows set, sum to 781.8 minutes, 97.7 minutes on the eight cores by themselves (1120.5 minutes in the run of 2b46d77 and 742.1 in that of 2b0f781), so at the pace of that afternoon no cut of the other benches brings the sign-off to 100 minutes. The regulate runs are 49 % of the sum and the offset runs 26 %, and most of each run is calibration (40 to 43 cycles from the start of a regulate or offset run to the handover) and the 100 uA limit cycle, 30 us to 41.5 us at ff_cold.
 
 The regulate bench runs with a 205-minute guard on each run against a hang, offset with 31, safety with 48 and late_vin with 63, each at least 1.5 times the longest run of its bench seen so far (the late supply case took 42.0 minutes, a safety case 31.4 and an offset run 20.6 in the clean-clone CI run of commit 2b46d77).
 
