@@ -764,15 +764,26 @@ CI time over 100 minutes
    the 7014 time points at tt from the first CLK edge after reset release
    to 8 us, 54 % fall within 5 ns after a CLK edge and 21 % between 13 ns
    and 20 ns after the rising edge, where the reset pulse ends and the latch
-   regenerates; which nets set the steps was not read. Neither value is
-   taken: trtol 1 has stopped whole decks before (Whole-circuit transient
-   stops), and a fifth off the run of commit a3396cd below would still
-   leave it at about 98 minutes. The clean-clone CI run of commit a3396cd, with the same
-   circuits and benches, then passed `make check` with every figure of the
-   run of a139ccb in 121.3 minutes, its regulate, offset, trim and
-   sequencing runs 0.66 to 0.76 times as long as in the run of 2b46d77. Its
-   regulate and offset runs summed to 781.8 minutes, 97.7 minutes on the
-   eight cores by themselves (README, Simulation cost).
+   regenerates; which nets set the steps was not read. The clean-clone CI
+   run of commit a3396cd, with the same circuits and benches, then passed
+   `make check` with every figure of the run of a139ccb in 121.3 minutes,
+   its regulate, offset, trim and sequencing runs 0.66 to 0.76 times as
+   long as in the run of 2b46d77. Its regulate and offset runs summed to
+   781.8 minutes, 97.7 minutes on the eight cores by themselves (README,
+   Simulation cost).
+
+   Both values were then counted on whole decks: the eight regulate decks
+   at codes 1 and 14 from the run folders of commit a3396cd, eight side by
+   side, with only trtol changed. At trtol 1 six of the eight stopped with
+   'timestep too small', all before the 1 mA step (ff_cold, code 14 at
+   5.51 us and code 1 at 6.51 us, ss_cold, code 14 at 8.77 us, tt, code 1
+   at 18.76 us and code 14 at 19.76 us, ss_hot, code 1 at 21.75 us), and
+   the other two were cut after 10.4 minutes, past the handover. At trtol
+   0.5 three stopped at 100 uA (ff_cold, code 14 at 40.25 us and code 1 at
+   46.25 us, ss_cold, code 1 at 45.77 us). The five that finished gave the
+   error and ripple figures of trtol 0.25 within 0.03 mV and its VIN
+   current within 0.03 uA. Neither value is taken, and the harness keeps
+   trtol 0.25.
 
 Pending rows that signoff refuses
    The clean-clone CI run of commit e33328a ended SIGNOFF FAIL with every

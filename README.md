@@ -105,7 +105,7 @@ The same circuits and benches ran three times on 2026-12-27: the clean-clone CI 
 
 The regulate bench runs with a 205-minute guard on each run against a hang, offset with 31, safety with 48 and late_vin with 63, each at least 1.5 times the longest run of its bench seen so far (the late supply case took 42.0 minutes, a safety case 31.4 and an offset run 20.6 in the clean-clone CI run of commit 2b46d77).
 
-The same sign-off ran faster on 2026-12-25. The clean-clone CI run of commit f1ce352 took 4270 s (71.2 minutes, 544 CPU minutes, the longest run 41.2 minutes at ff_cold, code 14), and the one of commit eef844d, with the model's bench, 6378 s (106.3 minutes, 804.7 CPU minutes, of which the model's four runs took 109.4), after which the model's bench was taken out of the sign-off again. The savings that brought the regulation rows into the CI time at that pace are these. Calibration went from 57 to 39 cycles, the code-7 regulate runs end after the 100 uA window, the regulate preset sits just above the highest trip point about the ladder tap, the trim bench searches range 3 once and its mismatch samples only the centre code, the 23 level shifters have six transistors each (the whole circuit went from 592 to 520 transistors), and the safety cases stop the clock 6 us sooner. The cheaper step controls that we tried, and why each was dropped, are in the design notes (Cheaper time steps tried), and KLU's count on every whole-circuit deck is in the design notes too (KLU counted on whole decks).
+The same sign-off ran faster on 2026-12-25. The clean-clone CI run of commit f1ce352 took 4270 s (71.2 minutes, 544 CPU minutes, the longest run 41.2 minutes at ff_cold, code 14), and the one of commit eef844d, with the model's bench, 6378 s (106.3 minutes, 804.7 CPU minutes, of which the model's four runs took 109.4), after which the model's bench was taken out of the sign-off again. The savings that brought the regulation rows into the CI time at that pace are these. Calibration went from 57 to 39 cycles, the code-7 regulate runs end after the 100 uA window, the regulate preset sits just above the highest trip point about the ladder tap, the trim bench searches range 3 once and its mismatch samples only the centre code, the 23 level shifters have six transistors each (the whole circuit went from 592 to 520 transistors), and the safety cases stop the clock 6 us sooner. The cheaper step controls that we tried, and why each was dropped, are in the design notes (Cheaper time steps tried; trtol 0.5 and 1 on the eight regulate decks at codes 1 and 14 under CI time over 100 minutes, where both stopped decks), and KLU's count on every whole-circuit deck is in the design notes too (KLU counted on whole decks).
 
 ## Documents
 
